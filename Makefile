@@ -1,0 +1,52 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/primitives.toml | tr -d '",')
+RING_CELLS := ring_ptap ring_ntap
+TRANSISTOR_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
+
+.PHONY: all setup gds test unit signoff check-rings check-ring-ports rings ring-ports clean
+
+all: setup gds
+
+# SET-UP
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+# LAYOUTS AND NETLISTS
+gds: setup
+	$(PY) -m clampedramp.build $(BUILD)
+
+# TESTS
+test: unit rings ring-ports signoff
+
+unit: setup
+	$(PY) -m pytest -q
+
+rings: gds
+	@for cell in $(CELLS); do $(MAKE) --no-print-directory check-rings CELL=$$cell || exit 1; done
+
+ring-ports: gds
+	@for cell in $(RING_CELLS); do $(MAKE) --no-print-directory check-ring-ports CELL=$$cell || exit 1; done
+
+signoff: gds
+	signoff run signoff/primitives.toml
+	signoff run signoff/ramp.toml
+
+# OWN CHECKS
+check-rings:
+	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
+	$(PY) -m clampedramp.checks.rings $(BUILD)/gds/$(CELL).gds $(CELL)
+
+check-ring-ports:
+	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
+	signoff extract signoff/primitives.toml $(CELL)
+	$(PY) -m clampedramp.checks.ports $(BUILD)/spice/$(CELL).spice $(BUILD)/extracted/$(CELL).spice
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,167 @@
+"""Guard-ring check: every MOS gate sits in a closed tap ring of the matching type."""
+
+import os
+import sys
+
+import klayout.db as kdb
+
+from clampedramp.tech import LAYERS
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class InputError(Exception):
+    pass
+
+
+def _one_line(error):
+    return " ".join(str(error).split())
+
+
+def _read_layout(gds_path):
+    if not os.path.isfile(gds_path):
+        raise InputError(f"{gds_path}: no such file")
+
+    # Require the GDS header record before reading, since KLayout guesses the
+    # format from the content and would also read OASIS, DXF or CIF.
+    with open(gds_path, "rb") as stream:
+        header = stream.read(len(GDS_HEADER))
+    if header != GDS_HEADER:
+        raise InputError(f"{gds_path}: not a GDS file")
+
+    layout = kdb.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise InputError(f"{gds_path}: unreadable GDS ({_one_line(error)})") from error
+    return layout
+
+
+def _top_cell(layout, cell_name):
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise InputError(f"cell {cell_name} not found")
+        return cell
+
+    tops = layout.top_cells()
+    if not tops:
+        raise InputError("layout has no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise InputError(f"more than one top cell ({names}); name the cell to check")
+    return tops[0]
+
+
+def _layer(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _rings(taps):
+    # Keep corner-touching tap shapes apart, so that a ring joined only at a
+    # corner does not count as closed.
+    return kdb.Region([polygon for polygon in taps.merged(True, 0).each() if polygon.holes() > 0])
+
+
+def _holes(rings):
+    holes = kdb.Region()
+    for polygon in rings.each():
+        for hole in range(polygon.holes()):
+            holes.insert(kdb.Polygon(list(polygon.each_point_hole(hole))))
+    return holes
+
+
+def _places(gates, dbu):
+    centers = sorted((polygon.bbox().center() for polygon in gates.each()), key=lambda p: (p.x, p.y))
+    return [f"({p.x * dbu:.3f}, {p.y * dbu:.3f})" for p in centers]
+
+
+def check_rings(gds_path, cell_name=None):
+    # INPUT
+    try:
+        layout = _read_layout(os.fspath(gds_path))
+        cell = _top_cell(layout, cell_name)
+    except InputError as error:
+        return [str(error)]
+
+    def layer(name):
+        return _layer(layout, cell, name)
+
+    # LAYERS
+    nwell = layer("nwell")
+    tap = layer("tap")
+    gates = layer("poly") & layer("diff")
+    p_rings = _rings((tap & layer("psdm")) - nwell)
+    n_rings = _rings(tap & layer("nsdm") & nwell)
+    p_holes = _holes(p_rings)
+    n_holes = _holes(n_rings)
+
+    # Let a ring cell alone pass, so that ring generators can be checked
+    # before any device is placed in them.
+    if gates.is_empty():
+        if p_rings.is_empty() and n_rings.is_empty():
+            return [f"cell {cell.name}: no MOS gate and no ring found"]
+        return []
+
+    # GATE TYPES
+    nmos = gates.outside(nwell)
+    pmos = gates.inside(nwell)
+    straddling = gates - nmos - pmos
+
+    # NMOS IN P-TAP RINGS
+    nmos_open = nmos.not_inside(p_holes)
+    nmos_wrong = nmos_open.inside(n_holes)
+    nmos_bare = nmos_open - nmos_wrong
+
+    # PMOS IN N-TAP RINGS
+    # The n-tap ring has to sit in the same nwell as the gate, since a ring
+    # in another well does not bias it.
+    pmos_open = kdb.Region()
+    for well in nwell.each():
+        well_region = kdb.Region(well)
+        well_holes = _holes(n_rings.inside(well_region))
+        pmos_open += pmos.inside(well_region).not_inside(well_holes)
+    pmos_other_well = pmos_open.inside(n_holes)
+    pmos_wrong = (pmos_open - pmos_other_well).inside(p_holes)
+    pmos_bare = pmos_open - pmos_other_well - pmos_wrong
+
+    # REPORT
+    dbu = layout.dbu
+    messages = [
+        (straddling, "MOS gate at {} um straddles the nwell edge"),
+        (nmos_bare, "NMOS gate at {} um is not inside a closed p-tap ring"),
+        (nmos_wrong, "NMOS gate at {} um lies inside an n-tap ring only"),
+        (pmos_bare, "PMOS gate at {} um is not inside a closed n-tap ring"),
+        (pmos_wrong, "PMOS gate at {} um lies inside a p-tap ring only"),
+        (pmos_other_well, "PMOS gate at {} um lies inside an n-tap ring of another nwell only"),
+    ]
+    problems = []
+    for region, message in messages:
+        problems += [message.format(place) for place in _places(region, dbu)]
+    return problems
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) not in (1, 2):
+        print("usage: python3 -m clampedramp.checks.rings GDS [CELL]")
+        print("RINGS FAIL")
+        return 2
+
+    try:
+        problems = check_rings(*args)
+    except Exception as error:
+        problems = [f"check stopped: {type(error).__name__}: {_one_line(error)}"]
+
+    # VERDICT
+    for problem in problems:
+        print(problem)
+    print("RINGS FAIL" if problems else "RINGS PASS")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

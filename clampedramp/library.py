@@ -1,0 +1,29 @@
+"""The signed-off cells of the library and their arguments."""
+
+from .fet import fet
+from .pair import pair
+from .ring import ring_cell
+
+CELLS = {
+    "pair_nfet_abba": (pair, dict(device="nfet_01v8", w=1.0, l=0.5, fingers=4, style="abba")),
+    "pair_nfet_quad_gm": (pair, dict(device="nfet_01v8", w=4.0, l=2.0, fingers=4, style="quad")),
+    "pair_pfet_abba": (pair, dict(device="pfet_01v8", w=2.0, l=0.5, fingers=4, style="abba")),
+    "ring_ptap": (ring_cell, dict(kind="ptap", width=4.0, height=3.0)),
+    "ring_ntap": (ring_cell, dict(kind="ntap", width=4.0, height=3.0)),
+}
+
+PORTS = {
+    "ring_ptap": ["VSS"],
+    "ring_ntap": ["VDD"],
+}
+
+
+def build(name):
+    """Return (canvas, spice text) of a library cell."""
+    function, arguments = CELLS[name]
+    result = function(name, **arguments)
+    if isinstance(result, tuple):
+        canvas, netlist = result
+        return canvas, netlist.render()
+    ports = PORTS[name]
+    return result, f".subckt {name} {' '.join(ports)}\n.ends {name}\n"

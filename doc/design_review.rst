@@ -1,0 +1,167 @@
+Design review of the ramp
+=========================
+
+The delay-compensated ramp follows the ramp generator of "A 10/30 MHz Fast
+Reference-Tracking Buck Converter With DDA-Based Type-III Compensator"
+(section 3). Its plan was reviewed once before design work by reviewers who
+had no part in it and saw only the requirements and the plan. One looked for
+faults in ordinary operation, one at limits, errors and mode changes, and one
+against the budgets.
+
+Each finding was worked as a concrete failing case, by hand or with small
+ngspice probes on the kit models, and the plan was changed to remove it. No
+requirement was eased. The table lists the seven serious and nine minor
+findings, with the test or run that covers each one.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 32 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - S_LS closed on the rising edge of DCH before S_HS had opened, and both
+       sampling capacitors sat on RAMP at once. C_LS at 0.9 V pulled RAMP down
+       by about 22 mV (0.3 V x 0.1/1.35) and the held peak settled near 1.22 V
+       against the specification's 1.21 V limit, with the mirror case at the
+       valley edge.
+     - serious
+     - A phase generator drives the switches in a fixed, non-overlapping order
+       at each edge.
+     - ``review:DR1`` (settle bench at tt and 0 ns, printing each held sample
+       minus the RAMP extreme of its period)
+   * - DR2
+     - The valley column of the error budget summed to 8.3 mV, not 6 mV. With
+       3.5 mV offset sigma for a 10 um2 pair (vth0 and voff both varied, about
+       7.8 mV um) and 2 to 3.6 mV of finite-gain offset in a 5T Gm, about 25 of
+       40 Monte Carlo samples pass, and a true 90% yield passes 36 of 40 only
+       63% of the time.
+     - serious
+     - The budget now has signed terms. The Gm input devices are at least
+       30 um2 with a high-gain load, S_LS opens 0.3 to 0.5 ns after the sink
+       stops, and the design targets at least 97.5% yield on each edge.
+     - ``ramp:spec:mismatch_yield`` and ``review:DR2`` (Gm zero-current
+       offset sweep at seven corners)
+   * - DR3
+     - The bench load, the samplers and the wiring add about 0.27 pF to a
+       1 pF C_T. At ss_cold, with 2300 Ohm per square and the MIM 13% high,
+       the conventional growth came to 35 to 41 mV against the specification's
+       40 mV minimum, and the untrimmed frequency spans about 6.5 to 14 MHz.
+     - serious
+     - C_T is sized for 1.0 pF on the whole RAMP node, the optimiser holds
+       growth_mv above 45 mV at ss_cold, and a growth_ratio row holds the
+       growth to the slope sum times the added delay. The frequency row is
+       expected to stay unmet without trim.
+     - ``ramp:spec:delay_sensitivity``, ``ramp:spec:delay_mechanism`` and
+       ``review:DR3``
+   * - DR4
+     - With a 2 uA first-stage tail in a 6 uA comparator, a fourfold tail in
+       the shared cell gives 38.4 uA at tt and about 48.5 uA at ff_hot, and
+       only ff_hot catches it, by about 3 uA. Patched in one instance only,
+       the fault escapes at all corners, and each microamp that the optimiser
+       saves widens the gap.
+     - serious
+     - The fault patches the first-stage tail of the comparator cell shared by
+       CMP_H and CMP_L, and the sizing step prints the patched current at each
+       corner. Where the fault escapes it is listed as a miss. No current is
+       added to catch it.
+     - ``faults:comparator_tail``
+   * - DR5
+     - The locked rows imply about 82 runs. A stand-in of 165 transistors and
+       2,700 parasitic elements took 8 s to load and 4 to 28 s per simulated
+       microsecond, which puts a 6 us run at 57 to 177 s and CI at 52 to 131
+       minutes against the 60 minute limit.
+     - serious
+     - The loops are made faster (k near 1) and settle within 15 periods.
+       The settle run lasts 30 periods, about 3 us, with a fixed 0.5 ns
+       maximum step and only the measured nets saved. The thresholds still start from the EN preset,
+       because an .ic at the settled value would hide the Gm_L open fault. The
+       budget counts as met only after a timed extracted run on a two-core
+       machine.
+     - ``review:DR5`` (timed signoff run of the extracted ramp)
+   * - DR6
+     - A 12/0.15 transmission gate at ss_cold has 1.65 kOhm at 0.9 V from a
+       1.8 V supply but 92 kOhm from 1.62 V, a 9 ns time constant in the 10 ns
+       discharge phase. The valley settled near 0.81 V at 1.62 V and near
+       0.87 V at 1.71 V.
+     - serious
+     - S_HS and S_LS have bootstrapped gates.
+     - ``review:DR6`` (crossing run at ss_cold, 1.71 V and 1.62 V)
+   * - DR7
+     - C_LS was not preset and carried RAMP from near 0 V into C_LH at the
+       first share, which put 0.45 V on C_LH and sent Gm_L slewing. V_L' also
+       starts 0.1 to 0.2 V away from its settled value.
+     - serious
+     - All four sampling and hold capacitors are preset while EN is low, and
+       both loops must settle within 15 cycles at all corners and delays.
+     - ``ramp:spec:startup`` and ``review:DR7``
+   * - M1
+     - The loop polynomial carried one cycle too much delay. The corrected
+       polynomial ``z^2 - (1.5 - 0.5 k) z + 0.5`` is stable for k below 6.
+     - minor
+     - The loop is analysed with the corrected polynomial and k is designed
+       near 1 at tt.
+     - ``review:M1``
+   * - M2
+     - R_B was sized at 410 squares, which the kit models at 893 kOhm instead
+       of 820 kOhm, and I_REF came out about 8% low.
+     - minor
+     - R_B is about 377 squares for 820 kOhm.
+     - ``review:M2``
+   * - M3
+     - The ngspice model of res_xhigh_po in the kit applies no temperature
+       coefficient, and simulation cannot show the drift of I_REF between
+       -40 C and 125 C that silicon will have.
+     - minor
+     - None is possible in simulation. The datasheet states the limitation.
+     - ``review:M3`` (datasheet note and the run that shows it)
+   * - M4
+     - Switching current came to about 5.5 uA rather than 4 uA, and crowbar in
+       the slow comparator outputs adds about 1 uA more.
+     - minor
+     - The supply budget carries both, for 29.1 uA at tt against the
+       specification's 45 uA.
+     - ``ramp:spec:supply_current``
+   * - M5
+     - An 8/0.5 PMOS second stage takes CMP_L to 7.9 ns at ss_cold, which with
+       2 ns of extra delay breaks the 10 ns discharge phase.
+     - minor
+     - The comparators are sized with the real 30 mV/ns overdrive, not at DC.
+     - ``ramp:spec:valley_delayed``
+   * - M6
+     - The peak sampler lags RAMP by about 1.5 mV with a plain 4/0.15 gate.
+     - minor
+     - The bootstrapped gate reduces the lag to about 0.7 mV, and the error
+       budget carries it.
+     - ``review:DR1``
+   * - M7
+     - When LOOPEN falls, V_L' dumps about 0.3 pC onto VL through the 10 kOhm
+       of the testbench and disturbs I_REF for about 100 ns.
+     - minor
+     - None, because it is a mode change in a test mode. The datasheet records
+       it as a test-mode transient.
+     - ``review:M7``
+   * - M8
+     - The V/R bias has a stable state at zero current, in which I_REF, I_CH
+       and I_DCH stay at 0 uA and the oscillator does not start.
+     - minor
+     - A start-up leg of about 0.2 uA is added, and a VDD ramp from 0 V with
+       uic is part of the crossing run.
+     - ``review:DR6``
+   * - M9
+     - The kit models split channel charge evenly between source and drain,
+       and simulation shows almost no injection residual against the 1 mV
+       injection line of the budget.
+     - minor
+     - None in simulation. The injection line is kept as margin for silicon,
+       not as a simulated figure.
+     - ``review:M9``
+
+Each entry in the Covered by column is a pending row that CI prints until its
+test or run exists, and the row is then replaced by the name of the test.

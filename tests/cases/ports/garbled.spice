@@ -1,0 +1,2 @@
+.subckt ring_ptap VSS
+this line is not SPICE

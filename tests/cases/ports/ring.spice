@@ -1,0 +1,2 @@
+.subckt ring_ptap VSS
+.ends ring_ptap

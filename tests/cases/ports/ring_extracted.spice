@@ -1,0 +1,3 @@
+* ring_ptap, extracted by Magic
+.subckt ring_ptap VSS
+.ends ring_ptap

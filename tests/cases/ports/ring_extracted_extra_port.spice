@@ -1,0 +1,2 @@
+.subckt ring_ptap VSS VDD
+.ends ring_ptap

@@ -1,0 +1,2 @@
+.subckt ring_ntap VSS
+.ends ring_ntap
