@@ -5,7 +5,7 @@ from .pair import pair
 from .ring import ring_cell
 
 CELLS = {
-    "pair_nfet_abba": (pair, dict(device="nfet_01v8", w=1.0, l=0.5, fingers=4, style="abba")),
+    "pair_nfet_abba": (pair, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4, style="abba")),
     "pair_nfet_quad_gm": (pair, dict(device="nfet_01v8", w=4.0, l=2.0, fingers=4, style="quad")),
     "pair_pfet_abba": (pair, dict(device="pfet_01v8", w=2.0, l=0.5, fingers=4, style="abba")),
     "ring_ptap": (ring_cell, dict(kind="ptap", width=4.0, height=3.0)),
