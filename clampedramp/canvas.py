@@ -14,6 +14,7 @@ class Canvas:
         self.cell = layout.create_cell(name)
         self.name = name
         self.ties = []
+        self.straps = []
 
     def layer(self, name):
         number, datatype = LAYERS[name]
@@ -42,10 +43,10 @@ class Canvas:
     def place(self, other, dx=0.0, dy=0.0):
         trans = kdb.DCplxTrans(1.0, 0, False, snap(dx), snap(dy))
         self.cell.insert(kdb.DCellInstArray(other.cell.cell_index(), trans))
-        for tie in other.ties:
-            x0, y0, x1, y1 = tie["box"]
-            moved = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-            self.ties.append(dict(tie, box=moved))
+        for mine, theirs in ((self.ties, other.ties), (self.straps, other.straps)):
+            for item in theirs:
+                x0, y0, x1, y1 = item["box"]
+                mine.append(dict(item, box=(x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
 
     def bbox(self):
         box = self.cell.dbbox()

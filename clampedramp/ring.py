@@ -75,7 +75,7 @@ def draw_ring(canvas, inner, kind, net):
 
     label = (met1_inner[0], met1_inner[1] - MET1_WIDTH, met1_inner[2], met1_inner[1])
     canvas.pin("met1", net, label)
-    return {"outer": outer, "li_inner": li_inner}
+    return {"outer": outer, "inner": inner, "li_inner": li_inner}
 
 
 def ring_cell(name, kind, width, height, net=None):
@@ -103,4 +103,20 @@ def wrap(core, kind, net, name=None):
         else:
             canvas.box("li", x1 - 0.01, y0, li_inner[2] + 0.01, y1)
     canvas.ties = []
+
+    # BUSES ON THE RING NET
+    half_via = R["via.1a"] / 2
+    for strap in canvas.straps:
+        if strap["net"] != net:
+            raise ValueError(f"strap of net {strap['net']} to a ring on {net}")
+        x0, y0, x1, y1 = strap["box"]
+        cy = (y0 + y1) / 2
+        if strap["edge"] == "left":
+            x = (ring["outer"][0] + ring["inner"][0]) / 2
+            canvas.box("met2", x - half_via - R["m2.5"], y0, x0 + 0.01, y1)
+        else:
+            x = (ring["outer"][2] + ring["inner"][2]) / 2
+            canvas.box("met2", x1 - 0.01, y0, x + half_via + R["m2.5"], y1)
+        canvas.box("via", x - half_via, cy - half_via, x + half_via, cy + half_via)
+    canvas.straps = []
     return canvas

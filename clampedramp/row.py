@@ -36,11 +36,18 @@ class Row:
     strips: list
     sides: dict                # S/D net -> "top" or "bottom"
     tie: str = None            # ring net, for dummies and end strips
+    height: float = None       # diff top used for the top side, to line up rows of unequal W
+    order: dict = None         # track order per side, shared by rows whose buses must line up
     buses: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if len(self.strips) != len(self.gates) + 1:
             raise ValueError("a row needs one more strip than gates")
+        if self.height is None:
+            self.height = self.w
+        if self.height < self.w:
+            raise ValueError("a row's height cannot be less than its W")
+        self.dx = 0.0
 
     # X POSITIONS
     @property
@@ -48,17 +55,17 @@ class Row:
         return snap(self.l + STRIP)
 
     def strip_x(self, index):
-        return snap(index * self.pitch + STRIP / 2)
+        return snap(self.dx + index * self.pitch + STRIP / 2)
 
     def gate_x(self, index):
-        return snap(index * self.pitch + STRIP + self.l / 2)
+        return snap(self.dx + index * self.pitch + STRIP + self.l / 2)
 
     @property
     def length(self):
         return snap(len(self.gates) * self.pitch + STRIP)
 
     def side_y(self, offset, side):
-        return snap(self.w + offset) if side == "top" else snap(-offset)
+        return snap(self.height + offset) if side == "top" else snap(-offset)
 
     def span(self, canvas, layer, x0, x1, offset0, offset1, side, dy):
         y0 = self.side_y(offset0, side)
@@ -67,6 +74,8 @@ class Row:
 
     # TRACKS
     def tracks(self, side):
+        if self.order is not None:
+            return list(self.order.get(side, []))
         names = []
         for gate in self.gates:
             if gate.net != self.tie and gate.side == side and gate.net not in names:
@@ -85,18 +94,22 @@ class Row:
         outer = GATE_LICON + R["licon.1"] + 0.08
         if count:
             outer = max(outer, TRACK0 + (count - 1) * TRACK_PITCH + LANDING_Y)
+        if side == "top":
+            outer += self.height - self.w
         return snap(outer)
 
     # DRAWING
-    def draw(self, canvas, dy=0.0):
+    def draw(self, canvas, dx=0.0, dy=0.0):
         spec = DEVICES[self.device]
-        w, l = self.w, self.l
-        canvas.box("diff", 0, dy, self.length, w + dy)
+        w = self.w
+        self.dx = snap(dx)
+        x0, x1 = self.dx, self.dx + self.length
+        canvas.box("diff", x0, dy, x1, w + dy)
         enclose = R["nsd.5a"]
-        canvas.box(spec["implant"], -enclose, dy - enclose, self.length + enclose, w + dy + enclose)
+        canvas.box(spec["implant"], x0 - enclose, dy - enclose, x1 + enclose, w + dy + enclose)
         if spec["well"]:
             well = R["difftap.8"]
-            canvas.box("nwell", -well, dy - well, self.length + well, w + dy + well)
+            canvas.box("nwell", x0 - well, dy - well, x1 + well, w + dy + well)
 
         self.buses = {}
         drops = {}
@@ -220,7 +233,7 @@ class Row:
     def draw_tie(self, canvas, centres, side, dy):
         cut = R["licon.1"]
         for cx in centres:
-            if cx < self.length / 2:
+            if cx < self.dx + self.length / 2:
                 x0, x1 = self.strip_x(0) - cut / 2, cx + cut / 2 + R["li.5"]
                 edge = "left"
             else:
