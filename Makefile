@@ -6,7 +6,7 @@ CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/primitives.toml | t
 RING_CELLS := ring_ptap ring_ntap
 TRANSISTOR_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
 
-.PHONY: all setup gds test unit signoff check-rings check-ring-ports rings ring-ports clean
+.PHONY: all setup gds test unit signoff hand doc check-rings check-ring-ports rings ring-ports clean
 
 all: setup gds
 
@@ -23,7 +23,7 @@ gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
 
 # TESTS
-test: unit rings ring-ports signoff
+test: unit rings ring-ports signoff hand
 
 unit: setup
 	$(PY) -m pytest -q
@@ -37,6 +37,15 @@ ring-ports: gds
 signoff: gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/ramp.toml
+
+# CHARACTERISATION AGAINST HAND CALCULATIONS
+VALUES := $(BUILD)/signoff/primitives/spec/values.csv
+
+hand:
+	$(PY) -m clampedramp.datasheet $(VALUES)
+
+doc:
+	$(PY) -m clampedramp.datasheet $(VALUES) --doc doc/primitives.md
 
 # OWN CHECKS
 check-rings:

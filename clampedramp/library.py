@@ -1,6 +1,7 @@
 """The signed-off cells of the library and their arguments."""
 
 from .fet import fet
+from .mirror import mirror
 from .pair import pair
 from .ring import ring_cell
 
@@ -8,6 +9,10 @@ CELLS = {
     "pair_nfet_abba": (pair, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4, style="abba")),
     "pair_nfet_quad_gm": (pair, dict(device="nfet_01v8", w=4.0, l=2.0, fingers=4, style="quad")),
     "pair_pfet_abba": (pair, dict(device="pfet_01v8", w=2.0, l=0.5, fingers=4, style="abba")),
+    "mirror_nfet_sink": (mirror, dict(device="nfet_01v8", w=2.0, l=2.0, ratios=(1, 30))),
+    "mirror_pfet_charge": (mirror, dict(device="pfet_01v8", w=2.0, l=2.0, ratios=(1, 3))),
+    "mirror_nfet_long": (mirror, dict(device="nfet_01v8", w=2.0, l=8.0, ratios=(1, 1))),
+    "mirror_pfet_min": (mirror, dict(device="pfet_01v8", w=0.42, l=0.15, ratios=(1, 1))),
     "ring_ptap": (ring_cell, dict(kind="ptap", width=4.0, height=3.0)),
     "ring_ntap": (ring_cell, dict(kind="ntap", width=4.0, height=3.0)),
 }

@@ -1,0 +1,140 @@
+"""Characterisation tables of the primitives, held to their hand calculations.
+
+python3 -m clampedramp.datasheet VALUES_CSV [--doc doc/primitives.md]
+"""
+
+import argparse
+import csv
+import sys
+
+from . import hand
+
+BEGIN = "<!-- BEGIN FIGURES: written by python3 -m clampedramp.datasheet from signoff's spec/values.csv -->"
+END = "<!-- END FIGURES -->"
+BAND = (0.67, 1.5)                 # simulated over hand, narrow enough to catch a factor of two
+SOURCE = "signoff run signoff/primitives.toml"
+
+
+class InputError(Exception):
+    pass
+
+
+def read_values(path):
+    """Return {(row, where): (value, unit, netlist)} from signoff's values.csv."""
+    try:
+        with open(path, newline="", encoding="utf-8") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+                raise InputError(f"{path}: not a values table (columns row, where, value, unit, netlist)")
+            values = {}
+            for line in reader:
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise InputError(f"{path}: unreadable value in {line}") from None
+                key = (line["row"], line["where"])
+                if key in values:
+                    raise InputError(f"{path}: {line['row']} at {line['where']} is given twice")
+                values[key] = (value, line["unit"], line["netlist"])
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not text") from None
+    return values
+
+
+def figure(values, row, where):
+    if (row, where) not in values:
+        raise InputError(f"no figure for row {row} at {where}")
+    value, unit, netlist = values[(row, where)]
+    if netlist != "layout":
+        raise InputError(f"row {row} at {where} was simulated on the {netlist} netlist, not the extracted one")
+    return value, unit
+
+
+# COMPARISONS
+MC = "tt, sigma of 30 samples"
+
+
+def comparisons(values):
+    """(what, simulated, hand, unit, hand formula) for each kind of figure."""
+    sink_gm_id = figure(values, "sink_ref_gm_id", "tt")[0]
+    charge_gm_id = figure(values, "charge_ref_gm_id", "tt")[0]
+    return [
+        ("1:30 sink mirror ratio error sigma", figure(values, "sink_ratio_sigma", MC)[0],
+         hand.pelgrom_ratio_sigma_pct("nfet_01v8", 2.0, 2.0, 2, 60, sink_gm_id), "%",
+         f"Pelgrom, vth0 only, gm/Id {sink_gm_id:.1f} /V"),
+        ("1:3 charge mirror ratio error sigma", figure(values, "charge_ratio_sigma", MC)[0],
+         hand.pelgrom_ratio_sigma_pct("pfet_01v8", 2.0, 2.0, 4, 12, charge_gm_id), "%",
+         f"Pelgrom, vth0 only, gm/Id {charge_gm_id:.1f} /V"),
+    ]
+
+
+def judge(rows):
+    problems = []
+    for what, simulated, expected, _, _ in rows:
+        if not expected > 0:
+            problems.append(f"{what}: hand value {expected} is not positive")
+            continue
+        ratio = simulated / expected
+        if not BAND[0] <= ratio <= BAND[1]:
+            problems.append(f"{what}: simulated {simulated:.4g} over hand {expected:.4g} is {ratio:.2f}, "
+                            f"outside {BAND[0]} to {BAND[1]}")
+    return problems
+
+
+# TABLES
+def number(value):
+    return f"{value:.3g}"
+
+
+def tables(values, rows):
+    corners = ["tt", "ss_cold", "ff_hot"]
+    lines = [BEGIN, "", f"Figures from `{SOURCE}` on the extracted netlists.", ""]
+    lines += ["| Mirror | Ratio error sigma, tt, 30 seeds (%) | " + " | ".join(f"Systematic error, {c} (%)" for c in corners) + " |",
+              "| --- | --- | " + " | ".join("---" for _ in corners) + " |"]
+    for label, prefix in (("mirror_nfet_sink (1:30)", "sink"), ("mirror_pfet_charge (1:3)", "charge")):
+        cells = [number(figure(values, f"{prefix}_ratio_sigma", MC)[0])]
+        cells += [number(figure(values, f"{prefix}_ratio_error", c)[0]) for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "| Figure | Simulated | Hand | Unit | Ratio | Hand formula |", "| --- | --- | --- | --- | --- | --- |"]
+    for what, simulated, expected, unit, formula in rows:
+        lines.append(f"| {what} | {number(simulated)} | {number(expected)} | {unit} | "
+                     f"{simulated / expected:.2f} | {formula} |")
+    lines += ["", END]
+    return "\n".join(lines)
+
+
+def splice(document, block):
+    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
+        raise InputError("the document needs exactly one figures block")
+    head = document[:document.index(BEGIN)]
+    tail = document[document.index(END) + len(END):]
+    return head + block + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="clampedramp.datasheet")
+    parser.add_argument("values")
+    parser.add_argument("--doc", help="rewrite the figures block of this document")
+    args = parser.parse_args(argv)
+    try:
+        values = read_values(args.values)
+        rows = comparisons(values)
+        problems = judge(rows)
+        block = tables(values, rows)
+        if args.doc and not problems:
+            with open(args.doc, encoding="utf-8") as stream:
+                document = stream.read()
+            with open(args.doc, "w", encoding="utf-8") as stream:
+                stream.write(splice(document, block))
+    except (InputError, ValueError) as error:
+        problems = [str(error)]
+    for problem in problems:
+        print(problem)
+    print("HAND FAIL" if problems else "HAND PASS")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+import math
+
+import pytest
+
+from clampedramp import datasheet, hand
+
+MC = "tt, sigma of 30 samples"
+
+
+def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, extra=""):
+    lines = ["row,where,value,unit,netlist",
+             f'sink_ratio_sigma,"{MC}",{sink_sigma},%,layout',
+             f'charge_ratio_sigma,"{MC}",{charge_sigma},%,layout',
+             f"sink_ref_gm_id,tt,{sink_gm_id},1/V,layout",
+             f"charge_ref_gm_id,tt,{charge_gm_id},1/V,layout"]
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        lines.append(f"sink_ratio_error,{corner},3.1,%,layout")
+        lines.append(f"charge_ratio_error,{corner},-0.4,%,layout")
+    return "\n".join(lines) + "\n" + extra
+
+
+def run(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return datasheet.main([str(path)])
+
+
+def sink_hand(gm_id=19.4):
+    return hand.pelgrom_ratio_sigma_pct("nfet_01v8", 2.0, 2.0, 2, 60, gm_id)
+
+
+def test_clean_values_pass(tmp_path):
+    assert run(tmp_path, values_text()) == 0
+
+
+@pytest.mark.parametrize("ratio, verdict", [(1.49, 0), (1.51, 1), (0.68, 0), (0.66, 1)])
+def test_band_edges(tmp_path, ratio, verdict):
+    assert run(tmp_path, values_text(sink_sigma=ratio * sink_hand())) == verdict
+
+
+def test_one_bad_row_fails_in_either_place(tmp_path):
+    charge_hand = hand.pelgrom_ratio_sigma_pct("pfet_01v8", 2.0, 2.0, 4, 12, 14.9)
+    assert run(tmp_path, values_text(sink_sigma=3 * sink_hand(), charge_sigma=charge_hand)) == 1
+    assert run(tmp_path, values_text(sink_sigma=sink_hand(), charge_sigma=3 * charge_hand)) == 1
+
+
+def test_missing_row_fails(tmp_path):
+    text = "\n".join(line for line in values_text().splitlines() if not line.startswith("charge_ref_gm_id"))
+    assert run(tmp_path, text) == 1
+
+
+def test_repeated_row_fails(tmp_path):
+    assert run(tmp_path, values_text(extra="sink_ref_gm_id,tt,19.4,1/V,layout\n")) == 1
+
+
+def test_garbled_value_fails(tmp_path):
+    assert run(tmp_path, values_text(sink_gm_id="nan-ish")) == 1
+
+
+def test_zero_gm_id_fails(tmp_path):
+    assert run(tmp_path, values_text(sink_gm_id=0)) == 1
+
+
+def test_schematic_figure_fails(tmp_path):
+    text = values_text().replace("sink_ref_gm_id,tt,19.4,1/V,layout", "sink_ref_gm_id,tt,19.4,1/V,schematic")
+    assert run(tmp_path, text) == 1
+
+
+def test_wrong_columns_fail(tmp_path):
+    assert run(tmp_path, "name,value\nsink,1\n") == 1
+
+
+def test_missing_and_binary_files_fail(tmp_path):
+    assert datasheet.main([str(tmp_path / "absent.csv")]) == 1
+    binary = tmp_path / "binary.csv"
+    binary.write_bytes(b"\xff\xfe\xfa")
+    assert datasheet.main([str(binary)]) == 1
+
+
+def test_doc_block_is_rewritten(tmp_path):
+    doc = tmp_path / "doc.md"
+    doc.write_text(f"# Title\n\n{datasheet.BEGIN}\nstale table\n{datasheet.END}\n\nTail.\n")
+    path = tmp_path / "values.csv"
+    path.write_text(values_text())
+    assert datasheet.main([str(path), "--doc", str(doc)]) == 0
+    text = doc.read_text()
+    assert "stale table" not in text and text.startswith("# Title") and text.endswith("Tail.\n")
+    assert "mirror_nfet_sink (1:30)" in text
+
+
+def test_doc_without_block_fails(tmp_path):
+    doc = tmp_path / "doc.md"
+    doc.write_text("# Title\n")
+    path = tmp_path / "values.csv"
+    path.write_text(values_text())
+    assert datasheet.main([str(path), "--doc", str(doc)]) == 1
+
+
+# HAND FORMULAS
+def test_pelgrom_against_a_worked_number():
+    finger = 3.356 / math.sqrt(4.0)
+    expected = 100 * 20.0 * finger * math.sqrt(1 / 2 + 1 / 60) / 1000
+    assert hand.pelgrom_ratio_sigma_pct("nfet_01v8", 2.0, 2.0, 2, 60, 20.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(w=0.0), dict(l=-1.0), dict(fingers_ref=0), dict(gm_id=0.0), dict(gm_id=float("nan")),
+])
+def test_pelgrom_rejects_bad_inputs(arguments):
+    base = dict(device="nfet_01v8", w=2.0, l=2.0, fingers_ref=2, fingers_out=60, gm_id=20.0)
+    base.update(arguments)
+    with pytest.raises(ValueError):
+        hand.pelgrom_ratio_sigma_pct(**base)
