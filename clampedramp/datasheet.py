@@ -8,6 +8,7 @@ import csv
 import sys
 
 from . import hand
+from .moscap import oxide_capacitance
 
 BEGIN = "<!-- BEGIN FIGURES: written by python3 -m clampedramp.datasheet from signoff's spec/values.csv -->"
 END = "<!-- END FIGURES -->"
@@ -61,6 +62,8 @@ def comparisons(values):
     sink_gm_id = figure(values, "sink_ref_gm_id", "tt")[0]
     charge_gm_id = figure(values, "charge_ref_gm_id", "tt")[0]
     return [
+        ("moscap_1p5 capacitance at V_G = 1.2 V, tt", figure(values, "moscap_1p5_cv", "tt vg=1.2")[0],
+         oxide_capacitance(4.0, 4.0, 12) * 1e12, "pF", "Cox W L, toxe 4.148 nm"),
         ("1:30 sink mirror ratio error sigma", figure(values, "sink_ratio_sigma", MC)[0],
          hand.pelgrom_ratio_sigma_pct("nfet_01v8", 2.0, 2.0, 2, 60, sink_gm_id), "%",
          f"Pelgrom, vth0 only, gm/Id {sink_gm_id:.1f} /V"),
@@ -97,6 +100,12 @@ def tables(values, rows):
         cells = [number(figure(values, f"{prefix}_ratio_sigma", MC)[0])]
         cells += [number(figure(values, f"{prefix}_ratio_error", c)[0]) for c in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    voltages = ["0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"]
+    lines += ["", "| V_G (V) | " + " | ".join(f"moscap_1p5, {c} (pF)" for c in corners) + " |",
+              "| --- | " + " | ".join("---" for _ in corners) + " |"]
+    for voltage in voltages:
+        cells = [f"{figure(values, 'moscap_1p5_cv', f'{c} vg={voltage}')[0]:.3f}" for c in corners]
+        lines.append(f"| {voltage} | " + " | ".join(cells) + " |")
     lines += ["", "| Figure | Simulated | Hand | Unit | Ratio | Hand formula |", "| --- | --- | --- | --- | --- | --- |"]
     for what, simulated, expected, unit, formula in rows:
         lines.append(f"| {what} | {number(simulated)} | {number(expected)} | {unit} | "

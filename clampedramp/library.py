@@ -2,6 +2,7 @@
 
 from .fet import fet
 from .mirror import mirror
+from .moscap import moscap
 from .pair import pair
 from .ring import ring_cell
 
@@ -13,6 +14,8 @@ CELLS = {
     "mirror_pfet_charge": (mirror, dict(device="pfet_01v8", w=2.0, l=2.0, ratios=(1, 3))),
     "mirror_nfet_long": (mirror, dict(device="nfet_01v8", w=2.0, l=8.0, ratios=(1, 1))),
     "mirror_pfet_min": (mirror, dict(device="pfet_01v8", w=0.42, l=0.15, ratios=(1, 1))),
+    "moscap_1p5": (moscap, dict(w=4.0, l=4.0, columns=4, rows=3)),
+    "moscap_small": (moscap, dict(w=0.42, l=0.15, columns=2, rows=1)),
     "ring_ptap": (ring_cell, dict(kind="ptap", width=4.0, height=3.0)),
     "ring_ntap": (ring_cell, dict(kind="ntap", width=4.0, height=3.0)),
 }

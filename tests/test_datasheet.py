@@ -3,11 +3,12 @@ import math
 import pytest
 
 from clampedramp import datasheet, hand
+from clampedramp.moscap import oxide_capacitance
 
 MC = "tt, sigma of 30 samples"
 
 
-def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, extra=""):
+def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, extra=""):
     lines = ["row,where,value,unit,netlist",
              f'sink_ratio_sigma,"{MC}",{sink_sigma},%,layout',
              f'charge_ratio_sigma,"{MC}",{charge_sigma},%,layout',
@@ -16,6 +17,9 @@ def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=
     for corner in ("tt", "ss_cold", "ff_hot"):
         lines.append(f"sink_ratio_error,{corner},3.1,%,layout")
         lines.append(f"charge_ratio_error,{corner},-0.4,%,layout")
+        for voltage in ("0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"):
+            value = moscap if (corner, voltage) == ("tt", "1.2") else 1.4
+            lines.append(f"moscap_1p5_cv,{corner} vg={voltage},{value},pF,layout")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -36,6 +40,12 @@ def test_clean_values_pass(tmp_path):
 @pytest.mark.parametrize("ratio, verdict", [(1.49, 0), (1.51, 1), (0.68, 0), (0.66, 1)])
 def test_band_edges(tmp_path, ratio, verdict):
     assert run(tmp_path, values_text(sink_sigma=ratio * sink_hand())) == verdict
+
+
+@pytest.mark.parametrize("ratio, verdict", [(1.49, 0), (1.51, 1), (0.66, 1)])
+def test_moscap_band_edges(tmp_path, ratio, verdict):
+    hand_pf = oxide_capacitance(4.0, 4.0, 12) * 1e12
+    assert run(tmp_path, values_text(moscap=ratio * hand_pf)) == verdict
 
 
 def test_one_bad_row_fails_in_either_place(tmp_path):

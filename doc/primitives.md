@@ -19,6 +19,26 @@ The ramp uses the 1:30 sink for I_DCH and the 1:3 source for I_CH, both from I_R
 
 The hand value is Pelgrom's law with the kit's vth0 mismatch slope (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 in the kit's mismatch corner files), each finger varying on its own, multiplied by the reference's gm/Id. The bench finds gm/Id from a second operating point at 2% more reference current. The kit also varies voff of nfet_01v8, which adds in weak inversion, so the NMOS figure lies above the vth0-only estimate.
 
+## MOS capacitor array
+
+`moscap()` draws rows by columns of nfet_01v8 gates of W x L between G (the top plate) and VSS. Source, drain and body are all on VSS, and the array sits in a p-tap ring on VSS. The units of a row share diffusion, the gate buses of the rows are joined by met1 risers, and each row's VSS bus is strapped to the ring. LVS keeps these devices, because their gate is a net of its own, and compares their summed W. An array whose narrower side would put its middle more than 15 um from the ring (lu.2) is refused.
+
+| Port | Role |
+| --- | --- |
+| G | top plate, the gate of every unit |
+| VSS | source, drain, body and ring |
+
+| Cell | Unit W x L (um) | Array | Outline (um) |
+| --- | --- | --- | --- |
+| moscap_1p5 | 4 x 4 | 4 columns by 3 rows | 19.96 x 21.13 |
+| moscap_small | 0.42 x 0.15 | 2 columns by 1 row | 3.06 x 4.31 |
+
+`moscap_1p5` is C_HMOS and C_LMOS of the ramp, biased in inversion at 0.9 V to 1.2 V. The bench (benches/moscap_cv.sp) measures the small-signal capacitance from G to VSS at 100 kHz with the gate held at V_G. From 0.9 V to 1.2 V the capacitance stays within 3% of 1.5 pF at all three corners. At 0.6 V, about 60 mV above the threshold of a unit, it is 13% to 20% lower than at 1.2 V.
+
+The hand value is Cox W L with toxe = 4.148 nm, the value of every bin of the kit's nfet_01v8 model, which gives 8.32 fF/um2. The inversion-layer capacitance (the model's charge centroid) takes about 8% of it, and overlap and wiring add back about 3%. For `moscap_small` the overlap and wiring are as large as the gate itself, so the oxide estimate does not apply there and is not held.
+
+## Figures
+
 <!-- BEGIN FIGURES: written by python3 -m clampedramp.datasheet from signoff's spec/values.csv -->
 
 Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
@@ -28,8 +48,20 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | mirror_nfet_sink (1:30) | 2.64 | 3.16 | 2.88 | 3.45 |
 | mirror_pfet_charge (1:3) | 2.01 | -0.414 | -0.571 | -0.189 |
 
+| V_G (V) | moscap_1p5, tt (pF) | moscap_1p5, ss_cold (pF) | moscap_1p5, ff_hot (pF) |
+| --- | --- | --- | --- |
+| 0.6 | 1.273 | 1.214 | 1.307 |
+| 0.7 | 1.375 | 1.365 | 1.377 |
+| 0.8 | 1.434 | 1.442 | 1.423 |
+| 0.9 | 1.468 | 1.479 | 1.454 |
+| 1.0 | 1.490 | 1.500 | 1.476 |
+| 1.1 | 1.504 | 1.513 | 1.491 |
+| 1.2 | 1.514 | 1.522 | 1.502 |
+| 1.3 | 1.522 | 1.530 | 1.511 |
+
 | Figure | Simulated | Hand | Unit | Ratio | Hand formula |
 | --- | --- | --- | --- | --- | --- |
+| moscap_1p5 capacitance at V_G = 1.2 V, tt | 1.51 | 1.6 | pF | 0.95 | Cox W L, toxe 4.148 nm |
 | 1:30 sink mirror ratio error sigma | 2.64 | 2.34 | % | 1.13 | Pelgrom, vth0 only, gm/Id 19.4 /V |
 | 1:3 charge mirror ratio error sigma | 2.01 | 2.52 | % | 0.80 | Pelgrom, vth0 only, gm/Id 14.9 /V |
 
