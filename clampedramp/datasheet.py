@@ -9,6 +9,7 @@ import sys
 
 from . import hand
 from .moscap import oxide_capacitance
+from .switch import ron_hand
 
 BEGIN = "<!-- BEGIN FIGURES: written by python3 -m clampedramp.datasheet from signoff's spec/values.csv -->"
 END = "<!-- END FIGURES -->"
@@ -62,6 +63,12 @@ def comparisons(values):
     sink_gm_id = figure(values, "sink_ref_gm_id", "tt")[0]
     charge_gm_id = figure(values, "charge_ref_gm_id", "tt")[0]
     return [
+        ("switch_nfet_sampler on-resistance at 0.9 V, tt", figure(values, "ron_sampler_0v9_tt", "tt vin=0.9")[0],
+         ron_hand("nfet", 3.0, 0.15, 0.9, fingers=4, corrected=True) / 1000, "kOhm",
+         "BSIM4 effective overdrive and mobility, kit Vth"),
+        ("switch_tg_hold on-resistance at 1.2 V, tt", figure(values, "ron_hold_1v2_tt", "tt vin=1.2")[0],
+         ron_hand("tg", 2.0, 0.15, 1.2, fingers=2, corrected=True) / 1000, "kOhm",
+         "BSIM4 effective overdrive and mobility, kit Vth"),
         ("moscap_1p5 capacitance at V_G = 1.2 V, tt", figure(values, "moscap_1p5_cv", "tt vg=1.2")[0],
          oxide_capacitance(4.0, 4.0, 12) * 1e12, "pF", "Cox W L, toxe 4.148 nm"),
         ("1:30 sink mirror ratio error sigma", figure(values, "sink_ratio_sigma", MC)[0],
@@ -88,6 +95,8 @@ def judge(rows):
 
 # TABLES
 def number(value):
+    if abs(value) >= 1000:
+        return f"{value:,.0f}"
     return f"{value:.3g}"
 
 
@@ -100,13 +109,19 @@ def tables(values, rows):
         cells = [number(figure(values, f"{prefix}_ratio_sigma", MC)[0])]
         cells += [number(figure(values, f"{prefix}_ratio_error", c)[0]) for c in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "| Switch | V_IN (V) | tt (kOhm) | ss_cold (kOhm) |", "| --- | --- | --- | --- |"]
+    for label, prefix in (("switch_nfet_sampler", "sampler"), ("switch_tg_hold", "hold")):
+        for code, voltage in (("0v9", "0.9"), ("1v2", "1.2")):
+            cells = [number(figure(values, f"ron_{prefix}_{code}_{c}", f"{c} vin={voltage}")[0]) for c in ("tt", "ss_cold")]
+            lines.append(f"| {label} | {voltage} | " + " | ".join(cells) + " |")
+
     voltages = ["0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"]
     lines += ["", "| V_G (V) | " + " | ".join(f"moscap_1p5, {c} (pF)" for c in corners) + " |",
               "| --- | " + " | ".join("---" for _ in corners) + " |"]
     for voltage in voltages:
         cells = [f"{figure(values, 'moscap_1p5_cv', f'{c} vg={voltage}')[0]:.3f}" for c in corners]
         lines.append(f"| {voltage} | " + " | ".join(cells) + " |")
-    lines += ["", "| Figure | Simulated | Hand | Unit | Ratio | Hand formula |", "| --- | --- | --- | --- | --- | --- |"]
+    lines += ["", "| Figure | Simulated | Hand | Unit | Simulated / hand | Hand formula |", "| --- | --- | --- | --- | --- | --- |"]
     for what, simulated, expected, unit, formula in rows:
         lines.append(f"| {what} | {number(simulated)} | {number(expected)} | {unit} | "
                      f"{simulated / expected:.2f} | {formula} |")

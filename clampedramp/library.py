@@ -5,6 +5,7 @@ from .mirror import mirror
 from .moscap import moscap
 from .pair import pair
 from .ring import ring_cell
+from .switch import switch
 
 CELLS = {
     "pair_nfet_abba": (pair, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4, style="abba")),
@@ -16,6 +17,9 @@ CELLS = {
     "mirror_pfet_min": (mirror, dict(device="pfet_01v8", w=0.42, l=0.15, ratios=(1, 1))),
     "moscap_1p5": (moscap, dict(w=4.0, l=4.0, columns=4, rows=3)),
     "moscap_small": (moscap, dict(w=0.42, l=0.15, columns=2, rows=1)),
+    "switch_nfet_sampler": (switch, dict(kind="nfet", w=3.0, l=0.15, fingers=4)),
+    "switch_tg_hold": (switch, dict(kind="tg", w=2.0, l=0.15, fingers=2)),
+    "switch_pfet_wide": (switch, dict(kind="pfet", w=6.0, l=0.5, fingers=8)),
     "ring_ptap": (ring_cell, dict(kind="ptap", width=4.0, height=3.0)),
     "ring_ntap": (ring_cell, dict(kind="ntap", width=4.0, height=3.0)),
 }

@@ -163,5 +163,39 @@ Findings
        not as a simulated figure.
      - ``review:M9``
 
+Later findings
+--------------
+
+The characterisation of the sampling switch turned up two faults of the plan
+that the review did not list. They stay open until the plan is changed and
+reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 32 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A bootstrapped sampler holds its gate about VDD above RAMP, so at a
+       1.2 V peak the gate of a 1.8 V nfet_01v8 sits near 3.0 V against its
+       body, above the device's rating. Signoff does not judge voltages across
+       devices.
+     - serious
+     - Open. A thick-oxide sampler or a bootstrap referred to a lower rail are
+       the candidates.
+     - ``review:N1``
+   * - N2
+     - The extracted switch_tg_hold has 3.2 fF from IN to OUT while it is off,
+       3% of a 0.1 pF hold capacitor, so the RAMP swing on C_HS couples into
+       the held sample.
+     - minor
+     - Open. The settle bench will show the effect on the held sample before
+       the layout is changed.
+     - ``review:N2``
+
 Each entry in the Covered by column is a pending row that CI prints until its
 test or run exists, and the row is then replaced by the name of the test.

@@ -4,11 +4,12 @@ import pytest
 
 from clampedramp import datasheet, hand
 from clampedramp.moscap import oxide_capacitance
+from clampedramp.switch import ron_hand
 
 MC = "tt, sigma of 30 samples"
 
 
-def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, extra=""):
+def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, sampler=0.76, hold=2.26, extra=""):
     lines = ["row,where,value,unit,netlist",
              f'sink_ratio_sigma,"{MC}",{sink_sigma},%,layout',
              f'charge_ratio_sigma,"{MC}",{charge_sigma},%,layout',
@@ -20,6 +21,11 @@ def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=
         for voltage in ("0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"):
             value = moscap if (corner, voltage) == ("tt", "1.2") else 1.4
             lines.append(f"moscap_1p5_cv,{corner} vg={voltage},{value},pF,layout")
+    for prefix in ("sampler", "hold"):
+        for code, voltage in (("0v9", "0.9"), ("1v2", "1.2")):
+            for corner in ("tt", "ss_cold"):
+                value = {("sampler", "0v9", "tt"): sampler, ("hold", "1v2", "tt"): hold}.get((prefix, code, corner), 5.0)
+                lines.append(f"ron_{prefix}_{code}_{corner},{corner} vin={voltage},{value},kOhm,layout")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -46,6 +52,12 @@ def test_band_edges(tmp_path, ratio, verdict):
 def test_moscap_band_edges(tmp_path, ratio, verdict):
     hand_pf = oxide_capacitance(4.0, 4.0, 12) * 1e12
     assert run(tmp_path, values_text(moscap=ratio * hand_pf)) == verdict
+
+
+@pytest.mark.parametrize("ratio, verdict", [(1.49, 0), (1.51, 1), (0.68, 0), (0.66, 1)])
+def test_switch_band_edges(tmp_path, ratio, verdict):
+    hand_kohm = ron_hand("tg", 2.0, 0.15, 1.2, fingers=2, corrected=True) / 1000
+    assert run(tmp_path, values_text(hold=ratio * hand_kohm)) == verdict
 
 
 def test_one_bad_row_fails_in_either_place(tmp_path):

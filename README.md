@@ -30,6 +30,9 @@ is on the pending list, which is not a sign-off.
 | --- | --- | --- |
 | FET | `fet()` | nfet_01v8 or pfet_01v8 fingers with shared diffusion, full contact rows, gate bars |
 | Differential pair | `pair()` | ABBA in one row or a two by two cross quad, one dummy at each row end |
+| Current mirror | `mirror()` | unit finger pairs interdigitated by ratio about the row centre, a dummy at each end |
+| Sampling switch | `switch()` | NMOS, PMOS or transmission gate, a half-size dummy on each side driven by the inverted phase |
+| MOS capacitor array | `moscap()` | nfet_01v8 units in rows and columns, source, drain and body on VSS |
 | Guard rings | `ring_cell()`, `wrap()` | p-tap ring for NMOS, n-tap ring in n-well for PMOS |
 
 Transistor primitives are placed in their guard ring unless `ring=False` is
@@ -40,17 +43,29 @@ the kit's periphery rules.
 The pair has the ports D1, D2, G1, G2, S and B. Device A (D1, G1) and device B
 (D2, G2) are each split into two units of an even finger count, so the finger
 count of each device must be a multiple of 4. The dummies have their gate and
-outer diffusion on the ring net B.
+outer diffusion on the ring net B. The other primitives, their ports and their
+characterisation are described in doc/primitives.md.
 
 ## Signed-off cells
 
-| Cell | Device | W x L per finger (um) | Fingers per device | Style |
-| --- | --- | --- | --- | --- |
-| pair_nfet_abba | nfet_01v8 | 1 x 0.15 | 4 | ABBA |
-| pair_nfet_quad_gm | nfet_01v8 | 4 x 2 | 4 (32 um2) | cross quad |
-| pair_pfet_abba | pfet_01v8 | 2 x 0.5 | 4 | ABBA |
-| ring_ptap | p-tap ring | 4 x 3 inside | | |
-| ring_ntap | n-tap ring | 4 x 3 inside | | |
+The cells are listed in `clampedramp/library.py` with their arguments.
+
+| Cell | Primitive | Size |
+| --- | --- | --- |
+| pair_nfet_abba | pair, ABBA | nfet 1 x 0.15 um, 4 fingers per device |
+| pair_nfet_quad_gm | pair, cross quad | nfet 4 x 2 um, 4 fingers per device (32 um2, the Gm input pair) |
+| pair_pfet_abba | pair, ABBA | pfet 2 x 0.5 um, 4 fingers per device |
+| mirror_nfet_sink | mirror 1:30 | nfet 2 x 2 um units, the discharge sink |
+| mirror_pfet_charge | mirror 1:3 | pfet 2 x 2 um units, the charge source |
+| mirror_nfet_long | mirror 1:1 | nfet 2 x 8 um units |
+| mirror_pfet_min | mirror 1:1 | pfet 0.42 x 0.15 um units |
+| moscap_1p5 | MOS capacitor | 12 units of 4 x 4 um, about 1.5 pF |
+| moscap_small | MOS capacitor | 2 units of 0.42 x 0.15 um |
+| switch_nfet_sampler | switch, NMOS | W = 12 um, L = 0.15 um, the valley sampler |
+| switch_tg_hold | switch, transmission gate | 4/0.15 in each half, the hold switch |
+| switch_pfet_wide | switch, PMOS | W = 48 um, L = 0.5 um |
+| ring_ptap | p-tap ring | 4 x 3 um inside |
+| ring_ntap | n-tap ring | 4 x 3 um inside |
 
 The configurations are `signoff/primitives.toml` and `signoff/ramp.toml`. Each
 includes the locked limits file of its name.
@@ -61,6 +76,7 @@ includes the locked limits file of its name.
 | --- | --- |
 | `make check-rings CELL=name` | every MOS gate of the cell lies inside a closed ring of the right tap type |
 | `make check-ring-ports CELL=name` | a device-free ring cell extracts to exactly its schematic ports and no device |
+| `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
 
 The guard ring is not a design rule, so neither the kit's DRC deck nor LVS
 can see a missing ring. The ring check reads the GDS with klayout.db. The port

@@ -37,6 +37,76 @@ The hand value is Pelgrom's law with the kit's vth0 mismatch slope (3.356 mV um 
 
 The hand value is Cox W L with toxe = 4.148 nm, the value of every bin of the kit's nfet_01v8 model, which gives 8.32 fF/um2. The inversion-layer capacitance (the model's charge centroid) takes about 8% of it, and overlap and wiring add back about 3%. For `moscap_small` the overlap and wiring are as large as the gate itself, so the oxide estimate does not apply there and is not held.
 
+## Sampling switch
+
+`switch(name, kind, w, l, fingers, w_p, ring)` draws a switch between IN and
+OUT with a dummy of half its gate area on each side. The switch has `fingers`
+fingers of width `w`, and each dummy is a diffusion island of its own with
+`fingers / 2` fingers of the same W and L. The IN dummy has both diffusions on
+IN and the OUT dummy both on OUT, and their gates take the inverted phase. The
+finger count must be even. A transmission gate puts its NMOS and PMOS halves
+in rings of their own, side by side, and joins IN, OUT, PHI and PHIB on met2
+across both rings. `w_p` sets the PMOS finger width of a tg and defaults to `w`.
+
+| Kind | Switch gate | Dummy gate | Ring | Ports |
+| --- | --- | --- | --- | --- |
+| nfet | PHI | PHIB | p-tap on VSS | IN OUT PHI PHIB VSS |
+| pfet | PHIB | PHI | n-tap in n-well on VDD | IN OUT PHI PHIB VDD |
+| tg | PHI (NMOS), PHIB (PMOS) | PHIB (NMOS), PHI (PMOS) | one of each | IN OUT PHI PHIB VDD VSS |
+
+| Cell | Kind | W x L per finger (um) | Switch fingers | Use |
+| --- | --- | --- | --- | --- |
+| switch_nfet_sampler | nfet | 3 x 0.15 | 4 (W = 12 um) | valley sampler |
+| switch_tg_hold | tg | 2 x 0.15 in each half | 2 (W = 4 um each) | hold switch |
+| switch_pfet_wide | pfet | 6 x 0.5 | 8 (W = 48 um) | the wide end of the range |
+
+The benches `benches/switch_ron.sp` and `benches/switch_ron_tg.sp` hold the
+switch on with PHI at VDD and PHIB at 0, put IN at vin and force a current
+into OUT. A first pass at 100 nA sets the current for about 1 mV across the
+switch, so that a switch that is nearly off is also measured at small VDS. The
+sampler's stretch rows ask for at most 1 kOhm, which with 0.1 pF is a 0.1 ns
+time constant, ten of them in a 1 ns sampling window. The hold rows ask for at
+most 10 kOhm, because the hold switch shares 0.1 pF onto 0.1 pF (0.05 pF in
+series) within the 10 ns discharge phase.
+
+Only the sampler at 0.9 V at tt meets 1 kOhm. With its gate at VDD, the NMOS
+source at 0.9 V raises the threshold to 0.857 V by the body effect, which
+leaves 43 mV of overdrive, and at 1.2 V the NMOS is off. In the tg at 0.9 V the
+PMOS is 15 mV below its threshold of 0.915 V. Both results agree with the
+design review's case for bootstrapped gates on S_HS and S_LS (DR6).
+
+The hand values come from `ron_hand()` in `clampedramp/switch.py`. The
+thresholds are ngspice's vth of one finger at the bench's bias at tt
+(`VTH_TT`), from `signoff sim signoff/primitives.toml switch_vth --schematic
+--corner tt --at vin=0.9` and the same at vin=1.2. Mobility and oxide thickness
+come from u0 and toxe of the kit's bins nshort_model.32 and pshort_model.32,
+binned at the finger's Leff and Weff. The square law
+`1 / (u0 Cox W/L (VGS - Vth))` reads 73% high for the sampler at 0.9 V and
+more than twice the simulated value for the hold switch, and not because
+of velocity saturation, which plays no part at a VDS of 1 mV. The overdrive is
+about one n kT/q, so the channel is in moderate inversion and carries 42% more
+charge than `Cox (VGS - Vth)`. The effective channel (lint, wint) is also 17%
+wider for its length than drawn. The corrected formula,
+`ron_moderate_inversion()`, uses BSIM4's effective overdrive
+
+    Vgsteff = n phit ln(1 + exp(Vgst / (2 n phit)))
+              / (1/2 + n Cox sqrt(2 phis / (q eps_si Ndep)) exp(-(Vgst/2 - voff') / (n phit)))
+    n = 1 + nfactor eps_si / (Xdep Cox)
+
+with the model's mobility `u0 / (1 + (ua + uc Vbs) E + ub E^2)` at
+`E = (Vgsteff + 2 Vth) / toxe`, and the series resistance of rdsw and the
+diffusion in each finger:
+
+    Ron = 1 / sum over fingers of 1 / (Leff / (Weff mu Cox Vgsteff) + rdsw / Weff + 2 rsh 0.14 / W)
+
+The mobility term matters most for the PMOS. The bin's negative ua makes the
+mobility there 3 times u0, and for the NMOS 1.2 times u0. The corrected values
+stay 4% to 20% below the simulation. We have not traced the remainder. The
+formula leaves out BSIM4's charge-centroid oxide capacitance, which would
+lower the channel charge and raise the hand value in that direction.
+
+The corrected formula is the one held in the figures below.
+
 ## Figures
 
 <!-- BEGIN FIGURES: written by python3 -m clampedramp.datasheet from signoff's spec/values.csv -->
@@ -47,6 +117,13 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | --- | --- | --- | --- | --- |
 | mirror_nfet_sink (1:30) | 2.64 | 3.16 | 2.88 | 3.45 |
 | mirror_pfet_charge (1:3) | 2.01 | -0.414 | -0.571 | -0.189 |
+
+| Switch | V_IN (V) | tt (kOhm) | ss_cold (kOhm) |
+| --- | --- | --- | --- |
+| switch_nfet_sampler | 0.9 | 0.76 | 2.5 |
+| switch_nfet_sampler | 1.2 | 945 | 97,235 |
+| switch_tg_hold | 0.9 | 2.19 | 8.44 |
+| switch_tg_hold | 1.2 | 2.26 | 4.45 |
 
 | V_G (V) | moscap_1p5, tt (pF) | moscap_1p5, ss_cold (pF) | moscap_1p5, ff_hot (pF) |
 | --- | --- | --- | --- |
@@ -59,8 +136,10 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | 1.2 | 1.514 | 1.522 | 1.502 |
 | 1.3 | 1.522 | 1.530 | 1.511 |
 
-| Figure | Simulated | Hand | Unit | Ratio | Hand formula |
+| Figure | Simulated | Hand | Unit | Simulated / hand | Hand formula |
 | --- | --- | --- | --- | --- | --- |
+| switch_nfet_sampler on-resistance at 0.9 V, tt | 0.76 | 0.665 | kOhm | 1.14 | BSIM4 effective overdrive and mobility, kit Vth |
+| switch_tg_hold on-resistance at 1.2 V, tt | 2.26 | 2.18 | kOhm | 1.04 | BSIM4 effective overdrive and mobility, kit Vth |
 | moscap_1p5 capacitance at V_G = 1.2 V, tt | 1.51 | 1.6 | pF | 0.95 | Cox W L, toxe 4.148 nm |
 | 1:30 sink mirror ratio error sigma | 2.64 | 2.34 | % | 1.13 | Pelgrom, vth0 only, gm/Id 19.4 /V |
 | 1:3 charge mirror ratio error sigma | 2.01 | 2.52 | % | 0.80 | Pelgrom, vth0 only, gm/Id 14.9 /V |
