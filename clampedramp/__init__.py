@@ -1,7 +1,10 @@
 """Parameterised sky130A analog layout primitives."""
 
 from .fet import fet
+from .mirror import mirror
+from .moscap import moscap
 from .pair import pair
 from .ring import ring_cell, wrap
+from .switch import switch
 
-__all__ = ["fet", "pair", "ring_cell", "wrap"]
+__all__ = ["fet", "mirror", "moscap", "pair", "ring_cell", "switch", "wrap"]
