@@ -166,9 +166,8 @@ Findings
 Later findings
 --------------
 
-The characterisation of the sampling switch turned up two faults of the plan
-that the review did not list. They stay open until the plan is changed and
-reviewed again.
+The characterisation of the sampling switch turned up two points that the
+review did not list. They stay open until their runs exist.
 
 .. list-table::
    :header-rows: 1
@@ -181,12 +180,15 @@ reviewed again.
      - Covered by
    * - N1
      - A bootstrapped sampler holds its gate about VDD above RAMP, so at a
-       1.2 V peak the gate of a 1.8 V nfet_01v8 sits near 3.0 V against its
-       body, above the device's rating. Signoff does not judge voltages across
-       devices.
-     - serious
-     - Open. A thick-oxide sampler or a bootstrap referred to a lower rail are
-       the candidates.
+       1.2 V peak the gate of the 1.8 V sampler sits near 3.0 V. The oxide
+       itself sees only VDD while the channel is on, but the boost capacitor's
+       switches and any well tied to the boosted node must also keep every
+       pair of terminals within the 1.8 V rating, and signoff does not judge
+       voltages across devices.
+     - minor
+     - The settle bench is to print the largest voltage across each pair of
+       terminals of every device in the bootstrap circuits, with a row that
+       holds it to the rating.
      - ``review:N1``
    * - N2
      - The extracted switch_tg_hold has 3.2 fF from IN to OUT while it is off,
