@@ -4,9 +4,10 @@ PY := $(VENV)/bin/python
 BUILD := build
 CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/primitives.toml | tr -d '",')
 RING_CELLS := ring_ptap ring_ntap
+RESISTOR_CELLS := $(filter res_%,$(CELLS))
 TRANSISTOR_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
 
-.PHONY: all setup gds test unit signoff hand doc check-rings check-ring-ports rings ring-ports clean
+.PHONY: all setup gds test unit signoff hand doc check-rings check-ring-ports check-resistors rings ring-ports resistors clean
 
 all: setup gds
 
@@ -23,7 +24,7 @@ gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
 
 # TESTS
-test: unit rings ring-ports signoff hand
+test: unit rings ring-ports resistors signoff hand
 
 unit: setup
 	$(PY) -m pytest -q
@@ -33,6 +34,9 @@ rings: gds
 
 ring-ports: gds
 	@for cell in $(RING_CELLS); do $(MAKE) --no-print-directory check-ring-ports CELL=$$cell || exit 1; done
+
+resistors: gds
+	@for cell in $(RESISTOR_CELLS); do $(MAKE) --no-print-directory check-resistors CELL=$$cell || exit 1; done
 
 signoff: gds
 	signoff run signoff/primitives.toml
@@ -56,6 +60,11 @@ check-ring-ports:
 	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
 	signoff extract signoff/primitives.toml $(CELL)
 	$(PY) -m clampedramp.checks.ports $(BUILD)/spice/$(CELL).spice $(BUILD)/extracted/$(CELL).spice
+
+check-resistors:
+	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
+	signoff extract signoff/primitives.toml $(CELL)
+	$(PY) -m clampedramp.checks.resistors $(BUILD)/spice/$(CELL).spice $(BUILD)/extracted/$(CELL).spice
 
 clean:
 	rm -rf $(BUILD)

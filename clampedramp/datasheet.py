@@ -9,11 +9,13 @@ import sys
 
 from . import hand
 from .moscap import oxide_capacitance
+from .resistor import resistance
 from .switch import ron_hand
 
 BEGIN = "<!-- BEGIN FIGURES: written by python3 -m clampedramp.datasheet from signoff's spec/values.csv -->"
 END = "<!-- END FIGURES -->"
 BAND = (0.67, 1.5)                 # simulated over hand, narrow enough to catch a factor of two
+PASSIVE_BAND = (0.95, 1.05)        # passives against the kit's own model terms
 SOURCE = "signoff run signoff/primitives.toml"
 
 
@@ -58,8 +60,30 @@ def figure(values, row, where):
 MC = "tt, sigma of 30 samples"
 
 
+RESISTORS = (
+    ("res_rb", "res_rb_r", "0p69", 26.0, 10, "series"),
+    ("res_wide", "res_wide_r", "5p73", 20.0, 4, "parallel"),
+    ("res_min", "res_min_r", "0p35", 0.51, 1, "series"),
+)
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def passive_comparisons(values):
+    rows = []
+    for cell, row, width, length, units, connect in RESISTORS:
+        for corner in CORNERS:
+            rows.append((f"{cell} resistance, {corner}", figure(values, row, corner)[0],
+                         resistance(width, length, units, connect, corner) / 1000, "kOhm",
+                         "sheet and head terms of the kit's model", PASSIVE_BAND))
+    return rows
+
+
 def comparisons(values):
-    """(what, simulated, hand, unit, hand formula) for each kind of figure."""
+    """(what, simulated, hand, unit, hand formula, band) for each kind of figure."""
+    return [row + (BAND,) for row in active_comparisons(values)] + passive_comparisons(values)
+
+
+def active_comparisons(values):
     sink_gm_id = figure(values, "sink_ref_gm_id", "tt")[0]
     charge_gm_id = figure(values, "charge_ref_gm_id", "tt")[0]
     return [
@@ -82,14 +106,14 @@ def comparisons(values):
 
 def judge(rows):
     problems = []
-    for what, simulated, expected, _, _ in rows:
+    for what, simulated, expected, _, _, band in rows:
         if not expected > 0:
             problems.append(f"{what}: hand value {expected} is not positive")
             continue
         ratio = simulated / expected
-        if not BAND[0] <= ratio <= BAND[1]:
-            problems.append(f"{what}: simulated {simulated:.4g} over hand {expected:.4g} is {ratio:.2f}, "
-                            f"outside {BAND[0]} to {BAND[1]}")
+        if not band[0] <= ratio <= band[1]:
+            problems.append(f"{what}: simulated {simulated:.4g} over hand {expected:.4g} is {ratio:.3f}, "
+                            f"outside {band[0]} to {band[1]}")
     return problems
 
 
@@ -115,16 +139,22 @@ def tables(values, rows):
             cells = [number(figure(values, f"ron_{prefix}_{code}_{c}", f"{c} vin={voltage}")[0]) for c in ("tt", "ss_cold")]
             lines.append(f"| {label} | {voltage} | " + " | ".join(cells) + " |")
 
+    lines += ["", "| Resistor | " + " | ".join(f"{c} (kOhm)" for c in corners) + " |",
+              "| --- | " + " | ".join("---" for _ in corners) + " |"]
+    for cell, row, *_ in RESISTORS:
+        lines.append(f"| {cell} | " + " | ".join(number(figure(values, row, c)[0]) for c in corners) + " |")
+
     voltages = ["0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"]
     lines += ["", "| V_G (V) | " + " | ".join(f"moscap_1p5, {c} (pF)" for c in corners) + " |",
               "| --- | " + " | ".join("---" for _ in corners) + " |"]
     for voltage in voltages:
         cells = [f"{figure(values, 'moscap_1p5_cv', f'{c} vg={voltage}')[0]:.3f}" for c in corners]
         lines.append(f"| {voltage} | " + " | ".join(cells) + " |")
-    lines += ["", "| Figure | Simulated | Hand | Unit | Simulated / hand | Hand formula |", "| --- | --- | --- | --- | --- | --- |"]
-    for what, simulated, expected, unit, formula in rows:
+    lines += ["", "| Figure | Simulated | Hand | Unit | Simulated / hand | Band | Hand formula |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
+    for what, simulated, expected, unit, formula, band in rows:
         lines.append(f"| {what} | {number(simulated)} | {number(expected)} | {unit} | "
-                     f"{simulated / expected:.2f} | {formula} |")
+                     f"{simulated / expected:.3f} | {band[0]} to {band[1]} | {formula} |")
     lines += ["", END]
     return "\n".join(lines)
 

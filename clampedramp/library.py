@@ -4,6 +4,7 @@ from .fet import fet
 from .mirror import mirror
 from .moscap import moscap
 from .pair import pair
+from .resistor import resistor
 from .ring import ring_cell
 from .switch import switch
 
@@ -20,6 +21,9 @@ CELLS = {
     "switch_nfet_sampler": (switch, dict(kind="nfet", w=3.0, l=0.15, fingers=4)),
     "switch_tg_hold": (switch, dict(kind="tg", w=2.0, l=0.15, fingers=2)),
     "switch_pfet_wide": (switch, dict(kind="pfet", w=6.0, l=0.5, fingers=8)),
+    "res_rb": (resistor, dict(width="0p69", length=26.0, units=10, connect="series")),
+    "res_wide": (resistor, dict(width="5p73", length=20.0, units=4, connect="parallel")),
+    "res_min": (resistor, dict(width="0p35", length=0.51, units=1, connect="series")),
     "ring_ptap": (ring_cell, dict(kind="ptap", width=4.0, height=3.0)),
     "ring_ntap": (ring_cell, dict(kind="ntap", width=4.0, height=3.0)),
 }

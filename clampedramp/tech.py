@@ -31,6 +31,8 @@ LAYERS = {
     "met3.label": (70, 5),
     "via3": (70, 44),
     "met4": (71, 20),
+    "met4.pin": (71, 16),
+    "met4.label": (71, 5),
     "capm": (89, 44),
     "rpm": (86, 20),
     "urpm": (79, 20),
@@ -100,7 +102,41 @@ RULES = {
     "m3.2": 0.30,         # spacing
     "m3.4": 0.065,        # via2 enclosure
     "m3.6": 0.24,         # area
+    "via3.1": 0.20,       # size
+    "via3.2": 0.20,       # spacing
+    "via3.4": 0.06,       # met3 enclosure
+    "via3.5": 0.09,       # met3 enclosure on two adjacent sides
+    "m4.1": 0.30,         # width
+    "m4.2": 0.30,         # spacing
+    "m4.3": 0.065,        # via3 enclosure
+    "m4.5ab": 0.40,       # spacing to met4 wider than 3 um
+    "capm.1": 1.0,        # width
+    "capm.2a": 0.84,      # spacing
+    "capm.2b": 1.2,       # spacing of separate bottom plates
+    "capm.3": 0.14,       # met3 enclosure
+    "capm.4": 0.14,       # enclosure of via3
+    "capm.5": 0.14,       # spacing to via3
+    "capm.8": 0.14,       # spacing to via2
+    "capm.11": 0.5,       # spacing to unrelated met3; Magic asks 1.34, capm.2b plus capm.3
     "lu.2": 15.0,         # n+ diff to p-tap, latch-up
+    "poly.9": 0.48,       # poly resistor to poly, diff or tap
+    "licon.1b": 0.19,     # licon width in a poly resistor
+    "licon.1c": 2.0,      # licon length in a poly resistor
+    "licon.2c": 0.51,     # slotted licon spacing, long edges facing
+    "rpm.1a": 1.27,       # rpm or urpm width (urpm.1a in the KLayout deck)
+    "rpm.1b": 0.35,       # precision resistor widths
+    "rpm.1c": 0.69,
+    "rpm.1d": 1.41,
+    "rpm.1e": 2.85,
+    "rpm.1f": 5.73,
+    "rpm.1g": 1,          # licons in one terminal of a 0.35 um resistor (a count)
+    "rpm.1h": 1,          # of 0.69 um
+    "rpm.1i": 2,          # of 1.41 um
+    "rpm.1j": 4,          # of 2.85 um
+    "rpm.1k": 8,          # of 5.73 um
+    "rpm.3": 0.20,        # rpm or urpm enclosure of a precision resistor
+    "rpm.4": 0.11,        # psdm enclosure of a precision resistor
+    "rpm.5": 0.095,       # npc enclosure of a precision resistor
 }
 
 # DEVICES

@@ -4,12 +4,14 @@ import pytest
 
 from clampedramp import datasheet, hand
 from clampedramp.moscap import oxide_capacitance
+from clampedramp.resistor import resistance
 from clampedramp.switch import ron_hand
 
 MC = "tt, sigma of 30 samples"
 
 
-def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, sampler=0.76, hold=2.26, extra=""):
+def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, sampler=0.76, hold=2.26, resistor_ratio=1.0,
+                resistor_corner="tt", extra=""):
     lines = ["row,where,value,unit,netlist",
              f'sink_ratio_sigma,"{MC}",{sink_sigma},%,layout',
              f'charge_ratio_sigma,"{MC}",{charge_sigma},%,layout',
@@ -26,6 +28,12 @@ def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=
             for corner in ("tt", "ss_cold"):
                 value = {("sampler", "0v9", "tt"): sampler, ("hold", "1v2", "tt"): hold}.get((prefix, code, corner), 5.0)
                 lines.append(f"ron_{prefix}_{code}_{corner},{corner} vin={voltage},{value},kOhm,layout")
+    for cell, row, width, length, units, connect in datasheet.RESISTORS:
+        for corner in datasheet.CORNERS:
+            value = resistance(width, length, units, connect, corner) / 1000
+            if (cell, corner) == ("res_rb", resistor_corner):
+                value *= resistor_ratio
+            lines.append(f"{row},{corner},{value},kOhm,layout")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -58,6 +66,12 @@ def test_moscap_band_edges(tmp_path, ratio, verdict):
 def test_switch_band_edges(tmp_path, ratio, verdict):
     hand_kohm = ron_hand("tg", 2.0, 0.15, 1.2, fingers=2, corrected=True) / 1000
     assert run(tmp_path, values_text(hold=ratio * hand_kohm)) == verdict
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("ratio, verdict", [(1.049, 0), (1.051, 1), (0.951, 0), (0.949, 1)])
+def test_resistor_band_edges(tmp_path, corner, ratio, verdict):
+    assert run(tmp_path, values_text(resistor_ratio=ratio, resistor_corner=corner)) == verdict
 
 
 def test_one_bad_row_fails_in_either_place(tmp_path):

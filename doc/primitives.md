@@ -107,6 +107,27 @@ lower the channel charge and raise the hand value in that direction.
 
 The corrected formula is the one held in the figures below.
 
+## Poly resistor array
+
+`resistor()` draws straight res_xhigh_po strips of one of the kit's widths (0p35, 0p69, 1p41, 2p85, 5p73) with a body of `length` um between the contact heads. The units are joined through met1 at alternating ends in series, or by a met1 bar at each end in parallel. The dummy strips at each end of the row have both heads tied to the p-tap ring by li, so they sit at the substrate's potential and load neither end. LVS drops them as shorted devices, and the netlist lists them on B because Magic extracts them and the body check counts them. The shortest body is 0.51 um, because Magic's width rule for the resistor falls on the body less 80 nm at each end, and a 0.50 um body fails it.
+
+| Port | Role |
+| --- | --- |
+| R1, R2 | the two ends |
+| B | body, the p-tap ring |
+
+| Cell | Strip | Units | Outline (um) |
+| --- | --- | --- | --- |
+| res_rb | 0p69, 26 um | 10 in series | 15.63 x 32.19 |
+| res_wide | 5p73, 20 um | 4 in parallel | 38.85 x 26.19 |
+| res_min | 0p35, 0.51 um | 1 | 4.08 x 6.70 |
+
+`res_rb` is R_B of the ramp's V/R bias. The benches `benches/resistor_*.sp` apply 10 mV from R1 to R2. The hand value in `clampedramp/resistor.py` uses the terms of the model that signoff simulates, `rsheet (L - 0.0592) / weff` for the body with `weff = W - 0.056` less a crowding term below 0.69 um, plus `188.2 / (weff + 1.41)` for each head. The sheet resistance and the head factor come from the kit's passive corner files (2000, 2300 and 1700 Ohm per square, and 1, 1.125 and 0.875). It is held within 5% of the extracted figure at every corner.
+
+Signoff's lvs merges a series string before it compares sizes, so a string of five 52 um units passes against ten 26 um units, and one unit drawn 1% short moves the merged length by only 0.1%. `make check-resistors CELL=res_rb` holds each extracted body (`signoff extract`) to its schematic within 0.1% or one grid step. The fault `resistor_unit_short` draws one unit 1% short, passes DRC and LVS, and is caught by this check.
+
+The kit's ngspice model of res_xhigh_po applies no temperature coefficient to the body, because ngspice does not apply a model's tc1 and tc2 to a resistor whose value is an expression. `signoff sim signoff/primitives.toml resistor_rb --corner tt --at temp=-40,27,125` gives 820.1, 820.2 and 819.8 kOhm on the extracted netlist. The spread between ss_cold and ff_hot is therefore the sheet corner alone. With the body's tc1 of about -2.5e-3 per K from the model card, R_B would be about 17% higher at -40 C and 22% lower at 125 C, so the ramp's untrimmed frequency will drift in silicon where simulation shows none.
+
 ## Figures
 
 <!-- BEGIN FIGURES: written by python3 -m clampedramp.datasheet from signoff's spec/values.csv -->
@@ -125,6 +146,12 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | switch_tg_hold | 0.9 | 2.19 | 8.44 |
 | switch_tg_hold | 1.2 | 2.26 | 4.45 |
 
+| Resistor | tt (kOhm) | ss_cold (kOhm) | ff_hot (kOhm) |
+| --- | --- | --- | --- |
+| res_rb | 820 | 943 | 697 |
+| res_wide | 1.77 | 2.04 | 1.5 |
+| res_min | 3.55 | 4.07 | 2.99 |
+
 | V_G (V) | moscap_1p5, tt (pF) | moscap_1p5, ss_cold (pF) | moscap_1p5, ff_hot (pF) |
 | --- | --- | --- | --- |
 | 0.6 | 1.273 | 1.214 | 1.307 |
@@ -136,12 +163,21 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | 1.2 | 1.514 | 1.522 | 1.502 |
 | 1.3 | 1.522 | 1.530 | 1.511 |
 
-| Figure | Simulated | Hand | Unit | Simulated / hand | Hand formula |
-| --- | --- | --- | --- | --- | --- |
-| switch_nfet_sampler on-resistance at 0.9 V, tt | 0.76 | 0.665 | kOhm | 1.14 | BSIM4 effective overdrive and mobility, kit Vth |
-| switch_tg_hold on-resistance at 1.2 V, tt | 2.26 | 2.18 | kOhm | 1.04 | BSIM4 effective overdrive and mobility, kit Vth |
-| moscap_1p5 capacitance at V_G = 1.2 V, tt | 1.51 | 1.6 | pF | 0.95 | Cox W L, toxe 4.148 nm |
-| 1:30 sink mirror ratio error sigma | 2.64 | 2.34 | % | 1.13 | Pelgrom, vth0 only, gm/Id 19.4 /V |
-| 1:3 charge mirror ratio error sigma | 2.01 | 2.52 | % | 0.80 | Pelgrom, vth0 only, gm/Id 14.9 /V |
+| Figure | Simulated | Hand | Unit | Simulated / hand | Band | Hand formula |
+| --- | --- | --- | --- | --- | --- | --- |
+| switch_nfet_sampler on-resistance at 0.9 V, tt | 0.76 | 0.665 | kOhm | 1.142 | 0.67 to 1.5 | BSIM4 effective overdrive and mobility, kit Vth |
+| switch_tg_hold on-resistance at 1.2 V, tt | 2.26 | 2.18 | kOhm | 1.040 | 0.67 to 1.5 | BSIM4 effective overdrive and mobility, kit Vth |
+| moscap_1p5 capacitance at V_G = 1.2 V, tt | 1.51 | 1.6 | pF | 0.947 | 0.67 to 1.5 | Cox W L, toxe 4.148 nm |
+| 1:30 sink mirror ratio error sigma | 2.64 | 2.34 | % | 1.130 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 19.4 /V |
+| 1:3 charge mirror ratio error sigma | 2.01 | 2.52 | % | 0.796 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 14.9 /V |
+| res_rb resistance, tt | 820 | 820 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_rb resistance, ss_cold | 943 | 943 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_rb resistance, ff_hot | 697 | 697 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_wide resistance, tt | 1.77 | 1.77 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_wide resistance, ss_cold | 2.04 | 2.04 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_wide resistance, ff_hot | 1.5 | 1.5 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_min resistance, tt | 3.55 | 3.55 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_min resistance, ss_cold | 4.07 | 4.07 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| res_min resistance, ff_hot | 2.99 | 2.99 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
 
 <!-- END FIGURES -->
