@@ -8,6 +8,7 @@ import csv
 import sys
 
 from . import hand
+from .mim import mim_capacitance
 from .moscap import oxide_capacitance
 from .resistor import resistance
 from .switch import ron_hand
@@ -65,7 +66,14 @@ RESISTORS = (
     ("res_wide", "res_wide_r", "5p73", 20.0, 4, "parallel"),
     ("res_min", "res_min_r", "0p35", 0.51, 1, "series"),
 )
+CAPACITORS = (
+    ("mim_0p1", "mim_0p1_c", 2),
+    ("mim_ct", "mim_ct_c", 15),
+    ("mim_large", "mim_large_c", 80),
+)
+MIM_UNIT = 4.85
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CAP_CORNER = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}
 
 
 def passive_comparisons(values):
@@ -75,6 +83,11 @@ def passive_comparisons(values):
             rows.append((f"{cell} resistance, {corner}", figure(values, row, corner)[0],
                          resistance(width, length, units, connect, corner) / 1000, "kOhm",
                          "sheet and head terms of the kit's model", PASSIVE_BAND))
+    for cell, row, units in CAPACITORS:
+        for corner in CORNERS:
+            rows.append((f"{cell} capacitance, {corner}", figure(values, row, corner)[0],
+                         mim_capacitance(MIM_UNIT, MIM_UNIT, units, CAP_CORNER[corner]) * 1e15, "fF",
+                         "area and fringe terms of the kit's model", PASSIVE_BAND))
     return rows
 
 
@@ -142,6 +155,11 @@ def tables(values, rows):
     lines += ["", "| Resistor | " + " | ".join(f"{c} (kOhm)" for c in corners) + " |",
               "| --- | " + " | ".join("---" for _ in corners) + " |"]
     for cell, row, *_ in RESISTORS:
+        lines.append(f"| {cell} | " + " | ".join(number(figure(values, row, c)[0]) for c in corners) + " |")
+
+    lines += ["", "| MIM array | " + " | ".join(f"{c} (fF)" for c in corners) + " |",
+              "| --- | " + " | ".join("---" for _ in corners) + " |"]
+    for cell, row, _ in CAPACITORS:
         lines.append(f"| {cell} | " + " | ".join(number(figure(values, row, c)[0]) for c in corners) + " |")
 
     voltages = ["0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"]

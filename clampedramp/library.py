@@ -1,6 +1,7 @@
 """The signed-off cells of the library and their arguments."""
 
 from .fet import fet
+from .mim import mim
 from .mirror import mirror
 from .moscap import moscap
 from .pair import pair
@@ -21,6 +22,9 @@ CELLS = {
     "switch_nfet_sampler": (switch, dict(kind="nfet", w=3.0, l=0.15, fingers=4)),
     "switch_tg_hold": (switch, dict(kind="tg", w=2.0, l=0.15, fingers=2)),
     "switch_pfet_wide": (switch, dict(kind="pfet", w=6.0, l=0.5, fingers=8)),
+    "mim_0p1": (mim, dict(w=4.85, l=4.85, columns=2, rows=1)),
+    "mim_ct": (mim, dict(w=4.85, l=4.85, columns=5, rows=3)),
+    "mim_large": (mim, dict(w=4.85, l=4.85, columns=10, rows=8)),
     "res_rb": (resistor, dict(width="0p69", length=26.0, units=10, connect="series")),
     "res_wide": (resistor, dict(width="5p73", length=20.0, units=4, connect="parallel")),
     "res_min": (resistor, dict(width="0p35", length=0.51, units=1, connect="series")),

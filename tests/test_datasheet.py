@@ -3,6 +3,7 @@ import math
 import pytest
 
 from clampedramp import datasheet, hand
+from clampedramp.mim import mim_capacitance
 from clampedramp.moscap import oxide_capacitance
 from clampedramp.resistor import resistance
 from clampedramp.switch import ron_hand
@@ -11,7 +12,7 @@ MC = "tt, sigma of 30 samples"
 
 
 def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, sampler=0.76, hold=2.26, resistor_ratio=1.0,
-                resistor_corner="tt", extra=""):
+                resistor_corner="tt", capacitor_ratio=1.03, capacitor_corner="tt", extra=""):
     lines = ["row,where,value,unit,netlist",
              f'sink_ratio_sigma,"{MC}",{sink_sigma},%,layout',
              f'charge_ratio_sigma,"{MC}",{charge_sigma},%,layout',
@@ -34,6 +35,12 @@ def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=
             if (cell, corner) == ("res_rb", resistor_corner):
                 value *= resistor_ratio
             lines.append(f"{row},{corner},{value},kOhm,layout")
+    for cell, row, units in datasheet.CAPACITORS:
+        for corner in datasheet.CORNERS:
+            value = mim_capacitance(4.85, 4.85, units, datasheet.CAP_CORNER[corner]) * 1e15 * 1.03
+            if (cell, corner) == ("mim_ct", capacitor_corner):
+                value *= capacitor_ratio / 1.03
+            lines.append(f"{row},{corner},{value},fF,layout")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -72,6 +79,12 @@ def test_switch_band_edges(tmp_path, ratio, verdict):
 @pytest.mark.parametrize("ratio, verdict", [(1.049, 0), (1.051, 1), (0.951, 0), (0.949, 1)])
 def test_resistor_band_edges(tmp_path, corner, ratio, verdict):
     assert run(tmp_path, values_text(resistor_ratio=ratio, resistor_corner=corner)) == verdict
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("ratio, verdict", [(1.049, 0), (1.051, 1), (0.951, 0), (0.949, 1)])
+def test_capacitor_band_edges(tmp_path, corner, ratio, verdict):
+    assert run(tmp_path, values_text(capacitor_ratio=ratio, capacitor_corner=corner)) == verdict
 
 
 def test_one_bad_row_fails_in_either_place(tmp_path):

@@ -33,6 +33,8 @@ is on the pending list, which is not a sign-off.
 | Current mirror | `mirror()` | unit finger pairs interdigitated by ratio about the row centre, a dummy at each end |
 | Sampling switch | `switch()` | NMOS, PMOS or transmission gate, a half-size dummy on each side driven by the inverted phase |
 | MOS capacitor array | `moscap()` | nfet_01v8 units in rows and columns, source, drain and body on VSS |
+| MIM capacitor array | `mim()` | cap_mim_m3_1 units on one bottom plate with a ring of dummy units, shielded below |
+| Resistor array | `resistor()` | res_xhigh_po strips of the kit's widths in series or parallel, dummy strips at both ends |
 | Guard rings | `ring_cell()`, `wrap()` | p-tap ring for NMOS, n-tap ring in n-well for PMOS |
 
 Transistor primitives are placed in their guard ring unless `ring=False` is
@@ -64,6 +66,12 @@ The cells are listed in `clampedramp/library.py` with their arguments.
 | switch_nfet_sampler | switch, NMOS | W = 12 um, L = 0.15 um, the valley sampler |
 | switch_tg_hold | switch, transmission gate | 4/0.15 in each half, the hold switch |
 | switch_pfet_wide | switch, PMOS | W = 48 um, L = 0.5 um |
+| mim_0p1 | MIM array | 2 units of 4.85 x 4.85 um, about 0.1 pF |
+| mim_ct | MIM array | 15 units, about 0.75 pF, the timing capacitor |
+| mim_large | MIM array | 80 units, about 4 pF |
+| res_rb | resistor | 10 strips of 0p69 x 26 um in series, about 820 kOhm, R_B |
+| res_wide | resistor | 4 strips of 5p73 x 20 um in parallel |
+| res_min | resistor | one 0p35 strip of the shortest body, 0.51 um |
 | ring_ptap | p-tap ring | 4 x 3 um inside |
 | ring_ntap | n-tap ring | 4 x 3 um inside |
 
@@ -76,6 +84,7 @@ includes the locked limits file of its name.
 | --- | --- |
 | `make check-rings CELL=name` | every MOS gate of the cell lies inside a closed ring of the right tap type |
 | `make check-ring-ports CELL=name` | a device-free ring cell extracts to exactly its schematic ports and no device |
+| `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
 
 The guard ring is not a design rule, so neither the kit's DRC deck nor LVS

@@ -107,6 +107,24 @@ lower the channel charge and raise the hand value in that direction.
 
 The corrected formula is the one held in the figures below.
 
+## MIM capacitor array
+
+`mim()` draws columns by rows of sky130_fd_pr__cap_mim_m3_1 units of W x L um on one met3 bottom plate, surrounded by one ring of dummy units at the same 0.84 um pitch (capm.2a). Each top plate is contacted by via3 along its two centre lines, and met4 lines along those centres join the active units to TOP. The units are not covered with met4, because Magic takes met4 over capm for met4 over the bottom plate and would add 6% to each unit. The dummies share the plate, so their top plates are tied to BOT, and LVS drops them as shorted devices. A met2 plane on VSS under the whole plate shields BOT from wiring below, and a p-tap ring on VSS ties the substrate. Unrelated met3 must stay 0.91 um from the plate edge (capm.11 in Magic's rules).
+
+| Port | Role |
+| --- | --- |
+| TOP | top plates of the active units, met4 |
+| BOT | shared bottom plate, met3 |
+| VSS | met2 shield and p-tap ring |
+
+| Cell | Array of active units | Units with dummies | Outline (um) | Use |
+| --- | --- | --- | --- | --- |
+| mim_0p1 | 2 x 1 | 12 | 25.45 x 19.76 | C_HS, C_LS, C_HH and C_LH |
+| mim_ct | 5 x 3 | 35 | 42.52 x 31.14 | the timing capacitor C_T |
+| mim_large | 10 x 8 | 120 | 70.97 x 59.59 | the large end of the range |
+
+All three cells use one unit of 4.85 x 4.85 um, about 0.05 pF, so the timing capacitor and the sampling capacitors match in ratio. The bench drives TOP at 100 kHz and takes the current in BOT's source alone. The hand value, `mim_capacitance()`, is the kit's area and fringe model camimc Wc Lc + cpmimc 2 (Wc + Lc) with Wc = W + m3_dw + tol_m3, read from the kit's rescap files for each corner, and it is held within 5% of the extracted figure. The continuous model that signoff simulates agrees with it within 1% at this unit size. The extracted wiring adds about 1.75 fF per unit from TOP to BOT, about 3.5%, so the comparison has little margin left and a unit much smaller than 4.85 um would fail it. The bottom plate, dummies included, sits over the shield and carries 42 fF (mim_0p1), 112 fF (mim_ct) and 361 fF (mim_large) to VSS, so BOT should go to the low-impedance side of the circuit.
+
 ## Poly resistor array
 
 `resistor()` draws straight res_xhigh_po strips of one of the kit's widths (0p35, 0p69, 1p41, 2p85, 5p73) with a body of `length` um between the contact heads. The units are joined through met1 at alternating ends in series, or by a met1 bar at each end in parallel. The dummy strips at each end of the row have both heads tied to the p-tap ring by li, so they sit at the substrate's potential and load neither end. LVS drops them as shorted devices, and the netlist lists them on B because Magic extracts them and the body check counts them. The shortest body is 0.51 um, because Magic's width rule for the resistor falls on the body less 80 nm at each end, and a 0.50 um body fails it.
@@ -152,6 +170,12 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | res_wide | 1.77 | 2.04 | 1.5 |
 | res_min | 3.55 | 4.07 | 2.99 |
 
+| MIM array | tt (fF) | ss_cold (fF) | ff_hot (fF) |
+| --- | --- | --- | --- |
+| mim_0p1 | 104 | 119 | 89.3 |
+| mim_ct | 776 | 895 | 669 |
+| mim_large | 4,138 | 4,770 | 3,564 |
+
 | V_G (V) | moscap_1p5, tt (pF) | moscap_1p5, ss_cold (pF) | moscap_1p5, ff_hot (pF) |
 | --- | --- | --- | --- |
 | 0.6 | 1.273 | 1.214 | 1.307 |
@@ -179,5 +203,14 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | res_min resistance, tt | 3.55 | 3.55 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
 | res_min resistance, ss_cold | 4.07 | 4.07 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
 | res_min resistance, ff_hot | 2.99 | 2.99 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
+| mim_0p1 capacitance, tt | 104 | 100 | fF | 1.032 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_0p1 capacitance, ss_cold | 119 | 115 | fF | 1.036 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_0p1 capacitance, ff_hot | 89.3 | 85.5 | fF | 1.044 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_ct capacitance, tt | 776 | 753 | fF | 1.030 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_ct capacitance, ss_cold | 895 | 865 | fF | 1.035 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_ct capacitance, ff_hot | 669 | 641 | fF | 1.043 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_large capacitance, tt | 4,138 | 4,018 | fF | 1.030 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_large capacitance, ss_cold | 4,770 | 4,612 | fF | 1.034 | 0.95 to 1.05 | area and fringe terms of the kit's model |
+| mim_large capacitance, ff_hot | 3,564 | 3,421 | fF | 1.042 | 0.95 to 1.05 | area and fringe terms of the kit's model |
 
 <!-- END FIGURES -->
