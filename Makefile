@@ -22,6 +22,7 @@ $(VENV)/.done: pyproject.toml
 # LAYOUTS AND NETLISTS
 gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
+	$(PY) -m clampedramp.ramp $(BUILD)/spice/ramp.spice
 
 # TESTS
 test: unit rings ring-ports resistors signoff hand

@@ -1,0 +1,38 @@
+* conventional ramp: both loops held off, swing at 0, 1 and 2 ns of extra delay
+
+.param extra_ns=0
+
+Vsupply vdd 0 {vdd}
+Vvh vh_ideal 0 1.2
+Rvh vh_ideal vh 10k
+Vvl vl_ideal 0 0.9
+Rvl vl_ideal vl 10k
+Ven en 0 PWL(0 0 20n 0 21n {vdd})
+Vloop loopen 0 0
+Cramp ramp 0 100f
+Cdch dch 0 20f
+
+X1 vdd 0 vh vl en loopen ramp dch cmph_out cmph_in cmpl_out cmpl_in ramp
+
+* IDEAL DELAYS FROM EACH COMPARATOR TO THE LATCH
+Ahin [cmph_out] [h_in] to_digital
+Ahdelay h_in h_out extra_delay
+Ahout [h_out] [cmph_in] to_analog
+Alin [cmpl_out] [l_in] to_digital
+Aldelay l_in l_out extra_delay
+Alout [l_out] [cmpl_in] to_analog
+.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
+.model extra_delay d_buffer(rise_delay={max(extra_ns * 1e-9, 1e-12)} fall_delay={max(extra_ns * 1e-9, 1e-12)})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+.save v(ramp) v(dch) i(Vsupply)
+
+.control
+foreach delay 0 1 2
+  alterparam extra_ns = $delay
+  reset
+  tran 0.1n 1.4u 0 0.5n
+  wrdata conventional_{$delay}.txt v(ramp) v(dch) i(Vsupply)
+end
+.endc
+.end

@@ -1,0 +1,232 @@
+"""Figures of the ramp's benches from the waveforms their decks write.
+
+python3 -m clampedramp.measure settle|conventional [FOLDER]
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy
+
+VH = 1.2
+VL = 0.9
+WINDOW = 0.010
+MEASURED = 10
+WARMUP = 2
+BEFORE_PEAK = 10e-9                # the peak is searched from here before DCH rises
+BEFORE_VALLEY = 5e-9
+SETTLE_COLUMNS = ["ramp", "dch", "isupply", "chs", "cls", "chh", "clh", "vhp", "vlp", "hs", "ls", "en"]
+CONVENTIONAL_COLUMNS = ["ramp", "dch", "isupply"]
+DELAYS_NS = (0, 1, 2)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# INPUT
+def read(path, names):
+    """A wrdata table: a time column before every vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable table ({error})") from None
+    if table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {', '.join(names)}")
+    if table.shape[0] < 10:
+        raise MeasureError(f"{path}: only {table.shape[0]} rows")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a number")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    wave = {"time": time}
+    for k, name in enumerate(names):
+        wave[name] = table[:, 2 * k + 1]
+    return wave
+
+
+def edges(time, signal, rising, level):
+    """Times where the signal crosses level, linearly interpolated."""
+    above = signal >= level
+    index = numpy.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def extreme(time, signal, start, stop, highest):
+    part = (time >= start) & (time <= stop)
+    if not numpy.any(part):
+        raise MeasureError(f"no sample between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    values = signal[part]
+    return float(values.max() if highest else values.min())
+
+
+def at(time, signal, moment):
+    return float(numpy.interp(moment, time, signal))
+
+
+def first_after(moments, moment):
+    later = moments[moments > moment]
+    if not len(later):
+        raise MeasureError(f"no edge after {moment * 1e9:.2f} ns")
+    return float(later[0])
+
+
+# PERIODS
+def periods(wave, start, level):
+    """(DCH rising, DCH falling) for every complete discharge after start."""
+    time = wave["time"]
+    rises = edges(time, wave["dch"], True, level)
+    falls = edges(time, wave["dch"], False, level)
+    rises = rises[rises > start]
+    pairs = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            pairs.append((float(rise), float(after[0])))
+    return pairs
+
+
+def extremes(wave, pairs, level, peak_until, valley_until):
+    """Peak and valley of each period, each searched up to a reconnection edge."""
+    time, ramp = wave["time"], wave["ramp"]
+    found = []
+    for rise, fall in pairs:
+        peak = extreme(time, ramp, rise - BEFORE_PEAK, peak_until(rise), True)
+        valley = extreme(time, ramp, fall - BEFORE_VALLEY, valley_until(fall), False)
+        found.append((rise, fall, peak, valley))
+    return found
+
+
+# SETTLE
+def settle(wave, vdd):
+    time = wave["time"]
+    level = vdd / 2
+    enable = edges(time, wave["en"], True, level)
+    if not len(enable):
+        raise MeasureError("EN never rises")
+    start = float(enable[0])
+
+    # The search for each extreme stops where a sampling capacitor reconnects
+    # to RAMP (S_LS after the peak, S_HS after the valley), because RAMP steps there.
+    ls_close = edges(time, wave["ls"], True, level)
+    hs_close = edges(time, wave["hs"], True, level)
+    pairs = periods(wave, start, level)
+    if len(pairs) < MEASURED + 1:
+        raise MeasureError(f"only {len(pairs)} periods after EN, at least {MEASURED + 1} are needed")
+    found = extremes(wave, pairs, level, lambda rise: first_after(ls_close, rise),
+                     lambda fall: first_after(hs_close, fall))
+
+    # LAST PERIODS
+    measured = found[-MEASURED - 1:-1]
+    first, last = measured[0][0], found[-1][0]
+    part = (time >= first) & (time <= last)
+    supply = -numpy.trapezoid(wave["isupply"][part], time[part]) / (time[part][-1] - time[part][0])
+    figures = {
+        "peak_v": [peak for _, _, peak, _ in measured],
+        "valley_v": [valley for _, _, _, valley in measured],
+        "supply_ua": [supply * 1e6],
+        "freq_mhz": [MEASURED / (last - first) / 1e6],
+    }
+    inside = [abs(peak - VH) <= WINDOW and abs(valley - VL) <= WINDOW for _, _, peak, valley in found]
+    figures["in_window"] = [1 if all(inside[-MEASURED - 1:-1]) else 0]
+
+    # START-UP
+    # Settled means every period from then on is inside the window; the time
+    # is taken at that period's valley.
+    if inside[-1]:
+        settled = len(inside)
+        while settled > 0 and inside[settled - 1]:
+            settled -= 1
+        figures["startup_us"] = [(found[settled][1] - start) * 1e6]
+
+    # HELD SAMPLES AGAINST THE EXTREMES
+    hs_open = edges(time, wave["hs"], False, level)
+    ls_open = edges(time, wave["ls"], False, level)
+    figures["held_peak_error_mv"] = []
+    figures["held_valley_error_mv"] = []
+    for rise, fall, peak, valley in measured:
+        held_peak = at(time, wave["chs"], first_after(hs_open, rise - BEFORE_PEAK))
+        held_valley = at(time, wave["cls"], first_after(ls_open, fall - BEFORE_VALLEY))
+        figures["held_peak_error_mv"].append((held_peak - peak) * 1e3)
+        figures["held_valley_error_mv"].append((held_valley - valley) * 1e3)
+    figures["every_peak_v"] = [peak for _, _, peak, _ in found]
+    figures["every_valley_v"] = [valley for _, _, _, valley in found]
+    return figures
+
+
+# CONVENTIONAL
+def slope(time, ramp, start, stop):
+    part = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(part) < 3:
+        raise MeasureError(f"too few samples for a slope between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(numpy.polyfit(time[part], ramp[part], 1)[0])
+
+
+def swing(wave, vdd):
+    """Mean swing after the warm-up periods, and the slopes next to the extremes."""
+    time, ramp = wave["time"], wave["ramp"]
+    level = vdd / 2
+    pairs = periods(wave, time[0], level)
+    if len(pairs) < WARMUP + 2:
+        raise MeasureError(f"only {len(pairs)} periods, at least {WARMUP + 2} are needed")
+    pairs = pairs[WARMUP:]
+    found = extremes(wave, pairs, level, lambda rise: rise + 3e-9, lambda fall: fall + 3e-9)
+    swings, charge, discharge = [], [], []
+    for k, (rise, fall, peak, valley) in enumerate(found):
+        swings.append(peak - valley)
+        # Slopes over the last 40% of each phase, which is what an extra delay extends.
+        length = fall - rise
+        discharge.append(-slope(time, ramp, fall - 0.45 * length, fall - 0.05 * length))
+        if k:
+            previous = found[k - 1][1]
+            span = rise - previous
+            charge.append(slope(time, ramp, rise - 0.45 * span, rise - 0.05 * span))
+    return float(numpy.mean(swings)), float(numpy.mean(charge)), float(numpy.mean(discharge))
+
+
+def conventional(waves, vdd):
+    results = [swing(wave, vdd) for wave in waves]
+    figures = {f"swing_{delay}ns_mv": [result[0] * 1e3] for delay, result in zip(DELAYS_NS, results)}
+    charge = numpy.mean([result[1] for result in results])
+    discharge = numpy.mean([result[2] for result in results])
+    growth = results[-1][0] - results[0][0]
+    added = (DELAYS_NS[-1] - DELAYS_NS[0]) * 1e-9
+    figures["charge_slope_mv_ns"] = [charge * 1e-6]
+    figures["discharge_slope_mv_ns"] = [discharge * 1e-6]
+    figures["growth_mv"] = [growth * 1e3]
+    figures["growth_ratio"] = [growth / ((charge + discharge) * added)]
+    return figures
+
+
+# COMMAND
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if not args or args[0] not in ("settle", "conventional") or len(args) > 2:
+        print("usage: python3 -m clampedramp.measure settle|conventional [FOLDER]")
+        return 2
+    folder = pathlib.Path(args[1] if len(args) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        if args[0] == "settle":
+            figures = settle(read(folder / "settle.txt", SETTLE_COLUMNS), vdd)
+        else:
+            waves = [read(folder / f"conventional_{delay}.txt", CONVENTIONAL_COLUMNS) for delay in DELAYS_NS]
+            figures = conventional(waves, vdd)
+    except MeasureError as error:
+        print(f"measure failed: {error}")
+        return 1
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,302 @@
+"""Transistor-level schematic of the delay-compensated ramp: python3 -m clampedramp.ramp OUT."""
+
+import argparse
+import pathlib
+import sys
+import tomllib
+
+from .library import build
+from .netlist import fmt
+
+SIZING = pathlib.Path(__file__).resolve().parent.parent / "ramp" / "sizing.toml"
+PRIMITIVES = ["pair_nfet_quad_gm", "mirror_nfet_sink", "moscap_1p5", "mim_ct",
+              "mim_0p1", "res_rb", "switch_nfet_boot", "switch_tg_hold"]
+PORTS = ["VDD", "VSS", "VH", "VL", "EN", "LOOPEN", "RAMP", "DCH", "CMPH_OUT", "CMPH_IN", "CMPL_OUT", "CMPL_IN"]
+MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+
+
+class Block:
+    """One subcircuit; every multi-finger device is written finger by finger."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.lines = []
+        self.count = 0
+
+    def mos(self, kind, d, g, s, b, size, fingers=None):
+        for _ in range(fingers or size.get("fingers", 1)):
+            self.count += 1
+            self.lines.append(f"XM{self.count} {d} {g} {s} {b} {MODEL[kind]} L={fmt(size['l'])} W={fmt(size['w'])} nf=1")
+
+    def inst(self, cell, *nets):
+        self.count += 1
+        self.lines.append(f"X{self.count} {' '.join(nets)} {cell}")
+
+    def text(self):
+        return "\n".join([f".subckt {self.name} {' '.join(self.ports)}"] + self.lines + [f".ends {self.name}", ""])
+
+
+# LOGIC
+def gates(sizes):
+    n, p = sizes["logic"]["n"], sizes["logic"]["p"]
+    dn, dp = sizes["logic"]["delay_n"], sizes["logic"]["delay_p"]
+    blocks = []
+
+    inv = Block("ramp_inv", ["A", "Y", "VDD", "VSS"])
+    inv.mos("p", "Y", "A", "VDD", "VDD", p)
+    inv.mos("n", "Y", "A", "VSS", "VSS", n)
+    blocks.append(inv)
+
+    slow = Block("ramp_inv_slow", ["A", "Y", "VDD", "VSS"])
+    slow.mos("p", "Y", "A", "VDD", "VDD", dp)
+    slow.mos("n", "Y", "A", "VSS", "VSS", dn)
+    blocks.append(slow)
+
+    nand = Block("ramp_nand2", ["A", "B", "Y", "VDD", "VSS"])
+    nand.mos("p", "Y", "A", "VDD", "VDD", p)
+    nand.mos("p", "Y", "B", "VDD", "VDD", p)
+    nand.mos("n", "Y", "A", "mid", "VSS", n)
+    nand.mos("n", "mid", "B", "VSS", "VSS", n)
+    blocks.append(nand)
+
+    nor = Block("ramp_nor2", ["A", "B", "Y", "VDD", "VSS"])
+    nor.mos("p", "mid", "A", "VDD", "VDD", p)
+    nor.mos("p", "Y", "B", "mid", "VDD", p)
+    nor.mos("n", "Y", "A", "VSS", "VSS", n)
+    nor.mos("n", "Y", "B", "VSS", "VSS", n)
+    blocks.append(nor)
+
+    for name, cell in (("ramp_and2", "ramp_nand2"), ("ramp_or2", "ramp_nor2")):
+        block = Block(name, ["A", "B", "Y", "VDD", "VSS"])
+        block.inst(cell, "A", "B", "YB", "VDD", "VSS")
+        block.inst("ramp_inv", "YB", "Y", "VDD", "VSS")
+        blocks.append(block)
+
+    stages = sizes["logic"]["delay_stages"]
+    delay = Block("ramp_delay", ["A", "Y", "VDD", "VSS"])
+    node = "A"
+    for k in range(2 * stages):
+        out = "Y" if k == 2 * stages - 1 else f"n{k}"
+        delay.inst("ramp_inv_slow", node, out, "VDD", "VSS")
+        node = out
+    blocks.append(delay)
+    return blocks
+
+
+# ANALOG
+def comparator(sizes):
+    """Two stages and a buffer; the trip edge is the one the second stage's PMOS drives."""
+    c, unit = sizes["comparator"], sizes["bias"]["unit"]
+    block = Block("ramp_comparator", ["INP", "INN", "OUT", "NBIAS", "VDD", "VSS"])
+    block.mos("n", "o1", "INP", "tail", "VSS", c["pair"])
+    block.mos("n", "d1", "INN", "tail", "VSS", c["pair"])
+    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * c["tail_units"])
+    block.mos("p", "d1", "d1", "VDD", "VDD", c["load"])
+    block.mos("p", "o1", "d1", "VDD", "VDD", c["load"])
+    block.mos("p", "o2", "o1", "VDD", "VDD", c["second"])
+    block.mos("n", "o2", "NBIAS", "VSS", "VSS", c["second_sink"])
+    block.mos("p", "o3", "o2", "VDD", "VDD", c["inverter_p"])
+    block.mos("n", "o3", "o2", "VSS", "VSS", c["inverter_n"])
+    block.mos("p", "OUT", "o3", "VDD", "VDD", c["inverter_p"])
+    block.mos("n", "OUT", "o3", "VSS", "VSS", c["inverter_n"])
+    return block
+
+
+def transconductor(sizes):
+    g, unit = sizes["gm"], sizes["bias"]["unit"]
+    block = Block("ramp_gm", ["INP", "INN", "OUT", "NBIAS", "VDD", "VSS"])
+    block.inst("pair_nfet_quad_gm", "d1", "OUT", "INP", "INN", "tail", "VSS")
+    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * g["tail_units"])
+    block.mos("p", "d1", "d1", "VDD", "VDD", g["load"])
+    block.mos("p", "OUT", "d1", "VDD", "VDD", g["load"])
+    return block
+
+
+def bias(sizes):
+    """The OTA holds R_B's top at VL through a PMOS pass device, whose gate is PBIAS."""
+    b = sizes["bias"]
+    block = Block("ramp_bias", ["VL", "PBIAS", "NBIAS", "VDD", "VSS"])
+
+    # V/R LOOP
+    # An NMOS follower under a pfet_01v8 diode leaves no headroom at VL = 0.9 V,
+    # so the pass device is a PMOS and the loop is Miller compensated across it.
+    block.mos("n", "d1", "rb", "tail", "VSS", b["ota_pair"])
+    block.mos("n", "PBIAS", "VL", "tail", "VSS", b["ota_pair"])
+    block.mos("n", "tail", "NBIAS", "VSS", "VSS", b["unit"])
+    block.mos("p", "d1", "d1", "VDD", "VDD", b["ota_load"])
+    block.mos("p", "PBIAS", "d1", "VDD", "VDD", b["ota_load"])
+    block.mos("p", "rb", "PBIAS", "VDD", "VDD", b["punit"])
+    block.inst("res_rb", "rb", "VSS", "VSS")
+    c, r = b["miller"], b["nulling"]
+    for _ in range(c["units"]):
+        block.count += 1
+        block.lines.append(f"XC{block.count} PBIAS zero sky130_fd_pr__cap_mim_m3_1 W={fmt(c['w'])} L={fmt(c['l'])} MF=1")
+    block.count += 1
+    block.lines.append(f"XR{block.count} zero rb VSS sky130_fd_pr__res_xhigh_po_0p69 L={fmt(r['l'])} mult=1")
+
+    # NBIAS FROM PBIAS
+    block.mos("p", "NBIAS", "PBIAS", "VDD", "VDD", b["punit"])
+    block.mos("n", "NBIAS", "NBIAS", "VSS", "VSS", b["unit"])
+
+    # START-UP
+    # The zero-current state is stable, so a weak pull-up holds su high and
+    # pulls PBIAS down until NBIAS current arrives and overrides it.
+    block.mos("p", "su", "VSS", "VDD", "VDD", b["startup_pull"])
+    block.mos("n", "su", "NBIAS", "VSS", "VSS", b["unit"])
+    block.mos("n", "PBIAS", "su", "VSS", "VSS", b["startup_kick"])
+    return block
+
+
+def bootstrap(sizes):
+    """Bootstrapped NMOS sampler: its gate is held VDD above IN while PHI is high."""
+    t = sizes["bootstrap"]
+    block = Block("ramp_bootstrap", ["IN", "OUT", "PHI", "PHIB", "VDD", "VSS"])
+    block.inst("switch_nfet_boot", "IN", "OUT", "gate", "PHIB", "VSS")
+
+    # OFF: BOOST CAPACITOR TO VDD, GATE TO VSS
+    # The bottom plate is grounded by a weak device, so that the gate falls
+    # before the bottom plate lets go of IN.
+    block.mos("n", "VSS", "PHIB", "bot", "VSS", t["weak"])
+    block.mos("p", "top", "gate", "VDD", "top", t["switch"])
+    block.mos("n", "gate", "VDD", "mid", "VSS", t["pull"])
+    block.mos("n", "mid", "PHIB", "VSS", "VSS", t["pull"])
+    block.mos("p", "x", "PHI", "VDD", "VDD", t["kick"])
+
+    # ON: BOOST CAPACITOR BETWEEN IN AND GATE
+    block.mos("p", "gate", "x", "top", "top", t["pull"])
+    block.mos("n", "x", "PHI", "bot", "VSS", t["kick"])
+    block.mos("n", "x", "gate", "bot", "VSS", t["kick"])
+    block.mos("n", "bot", "gate", "IN", "VSS", t["pull"])
+    block.mos("n", "bot", "top", "bot", "VSS", t["boost"])
+    return block
+
+
+# CONTROL
+def control(sizes):
+    """Latch, start of sampling, phase generator and presets."""
+    block = Block("ramp_control", ["S", "R", "EN", "LOOPEN", "DCH", "SINK",
+                                   "HS", "HSB", "LS", "LSB", "HH", "HHB", "LH", "LHB",
+                                   "PRE", "PREB", "PREV", "PREVB", "CONN", "CONNB", "VDD", "VSS"])
+    rails = ("VDD", "VSS")
+
+    # RESET-DOMINANT LATCH
+    # EN low forces the set side and blocks reset, so DCH stays high.
+    block.inst("ramp_inv", "EN", "enb", *rails)
+    block.inst("ramp_inv", "S", "sb", *rails)
+    block.inst("ramp_nand2", "sb", "EN", "set", *rails)
+    block.inst("ramp_and2", "R", "EN", "reset", *rails)
+    block.inst("ramp_nor2", "reset", "qb", "q", *rails)
+    block.inst("ramp_nor2", "set", "q", "qb", *rails)
+    block.inst("ramp_inv", "q", "qi", *rails)
+    block.inst("ramp_inv", "qi", "DCH", *rails)
+
+    # RUN FROM THE FIRST PEAK
+    # Sampling starts only at the first peak after EN rises, so that no
+    # capacitor samples the ramp at ground on the way up.
+    block.inst("ramp_and2", "S", "EN", "start", *rails)
+    block.inst("ramp_nor2", "enb", "runb", "run", *rails)
+    block.inst("ramp_nor2", "start", "run", "runb", *rails)
+
+    # DELAY TAPS
+    node = "q"
+    for k in range(1, 5):
+        block.inst("ramp_delay", node, f"t{k}", *rails)
+        node = f"t{k}"
+
+    # ORDERED PHASES
+    block.inst("ramp_and2", "q", "t1", "SINK", *rails)
+    block.inst("ramp_and2", "t4", "t1", "ls_raw", *rails)
+    block.inst("ramp_and2", "t3", "t2", "hh_raw", *rails)
+    block.inst("ramp_nor2", "t2", "t3", "lh_raw", *rails)
+    block.inst("ramp_nor2", "q", "t4", "hs_raw", *rails)
+    for name in ("HS", "LS", "HH", "LH"):
+        raw = name.lower() + "_raw"
+        block.inst("ramp_nand2", raw, "run", f"{name}B", *rails)
+        block.inst("ramp_inv", f"{name}B", name, *rails)
+
+    # PRESETS AND LOOP SWITCHES
+    block.inst("ramp_inv", "run", "PRE", *rails)
+    block.inst("ramp_inv", "PRE", "PREB", *rails)
+    block.inst("ramp_nand2", "run", "LOOPEN", "PREV", *rails)
+    block.inst("ramp_inv", "PREV", "PREVB", *rails)
+    block.inst("ramp_inv", "PREV", "CONN", *rails)
+    block.inst("ramp_inv", "CONN", "CONNB", *rails)
+    return block
+
+
+# TOP
+def top(sizes):
+    s = sizes["sink"]
+    block = Block("ramp", PORTS)
+    rails = ("VDD", "VSS")
+
+    block.inst("ramp_bias", "VL", "pbias", "nbias", *rails)
+    charge = sizes["bias"]["punit"]
+    block.mos("p", "RAMP", "pbias", "VDD", "VDD", charge, charge["fingers"] * sizes["charge"]["units"])
+    # The sink has a reference leg of its own, so the kick of its output
+    # coming out of triode at turn-on stays off NBIAS and the tails.
+    punit = sizes["bias"]["punit"]
+    block.mos("p", "nsink", "pbias", "VDD", "VDD", punit)
+    block.inst("mirror_nfet_sink", "nsink", "sinkd", "VSS", "VSS")
+    block.mos("n", "VSS", "nsink", "VSS", "VSS", s["decap"], s["decap"]["fingers"])
+    block.mos("n", "RAMP", "sink", "sinkd", "VSS", s["switch"])
+    block.inst("mim_ct", "RAMP", "VSS", "VSS")
+
+    # COMPARATORS AND CONTROL
+    block.inst("ramp_comparator", "RAMP", "vhp", "CMPH_OUT", "nbias", *rails)
+    block.inst("ramp_comparator", "vlp", "RAMP", "CMPL_OUT", "nbias", *rails)
+    block.inst("ramp_control", "CMPH_IN", "CMPL_IN", "EN", "LOOPEN", "DCH", "sink",
+               "hs", "hsb", "ls", "lsb", "hh", "hhb", "lh", "lhb",
+               "pre", "preb", "prev", "prevb", "conn", "connb", *rails)
+
+    # PEAK LOOP
+    block.inst("ramp_bootstrap", "RAMP", "chs", "hs", "hsb", *rails)
+    block.inst("mim_0p1", "chs", "VSS", "VSS")
+    block.inst("switch_tg_hold", "chs", "chh", "hh", "hhb", *rails)
+    block.inst("mim_0p1", "chh", "VSS", "VSS")
+    block.inst("ramp_gm", "VH", "chh", "gmh", "nbias", *rails)
+    block.inst("switch_tg_hold", "gmh", "vhp", "conn", "connb", *rails)
+    block.inst("moscap_1p5", "vhp", "VSS")
+
+    # VALLEY LOOP
+    block.inst("ramp_bootstrap", "RAMP", "cls", "ls", "lsb", *rails)
+    block.inst("mim_0p1", "cls", "VSS", "VSS")
+    block.inst("switch_tg_hold", "cls", "clh", "lh", "lhb", *rails)
+    block.inst("mim_0p1", "clh", "VSS", "VSS")
+    block.inst("ramp_gm", "VL", "clh", "gml", "nbias", *rails)
+    block.inst("switch_tg_hold", "gml", "vlp", "conn", "connb", *rails)
+    block.inst("moscap_1p5", "vlp", "VSS")
+
+    # PRESETS
+    for node, reference, on, off in (("vhp", "VH", "prev", "prevb"), ("vlp", "VL", "prev", "prevb"),
+                                     ("chs", "VH", "pre", "preb"), ("chh", "VH", "pre", "preb"),
+                                     ("cls", "VL", "pre", "preb"), ("clh", "VL", "pre", "preb")):
+        block.inst("switch_tg_hold", reference, node, on, off, *rails)
+    return block
+
+
+def schematic(sizing=SIZING):
+    with open(sizing, "rb") as stream:
+        sizes = tomllib.load(stream)
+    parts = ["* ramp, written by python3 -m clampedramp.ramp from ramp/sizing.toml", ""]
+    parts += [build(name)[1] for name in PRIMITIVES]
+    blocks = gates(sizes) + [comparator(sizes), transconductor(sizes), bias(sizes), bootstrap(sizes),
+                             control(sizes), top(sizes)]
+    parts += [block.text() for block in blocks]
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp")
+    parser.add_argument("out", type=pathlib.Path)
+    parser.add_argument("--sizing", type=pathlib.Path, default=SIZING)
+    args = parser.parse_args(argv)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(schematic(args.sizing))
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
