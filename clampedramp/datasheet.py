@@ -109,7 +109,7 @@ def active_comparisons(values):
         ("moscap_1p5 capacitance at V_G = 1.2 V, tt", figure(values, "moscap_1p5_cv", "tt vg=1.2")[0],
          oxide_capacitance(4.0, 4.0, 12) * 1e12, "pF", "Cox W L, toxe 4.148 nm"),
         ("1:30 sink mirror ratio error sigma", figure(values, "sink_ratio_sigma", MC)[0],
-         hand.pelgrom_ratio_sigma_pct("nfet_01v8", 2.0, 2.0, 2, 60, sink_gm_id), "%",
+         hand.pelgrom_ratio_sigma_pct("nfet_01v8", 0.42, 2.0, 2, 60, sink_gm_id), "%",
          f"Pelgrom, vth0 only, gm/Id {sink_gm_id:.1f} /V"),
         ("1:3 charge mirror ratio error sigma", figure(values, "charge_ratio_sigma", MC)[0],
          hand.pelgrom_ratio_sigma_pct("pfet_01v8", 2.0, 2.0, 4, 12, charge_gm_id), "%",

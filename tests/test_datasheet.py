@@ -11,8 +11,10 @@ from clampedramp.switch import ron_hand
 MC = "tt, sigma of 30 samples"
 
 
-def values_text(sink_sigma=2.6, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, sampler=0.76, hold=2.26, resistor_ratio=1.0,
+def values_text(sink_sigma=None, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, sampler=0.76, hold=2.26, resistor_ratio=1.0,
                 resistor_corner="tt", capacitor_ratio=1.03, capacitor_corner="tt", extra=""):
+    if sink_sigma is None:
+        sink_sigma = hand.pelgrom_ratio_sigma_pct("nfet_01v8", 0.42, 2.0, 2, 60, 19.4)
     lines = ["row,where,value,unit,netlist",
              f'sink_ratio_sigma,"{MC}",{sink_sigma},%,layout',
              f'charge_ratio_sigma,"{MC}",{charge_sigma},%,layout',
@@ -51,7 +53,7 @@ def run(tmp_path, text):
 
 
 def sink_hand(gm_id=19.4):
-    return hand.pelgrom_ratio_sigma_pct("nfet_01v8", 2.0, 2.0, 2, 60, gm_id)
+    return hand.pelgrom_ratio_sigma_pct("nfet_01v8", 0.42, 2.0, 2, 60, gm_id)
 
 
 def test_clean_values_pass(tmp_path):
@@ -147,9 +149,15 @@ def test_doc_without_block_fails(tmp_path):
 
 # HAND FORMULAS
 def test_pelgrom_against_a_worked_number():
-    finger = 3.356 / math.sqrt(4.0)
+    factor = (0.008 * 4 + 0.992) * (0.035 * 3.5 + 0.965) * (0.001 * 14 + 0.999)
+    finger = 3.356 * factor / math.sqrt(4.0)
     expected = 100 * 20.0 * finger * math.sqrt(1 / 2 + 1 / 60) / 1000
     assert hand.pelgrom_ratio_sigma_pct("nfet_01v8", 2.0, 2.0, 2, 60, 20.0) == pytest.approx(expected)
+
+
+def test_pfet_has_no_geometry_factor():
+    assert hand.geometry_factor("pfet_01v8", 0.42, 0.15) == 1.0
+    assert hand.geometry_factor("nfet_01v8", 0.42, 2.0) == pytest.approx(1.689, abs=0.001)
 
 
 @pytest.mark.parametrize("arguments", [

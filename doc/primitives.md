@@ -10,7 +10,7 @@ A mirror is a single row of unit finger pairs (S g D g S), so neighbouring units
 
 | Cell | Device | Unit W x L (um) | Ratio | Units drawn |
 | --- | --- | --- | --- | --- |
-| mirror_nfet_sink | nfet_01v8 | 2 x 2, two fingers | 1:30 | 1 + 30 |
+| mirror_nfet_sink | nfet_01v8 | 0.42 x 2, two fingers | 1:30 | 1 + 30 |
 | mirror_pfet_charge | pfet_01v8 | 2 x 2, two fingers | 1:3 | 2 + 6 |
 | mirror_nfet_long | nfet_01v8 | 2 x 8, two fingers | 1:1 | 2 + 2 |
 | mirror_pfet_min | pfet_01v8 | 0.42 x 0.15, two fingers | 1:1 | 2 + 2 |
@@ -154,7 +154,7 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 
 | Mirror | Ratio error sigma, tt, 30 seeds (%) | Systematic error, tt (%) | Systematic error, ss_cold (%) | Systematic error, ff_hot (%) |
 | --- | --- | --- | --- | --- |
-| mirror_nfet_sink (1:30) | 2.64 | 3.16 | 2.88 | 3.45 |
+| mirror_nfet_sink (1:30) | 5.28 | 3.38 | 3.12 | 3.43 |
 | mirror_pfet_charge (1:3) | 2.01 | -0.414 | -0.571 | -0.189 |
 
 | Switch | V_IN (V) | tt (kOhm) | ss_cold (kOhm) |
@@ -192,7 +192,7 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | switch_nfet_sampler on-resistance at 0.9 V, tt | 0.76 | 0.665 | kOhm | 1.142 | 0.67 to 1.5 | BSIM4 effective overdrive and mobility, kit Vth |
 | switch_tg_hold on-resistance at 1.2 V, tt | 2.26 | 2.18 | kOhm | 1.040 | 0.67 to 1.5 | BSIM4 effective overdrive and mobility, kit Vth |
 | moscap_1p5 capacitance at V_G = 1.2 V, tt | 1.51 | 1.6 | pF | 0.947 | 0.67 to 1.5 | Cox W L, toxe 4.148 nm |
-| 1:30 sink mirror ratio error sigma | 2.64 | 2.34 | % | 1.130 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 19.4 /V |
+| 1:30 sink mirror ratio error sigma | 5.28 | 5.33 | % | 0.991 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 12.0 /V |
 | 1:3 charge mirror ratio error sigma | 2.01 | 2.52 | % | 0.796 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 14.9 /V |
 | res_rb resistance, tt | 820 | 820 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
 | res_rb resistance, ss_cold | 943 | 943 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
