@@ -22,6 +22,13 @@ def check_size(w, l):
         raise ValueError(f"L = {l} um is outside the range {L_MIN} to {L_MAX} um")
 
 
+def check_count(value, name, most, least=1):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ValueError(f"{name} must be a whole number, not {value!r}")
+    if not least <= value <= most:
+        raise ValueError(f"{name} = {value} is outside the range {least} to {most}")
+
+
 def check_fingers(fingers, multiple=1, name="fingers"):
     if not isinstance(fingers, int) or isinstance(fingers, bool):
         raise ValueError(f"{name} must be a whole number, not {fingers!r}")

@@ -138,11 +138,12 @@ def settle(wave, vdd):
     figures["in_window"] = [1 if all(inside[-MEASURED - 1:-1]) else 0]
 
     # START-UP
-    # Settled means every period from then on is inside the window; the time
-    # is taken at that period's valley.
-    if inside[-1]:
-        settled = len(inside)
-        while settled > 0 and inside[settled - 1]:
+    # Settled means every period up to the last measured one is inside the
+    # window; the time is taken at the valley that ends the first of them.
+    judged = inside[:-1]
+    if judged[-1]:
+        settled = len(judged)
+        while settled > 0 and judged[settled - 1]:
             settled -= 1
         figures["startup_us"] = [(found[settled][1] - start) * 1e6]
 

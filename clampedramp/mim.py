@@ -1,7 +1,7 @@
 """MIM capacitor arrays of cap_mim_m3_1 units on one met3 bottom plate, in a ring of dummy units."""
 
 from .canvas import Canvas
-from .moscap import check_count
+from .fet import check_count
 from .netlist import Subckt, fmt
 from .ring import CLEARANCE, draw_ring, wrap
 from .tech import GRID, RULES, snap

@@ -1,12 +1,11 @@
 """MOS capacitor arrays of nfet_01v8 units, gate on G, source, drain and body on VSS."""
 
 from .canvas import Canvas
-from .fet import check_size
+from .fet import check_count, check_size
 from .netlist import Subckt
 from .pair import ROW_GAP, join_rows
-from .ring import CLEARANCE, wrap
+from .ring import check_reach, wrap
 from .row import Gate, Row
-from .tech import RULES
 
 DEVICE = "nfet_01v8"
 PORTS = ["G", "VSS"]
@@ -20,23 +19,6 @@ EPSILON_OX = 3.9           # epsrox of the model
 # libs.tech/combined/continuous/models_fet.spice; every bin has the same value.
 TOXE = 4.148e-9            # m
 COX = EPSILON_OX * EPSILON_0 / TOXE    # F/m2
-
-
-def check_count(value, name, most):
-    if not isinstance(value, int) or isinstance(value, bool):
-        raise ValueError(f"{name} must be a whole number, not {value!r}")
-    if not 1 <= value <= most:
-        raise ValueError(f"{name} = {value} is outside the range 1 to {most}")
-
-
-def check_latchup(core):
-    """Refuse an array whose middle lies farther than lu.2 from the ring."""
-    x0, y0, x1, y1 = core.bbox()
-    narrower = min(x1 - x0, y1 - y0) + 2 * CLEARANCE
-    if narrower / 2 > RULES["lu.2"]:
-        raise ValueError(f"the array is {x1 - x0:.2f} x {y1 - y0:.2f} um, and its narrower side must stay "
-                         f"under {2 * RULES['lu.2'] - 2 * CLEARANCE:.1f} um to keep every diffusion within "
-                         f"{RULES['lu.2']} um of the ring (lu.2); use fewer rows or columns")
 
 
 def oxide_capacitance(w, l, units=1):
@@ -63,7 +45,7 @@ def moscap(name, w=4.0, l=4.0, columns=4, rows=3, ring=True):
             y += stack[index - 1].extent("top") + ROW_GAP + row.extent("bottom")
         row.draw(core, dy=y)
         y += row.w
-    check_latchup(core)
+    check_reach(core, "use fewer rows or columns")
 
     # BUSES
     gate_buses = [row.buses["G"][0] for row in stack]

@@ -160,13 +160,19 @@ def bootstrap(sizes):
     block.mos("n", "VSS", "PHIB", "bot", "VSS", t["weak"])
     block.mos("p", "top", "gate", "VDD", "top", t["switch"])
     block.mos("n", "gate", "VDD", "mid", "VSS", t["pull"])
-    block.mos("n", "mid", "PHIB", "VSS", "VSS", t["pull"])
-    block.mos("p", "x", "PHI", "VDD", "VDD", t["kick"])
+    block.mos("n", "mid", "late", "VSS", "VSS", t["pull"])
+    block.mos("p", "x", "PHI", "VDD", "VDD", t["lift"])
+
+    # The gate is discharged a little after PHIB rises, once x has turned the
+    # PMOS from the boost capacitor off; otherwise the capacitor follows the
+    # gate down and pulls IN with it.
+    block.inst("ramp_inv", "PHIB", "early", "VDD", "VSS")
+    block.inst("ramp_inv", "early", "late", "VDD", "VSS")
 
     # ON: BOOST CAPACITOR BETWEEN IN AND GATE
     block.mos("p", "gate", "x", "top", "top", t["pull"])
     block.mos("n", "x", "PHI", "bot", "VSS", t["kick"])
-    block.mos("n", "x", "gate", "bot", "VSS", t["kick"])
+    block.mos("n", "x", "PHI", "bot", "VSS", t["kick"])
     block.mos("n", "bot", "gate", "IN", "VSS", t["pull"])
     block.mos("n", "bot", "top", "bot", "VSS", t["boost"])
     return block

@@ -4,8 +4,9 @@ import math
 import numbers
 
 from .canvas import Canvas
+from .fet import check_count
 from .netlist import Subckt, fmt
-from .ring import CLEARANCE, TAP_WIDTH, wrap
+from .ring import CLEARANCE, TAP_WIDTH, check_reach, wrap
 from .tech import GRID, RULES, snap, snap_up
 
 R = RULES
@@ -72,23 +73,6 @@ def check_length(length):
         raise ValueError(f"length = {length} um is off the {GRID} um grid")
 
 
-def check_count(value, name, least, most):
-    if not isinstance(value, int) or isinstance(value, bool):
-        raise ValueError(f"{name} must be a whole number, not {value!r}")
-    if not least <= value <= most:
-        raise ValueError(f"{name} = {value} is outside the range {least} to {most}")
-
-
-def check_reach(core):
-    """Refuse an array whose middle lies farther than lu.2 from the ring."""
-    x0, y0, x1, y1 = core.bbox()
-    narrower = min(x1 - x0, y1 - y0) + 2 * CLEARANCE
-    if narrower / 2 > R["lu.2"]:
-        raise ValueError(f"the array is {x1 - x0:.2f} x {y1 - y0:.2f} um, and its narrower side must stay "
-                         f"under {2 * R['lu.2'] - 2 * CLEARANCE:.1f} um to keep every strip within "
-                         f"{R['lu.2']} um of the ring (lu.2); use fewer units or shorter ones")
-
-
 # DRAWING
 def centred(low, high, size, pitch, count):
     start = (low + high - size - (count - 1) * pitch) / 2
@@ -133,10 +117,10 @@ def resistor(name, width="0p69", length=10.0, units=1, connect="series", dummies
     """units strips of res_xhigh_po between R1 and R2, with dummy strips on B at both ends."""
     w, slots = check_width(width)
     check_length(length)
-    check_count(units, "units", 1, MAX_UNITS)
+    check_count(units, "units", MAX_UNITS)
     if connect not in CONNECTIONS:
         raise ValueError(f"connect must be 'series' or 'parallel', not {connect!r}")
-    check_count(dummies, "dummies", 0, MAX_DUMMIES)
+    check_count(dummies, "dummies", MAX_DUMMIES, least=0)
 
     core = Canvas(f"{name}_core" if ring else name)
     pitch = w + R["poly.9"]
@@ -155,7 +139,7 @@ def resistor(name, width="0p69", length=10.0, units=1, connect="series", dummies
     core.box("urpm", -enclose, -R["rpm.3"], span + enclose, top + R["rpm.3"])
     margin = max(PSDM_MARGIN, enclose)
     core.box("psdm", -margin, -PSDM_MARGIN, span + margin, top + PSDM_MARGIN)
-    check_reach(core)
+    check_reach(core, "use fewer units or shorter ones")
 
     # DUMMY TIES
     for group, edge in ((ends[:dummies], "left"), (ends[count - dummies:], "right")):
@@ -214,7 +198,7 @@ def unit_resistance(width, length, corner):
 
 def resistance(width, length, units, connect, corner):
     """R1 to R2 of an array in Ohm: units in series, or units in parallel."""
-    check_count(units, "units", 1, MAX_UNITS)
+    check_count(units, "units", MAX_UNITS)
     if connect not in CONNECTIONS:
         raise ValueError(f"connect must be 'series' or 'parallel', not {connect!r}")
     one = unit_resistance(width, length, corner)

@@ -19,6 +19,16 @@ KINDS = {
 CORE_LAYERS = ["diff", "poly", "licon", "npc", "nsdm", "psdm", "li", "mcon", "met1", "via", "met2"]
 
 
+def check_reach(core, advice):
+    """Refuse a core whose middle lies farther than lu.2 from the ring around it."""
+    x0, y0, x1, y1 = core.bbox()
+    narrower = min(x1 - x0, y1 - y0) + 2 * CLEARANCE
+    if narrower / 2 > R["lu.2"]:
+        raise ValueError(f"the array is {x1 - x0:.2f} x {y1 - y0:.2f} um, and its narrower side must stay "
+                         f"under {2 * R['lu.2'] - 2 * CLEARANCE:.1f} um to keep every device within "
+                         f"{R['lu.2']} um of the ring (lu.2); {advice}")
+
+
 def annulus(canvas, layer, inner, width):
     x0, y0, x1, y1 = inner
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)

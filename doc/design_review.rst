@@ -34,8 +34,9 @@ Findings
      - serious
      - A phase generator drives the switches in a fixed, non-overlapping order
        at each edge.
-     - ``review:DR1`` (settle bench at tt and 0 ns, printing each held sample
-       minus the RAMP extreme of its period)
+     - The settle bench, which prints each held sample minus the RAMP
+       extreme of its period (held_peak_error_mv, held_valley_error_mv) in
+       every run; doc/ramp_schematic.md gives the tt figures
    * - DR2
      - The valley column of the error budget summed to 8.3 mV, not 6 mV. With
        3.5 mV offset sigma for a 10 um2 pair (vth0 and voff both varied, about
@@ -113,7 +114,8 @@ Findings
        of 820 kOhm, and I_REF came out about 8% low.
      - minor
      - R_B is about 377 squares for 820 kOhm.
-     - ``review:M2``
+     - The cell res_rb (ten 26 um strips of res_xhigh_po_0p69, 820 kOhm at
+       tt in doc/primitives.md), which the ramp's bias uses
    * - M3
      - The ngspice model of res_xhigh_po in the kit applies no temperature
        coefficient, and simulation cannot show the drift of I_REF between
@@ -139,7 +141,7 @@ Findings
      - minor
      - The bootstrapped gate reduces the lag to about 0.7 mV, and the error
        budget carries it.
-     - ``review:DR1``
+     - The settle bench (held_peak_error_mv)
    * - M7
      - When LOOPEN falls, V_L' dumps about 0.3 pC onto VL through the 10 kOhm
        of the testbench and disturbs I_REF for about 100 ns.
@@ -166,8 +168,10 @@ Findings
 Later findings
 --------------
 
-The characterisation of the sampling switch turned up two points that the
-review did not list. They stay open until their runs exist.
+The characterisation of the sampling switch and the first schematic of the
+ramp turned up points that the review did not list. N1 and N2 stay open
+until their runs exist. N3 to N5 changed the design as described in
+doc/ramp_schematic.md.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +202,32 @@ review did not list. They stay open until their runs exist.
      - Open. The settle bench will show the effect on the held sample before
        the layout is changed.
      - ``review:N2``
+   * - N3
+     - The plan's V/R bias puts an NMOS follower under a pfet_01v8 diode. At
+       1.1 uA the diode needs about 1.04 V, which leaves 0.76 V for a source
+       that must sit at VL = 0.9 V, so I_REF came out at 0.92 uA.
+     - serious
+     - The OTA drives a PMOS pass device whose gate is PBIAS, with Miller
+       compensation across it.
+     - The settle bench (supply_ua and freq_mhz) and the hand comparison in
+       doc/ramp_schematic.md
+   * - N4
+     - A series-switched sink leaves its output in triode while it is off. At
+       turn-on its channel charge kicked the shared NBIAS up by 63 mV, every
+       tail current rose and the discharge ran at about 130 mV/ns.
+     - serious
+     - The sink has a reference leg of its own with decoupling, and narrow
+       units. The discharge near the valley still runs at about 40 mV/ns
+       at tt rather than 30 mV/ns.
+     - The conventional bench (discharge_slope_mv_ns)
+   * - N5
+     - While EN is low the ramp sits near ground with DCH high. When EN
+       rises the first discharge ends at once, and S_LS would sample ground
+       and carry it into C_LH.
+     - serious
+     - Sampling starts only at the first peak after EN rises, and the four
+       capacitors stay on their presets until then.
+     - The settle bench (every_valley_v from EN rising)
 
 Each entry in the Covered by column is a pending row that CI prints until its
 test or run exists, and the row is then replaced by the name of the test.

@@ -64,8 +64,15 @@ def test_startup_is_the_valley_after_the_last_miss(tmp_path):
 
 def test_unsettled_run_has_no_startup_figure(tmp_path):
     valleys = [0.9] * (PERIODS + 1)
-    valleys[-1] = 0.85
+    valleys[-2] = 0.85
     assert "startup_us" not in settle_figures(tmp_path, valleys=valleys)
+
+
+def test_the_unmeasured_last_period_does_not_decide(tmp_path):
+    valleys = [0.9] * (PERIODS + 1)
+    valleys[-1] = 0.85
+    figures = settle_figures(tmp_path, valleys=valleys)
+    assert figures["in_window"] == [1] and "startup_us" in figures
 
 
 def test_a_run_that_never_oscillates_fails(tmp_path):

@@ -6,8 +6,11 @@ from the same arguments as its drawing, so LVS compares two independent
 descriptions of the cell.
 
 The first block is the delay-compensated PWM ramp (10 MHz, peak 1.2 V, valley
-0.9 V). It is not drawn yet. What is built and what is still open is listed in
-`signoff/pending`.
+0.9 V). Its transistor-level schematic is written by `python3 -m clampedramp.ramp`
+from `ramp/sizing.toml`, and its settle and conventional benches run on it
+through `signoff sim signoff/ramp.toml settle --schematic`. It has no layout yet.
+doc/ramp_schematic.md gives its figures at the seven corners. What is built and
+what is still open is listed in `signoff/pending`.
 
 ## Set-up and tests
 
@@ -85,6 +88,7 @@ includes the locked limits file of its name.
 | `make check-rings CELL=name` | every MOS gate of the cell lies inside a closed ring of the right tap type |
 | `make check-ring-ports CELL=name` | a device-free ring cell extracts to exactly its schematic ports and no device |
 | `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
+| `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up and window figures of the settle bench, from its waveform |
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
 
 The guard ring is not a design rule, so neither the kit's DRC deck nor LVS
