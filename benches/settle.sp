@@ -25,6 +25,10 @@ Alout [l_out] [cmpl_in] to_analog
 .model extra_delay d_buffer(rise_delay={max(extra_ns * 1e-9, 1e-12)} fall_delay={max(extra_ns * 1e-9, 1e-12)})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
+* Newton steps in the first operating point can overflow the kit's resistor
+* expressions, and ngspice reports that as an error even when it recovers.
+.nodeset v(x1.x1.rb)=0.9 v(x1.pbias)=0.8 v(x1.nbias)=0.6 v(x1.nsink)=0.7
+
 .save v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en)
 
 * 30 periods of 101 ns after EN

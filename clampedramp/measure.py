@@ -117,7 +117,9 @@ def settle(wave, vdd):
     # to RAMP (S_LS after the peak, S_HS after the valley), because RAMP steps there.
     ls_close = edges(time, wave["ls"], True, level)
     hs_close = edges(time, wave["hs"], True, level)
-    pairs = periods(wave, start, level)
+    # A period whose reconnection edges fall after the end of the run is not complete.
+    pairs = [(rise, fall) for rise, fall in periods(wave, start, level)
+             if numpy.any(ls_close > rise) and numpy.any(hs_close > fall)]
     if len(pairs) < MEASURED + 1:
         raise MeasureError(f"only {len(pairs)} periods after EN, at least {MEASURED + 1} are needed")
     found = extremes(wave, pairs, level, lambda rise: first_after(ls_close, rise),

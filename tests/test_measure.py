@@ -75,6 +75,16 @@ def test_the_unmeasured_last_period_does_not_decide(tmp_path):
     assert figures["in_window"] == [1] and "startup_us" in figures
 
 
+def test_a_period_cut_off_by_the_end_of_the_run_is_left_out(tmp_path):
+    periods = [101e-9] * PERIODS
+    table = settle_table(periods, [1.2] * PERIODS, [0.9] * (PERIODS + 1))
+    last_fall = 100e-9 + sum(periods)
+    table = table[table[:, 0] < last_fall + 1e-9]
+    write(tmp_path, table)
+    figures = measure.settle(measure.read(tmp_path / "settle.txt", measure.SETTLE_COLUMNS), 1.8)
+    assert len(figures["peak_v"]) == 10 and figures["in_window"] == [1]
+
+
 def test_a_run_that_never_oscillates_fails(tmp_path):
     table = settle_table([101e-9] * PERIODS, [1.2] * PERIODS, [0.9] * (PERIODS + 1))
     table[:, 3] = 0.0

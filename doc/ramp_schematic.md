@@ -28,60 +28,61 @@ The figures come from `signoff sim signoff/ramp.toml settle --schematic --sample
 
 | Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | In window |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 1.200 to 1.203 | 0.889 to 0.902 | 21.0 | 10.41 | 2.39 | 0 |
-| tt_cold | 0 | 1.199 to 1.202 | 0.887 to 0.902 | 20.1 | 10.44 | 2.85 | 0 |
-| tt_hot | 0 | 1.202 to 1.204 | 0.888 to 0.904 | 23.3 | 10.33 | 2.68 | 0 |
-| ss_cold | 0 | 1.195 to 1.201 | 0.881 to 0.903 | 16.7 | 8.00 | 2.19 | 0 |
-| ss_hot | 0 | 1.200 to 1.203 | 0.888 to 0.902 | 18.2 | 7.99 | 2.45 | 0 |
-| ff_cold | 0 | 1.200 to 1.203 | 0.882 to 0.906 | 25.4 | 13.77 | not settled | 0 |
-| ff_hot | 0 | 1.202 to 1.204 | 0.891 to 0.902 | 33.5 | 13.66 | 2.03 | 1 |
-| tt | 1 | 1.201 to 1.203 | 0.886 to 0.902 | 21.1 | 10.37 | 2.89 | 0 |
-| tt_cold | 1 | 1.199 to 1.203 | 0.883 to 0.909 | 20.3 | 10.46 | 2.68 | 0 |
-| tt_hot | 1 | 1.202 to 1.204 | 0.889 to 0.905 | 23.5 | 10.36 | 2.23 | 0 |
-| ss_cold | 1 | 1.195 to 1.202 | 0.876 to 0.903 | 16.8 | 8.00 | 2.21 | 0 |
-| ss_hot | 1 | 1.201 to 1.202 | 0.882 to 0.900 | 18.3 | 7.99 | 2.35 | 0 |
-| ff_cold | 1 | 1.199 to 1.203 | 0.889 to 0.903 | 25.6 | 13.76 | 2.69 | 0 |
-| ff_hot | 1 | 1.201 to 1.205 | 0.892 to 0.895 | 33.8 | 13.57 | 1.62 | 1 |
-| tt | 2 | 1.192 to 1.231 | 0.877 to 0.920 | 21.2 | 10.44 | 3.01 | 0 |
-| tt_cold | 2 | 1.192 to 1.208 | 0.877 to 0.932 | 20.4 | 10.51 | 2.70 | 0 |
-| tt_hot | 2 | 1.178 to 1.206 | 0.885 to 0.901 | 23.8 | 10.39 | 2.94 | 0 |
-| ss_cold | 2 | 1.196 to 1.201 | 0.866 to 0.911 | 16.9 | 7.98 | not settled | 0 |
-| ss_hot | 2 | 1.200 to 1.203 | 0.890 to 0.897 | 18.4 | 7.96 | not settled | 1 |
-| ff_cold | 2 | 1.197 to 1.206 | 0.891 to 0.898 | 26.3 | 13.62 | 2.27 | 1 |
-| ff_hot | 2 | 1.231 to 1.242 | 0.891 to 0.901 | 30.1 | 12.42 | not settled | 0 |
+| tt | 0 | 1.202 to 1.204 | 0.891 to 0.909 | 21.1 | 10.48 | 1.70 | 1 |
+| tt_cold | 0 | 1.200 to 1.204 | 0.891 to 0.907 | 20.2 | 10.48 | 1.89 | 1 |
+| tt_hot | 0 | 1.202 to 1.204 | 0.893 to 0.900 | 23.5 | 10.41 | 1.32 | 1 |
+| ss_cold | 0 | 1.195 to 1.202 | 0.879 to 0.904 | 16.7 | 8.03 | 2.06 | 0 |
+| ss_hot | 0 | 1.201 to 1.204 | 0.891 to 0.902 | 18.3 | 8.03 | 1.57 | 1 |
+| ff_cold | 0 | 1.201 to 1.203 | 0.893 to 0.906 | 25.6 | 13.82 | 2.30 | 1 |
+| ff_hot | 0 | 1.203 to 1.205 | 0.892 to 0.905 | 34.0 | 13.77 | 1.72 | 1 |
+| tt | 1 | 1.201 to 1.204 | 0.887 to 0.903 | 21.2 | 10.45 | 2.88 | 0 |
+| tt_cold | 1 | 1.200 to 1.203 | 0.884 to 0.910 | 20.3 | 10.41 | 2.58 | 0 |
+| tt_hot | 1 | 1.203 to 1.204 | 0.889 to 0.908 | 23.6 | 10.37 | 2.22 | 0 |
+| ss_cold | 1 | 1.196 to 1.203 | 0.880 to 0.906 | 16.8 | 8.02 | 2.21 | 0 |
+| ss_hot | 1 | 1.201 to 1.203 | 0.888 to 0.908 | 18.4 | 8.01 | not settled | 0 |
+| ff_cold | 1 | 1.201 to 1.204 | 0.892 to 0.903 | 25.8 | 13.82 | 2.10 | 1 |
+| ff_hot | 1 | 1.202 to 1.205 | 0.896 to 0.899 | 34.3 | 13.72 | 1.60 | 1 |
+| tt | 2 | 1.192 to 1.234 | 0.877 to 0.929 | 21.3 | 10.44 | not settled | 0 |
+| tt_cold | 2 | 1.191 to 1.214 | 0.881 to 0.923 | 20.5 | 10.54 | 2.79 | 0 |
+| tt_hot | 2 | 1.184 to 1.209 | 0.892 to 0.903 | 23.9 | 10.44 | 2.25 | 0 |
+| ss_cold | 2 | 1.198 to 1.202 | 0.862 to 0.914 | 16.9 | 7.97 | not settled | 0 |
+| ss_hot | 2 | 1.199 to 1.204 | 0.880 to 0.905 | 18.4 | 7.95 | 2.24 | 0 |
+| ff_cold | 2 | 1.200 to 1.206 | 0.892 to 0.899 | 26.5 | 13.67 | 1.97 | 1 |
+| ff_hot | 2 | 1.235 to 1.243 | 0.895 to 0.902 | 30.5 | 12.46 | not settled | 0 |
 
-The start-up column of this table was computed before the start-up figure was restricted to the measured periods, so a "not settled" entry there may read as a time in the next run.
+The ff_hot row at 0 ns comes from `signoff sim signoff/ramp.toml settle --schematic --corner ff_hot --at extra_ns=0 --samples 0`, run again after the measurement learned to leave out a period that the end of the run cuts off.
 
 | Corner | Swing at 0, 1 and 2 ns (mV) | Charge slope (mV/ns) | Discharge slope (mV/ns) | growth_mv | growth_ratio |
 | --- | --- | --- | --- | --- | --- |
-| tt | 430, 470, 514 | 3.27 | 40.6 | 83.9 | 0.956 |
-| tt_cold | 440, 480, 516 | 3.28 | 40.6 | 75.4 | 0.860 |
-| tt_hot | 404, 446, 495 | 3.26 | 40.9 | 90.7 | 1.025 |
-| ss_cold | 431, 463, 491 | 2.51 | 30.6 | 59.5 | 0.897 |
-| ss_hot | 410, 441, 468 | 2.51 | 30.9 | 58.1 | 0.870 |
-| ff_cold | 444, 493, 550 | 4.39 | 54.9 | 105.9 | 0.892 |
-| ff_hot | 398, 456, 518 | 4.35 | 55.8 | 119.4 | 0.992 |
+| tt | 425, 472, 512 | 3.27 | 40.6 | 86.3 | 0.984 |
+| tt_cold | 433, 482, 514 | 3.28 | 40.5 | 80.8 | 0.923 |
+| tt_hot | 408, 448, 490 | 3.26 | 40.9 | 82.1 | 0.929 |
+| ss_cold | 431, 462, 491 | 2.51 | 30.6 | 60.1 | 0.908 |
+| ss_hot | 407, 439, 466 | 2.51 | 30.9 | 58.8 | 0.880 |
+| ff_cold | 435, 492, 547 | 4.39 | 54.9 | 112.0 | 0.944 |
+| ff_hot | 402, 451, 517 | 4.36 | 55.5 | 114.6 | 0.957 |
 
 What the schematic meets and misses:
 
-- The peak holds its window at 0 ns at every corner, and the supply current (at most 33.5 uA at ff_hot) and both conventional rows (growth 58 to 119 mV, ratio 0.86 to 1.03) are met everywhere.
-- The valley sits about 7 mV low on average and moves by up to ±12 mV from period to period, so the valley rows are missed at every corner. Two systematic terms add up: the held valley settles 2 to 3 mV below VL because of the Gm offset below, and RAMP falls a further 3 to 6 mV when S_LS opens. The bootstrap circuit couples its gate discharge into RAMP through the boost capacitor before the bottom-plate switch lets go.
-- With 2 ns of extra delay the peak loop loses hold at tt and ff_hot (up to 1.242 V).
+- At 0 ns the peak and the valley hold their window at six of the seven corners. At ss_cold the valley reaches 0.879 V.
+- The supply current (at most 34.3 uA at ff_hot) and both conventional rows (growth 59 to 115 mV, ratio 0.88 to 0.98) are met everywhere.
+- The valley settles about 3 mV under VL on average and moves by several mV from period to period. Two systematic terms add up: the held valley settles 2 to 3 mV below VL because of the Gm offset below, and the held sample sits 5 to 6 mV above the RAMP minimum, because RAMP still falls by a few mV when S_LS opens. At a 0.5 ns maximum step the valley also moves by up to 8 mV from period to period at tt, where a 0.1 ns step shows 2.5 mV, so part of the movement is the integration step. The step stays at 0.5 ns for the time of a run (DR5).
+- With 1 ns of extra delay the valley misses at five corners, and with 2 ns the two loops ring against each other. V_L' then rises to within about 50 mV of V_H', because the discharge near the valley runs at 40 mV/ns rather than 30 mV/ns, and the loops do not settle in 30 periods at tt, ss_cold and ff_hot.
 - The untrimmed frequency spans 8.0 to 13.8 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
 
 ## Hand comparisons
 
-The supply current at tt is compared with the sum of its branches. The operating point with EN low gives I_REF = 0.9 V / 820 kOhm = 1.098 uA (`v(x1.x1.rb)`). The static branches are 13 I_REF: R_B, the OTA tail, the NBIAS leg, the sink reference, two comparator tails of 2 I_REF, two Gm tails and I_CH = 3 I_REF. That gives 14.3 uA, and the same operating point draws 13.4 uA from VDD. The comparators' second stages conduct only while tripped, about 0.5 uA on average, and the plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA. The sum of 20.2 uA lies 4% under the simulated 21.0 uA.
+The supply current at tt is compared with the sum of its branches. The operating point with EN low gives I_REF = 0.9 V / 820 kOhm = 1.098 uA (`v(x1.x1.rb)`). The static branches are 13 I_REF: R_B, the OTA tail, the NBIAS leg, the sink reference, two comparator tails of 2 I_REF, two Gm tails and I_CH = 3 I_REF. That gives 14.3 uA, and the same operating point draws 13.4 uA from VDD. The comparators' second stages conduct only while tripped, about 0.5 uA on average, and the plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA. The sum of 20.2 uA lies 4% under the simulated 21.1 uA.
 
-The frequency at tt is compared with I_CH over C_RAMP times the swing. The conventional bench measures a charge slope of 3.27 mV/ns, so C_RAMP = 3 x 1.098 uA / 3.27 mV/ns = 1.01 pF, against the plan's 1.0 pF. The charge phase then takes 0.3 V / 3.27 mV/ns = 91.7 ns and the discharge 0.3 V / 40.6 mV/ns = 7.4 ns, which gives 10.1 MHz against the simulated 10.4 MHz.
+The frequency at tt is compared with I_CH over C_RAMP times the swing. The conventional bench measures a charge slope of 3.27 mV/ns, so C_RAMP = 3 x 1.098 uA / 3.27 mV/ns = 1.01 pF, against the plan's 1.0 pF. The charge phase then takes 0.3 V / 3.27 mV/ns = 91.7 ns and the discharge 0.3 V / 40.6 mV/ns = 7.4 ns, which gives 10.1 MHz against the simulated 10.5 MHz.
 
 ## Design review runs
 
 | Finding | Run | Result |
 | --- | --- | --- |
-| DR1 | settle at tt, 0 ns, held sample minus the RAMP extreme of its period | peak -1.29 mV, valley +5.5 mV |
+| DR1 | settle at tt, 0 ns, held sample minus the RAMP extreme of its period | peak +1.08 mV, valley +5.3 mV |
 | DR2 | `signoff sim signoff/ramp.toml gm_offset --schematic`, zero-current offset of Gm at output 0.9, 1.0, 1.1 and 1.2 V | see the table below |
-| DR3 | conventional at ss_cold on the schematic | growth 59.5 mV, ratio 0.90; the extracted run waits for the layout |
+| DR3 | conventional at ss_cold on the schematic | growth 60.1 mV, ratio 0.91; the extracted run waits for the layout |
 | DR5 | one settle run of 30 periods (3.05 us), one ngspice process at tt | 1 min 50 s wall time on this machine; the target is 45 s |
 | DR7 | every valley from EN rising, 0 ns | see below |
 
@@ -101,8 +102,8 @@ The finite-gain part is about 0.75 mV per 100 mV of output, a gain near 130, whe
 
 Every valley from EN rising at 0 ns, in V:
 
-- tt: 0.767 0.812 0.849 0.874 0.907 0.921 0.930 0.928 0.922 0.908 0.890 0.886 0.882 0.886 0.890 0.893 0.900 0.902 0.897 0.889 0.889 0.901 0.901 0.900 0.895 0.897 0.895 0.890
-- ss_cold: 0.785 0.822 0.869 0.898 0.921 0.931 0.929 0.919 0.906 0.885 0.882 0.881 0.882 0.888 0.899 0.903 0.903 0.903 0.893 0.891 0.894
-- ff_hot: 0.781 0.813 0.821 0.860 0.883 0.900 0.911 0.921 0.919 0.913 0.916 0.903 0.899 0.900 0.898 0.897 0.890 0.896 0.896 0.894 0.896 0.884 0.885 0.886 0.901 0.902 0.903 0.891 0.896 0.891 0.900 0.891 0.901 0.902 0.891 0.899 0.898 0.900
+- tt: 0.769 0.813 0.858 0.883 0.902 0.920 0.931 0.932 0.925 0.916 0.906 0.892 0.889 0.873 0.890 0.896 0.895 0.896 0.895 0.909 0.904 0.908 0.907 0.891 0.899 0.898 0.898 0.896
+- ss_cold: 0.782 0.826 0.870 0.897 0.923 0.935 0.933 0.922 0.904 0.893 0.879 0.885 0.886 0.893 0.902 0.904 0.903 0.903 0.897 0.896 0.897
+- ff_hot: 0.804 0.814 0.835 0.858 0.865 0.887 0.910 0.914 0.926 0.920 0.917 0.918 0.904 0.907 0.903 0.895 0.885 0.898 0.890 0.887 0.893 0.894 0.906 0.907 0.906 0.894 0.901 0.892 0.895 0.892 0.903 0.894 0.905 0.895 0.905 0.904 0.903 0.903
 
-The first valley lies 0.12 to 0.13 V low, because V_L' starts from its EN preset at VL and the comparator path delay carries the first discharge past it. The valley loop then overshoots to about 0.93 V by the sixth period and is within 10 mV from about the tenth, which matches the loop's pole radius of 0.71.
+The first valley lies 0.1 to 0.13 V low, because V_L' starts from its EN preset at VL and the comparator path delay carries the first discharge past it. The valley loop then overshoots to about 0.92 to 0.93 V by the seventh to ninth period and is within 10 mV from about the twelfth to fifteenth, close to the decay that the loop's pole radius of 0.71 predicts.
