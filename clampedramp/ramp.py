@@ -67,11 +67,10 @@ def gates(sizes):
     nor.mos("n", "Y", "B", "VSS", "VSS", n)
     blocks.append(nor)
 
-    for name, cell in (("ramp_and2", "ramp_nand2"), ("ramp_or2", "ramp_nor2")):
-        block = Block(name, ["A", "B", "Y", "VDD", "VSS"])
-        block.inst(cell, "A", "B", "YB", "VDD", "VSS")
-        block.inst("ramp_inv", "YB", "Y", "VDD", "VSS")
-        blocks.append(block)
+    block = Block("ramp_and2", ["A", "B", "Y", "VDD", "VSS"])
+    block.inst("ramp_nand2", "A", "B", "YB", "VDD", "VSS")
+    block.inst("ramp_inv", "YB", "Y", "VDD", "VSS")
+    blocks.append(block)
 
     stages = sizes["logic"]["delay_stages"]
     delay = Block("ramp_delay", ["A", "Y", "VDD", "VSS"])

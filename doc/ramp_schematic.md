@@ -70,6 +70,10 @@ What the schematic meets and misses:
 - With 1 ns of extra delay the valley misses at five corners, and with 2 ns the two loops ring against each other. V_L' then rises to within about 50 mV of V_H', because the discharge near the valley runs at 40 mV/ns rather than 30 mV/ns, and the loops do not settle in 30 periods at tt, ss_cold and ff_hot.
 - The untrimmed frequency spans 8.0 to 13.8 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
 
+## Planted fault
+
+The fault `comparator_tail` (tests/faults/comparator_tail.patch) widens the first-stage tail of the comparator cell from two to eight bias units in ramp/sizing.toml, so both CMP_H and CMP_L draw about 13 uA more at tt. `signoff run signoff/ramp.toml` plants it in a copy, simulates the supply_current row alone and reports it caught. The sized design leaves 11 uA of margin at ff_hot, less than the fault adds there, so the catch comes from the ff_hot corner; if the design saves current later, the catch must be checked again.
+
 ## Hand comparisons
 
 The supply current at tt is compared with the sum of its branches. The operating point with EN low gives I_REF = 0.9 V / 820 kOhm = 1.098 uA (`v(x1.x1.rb)`). The static branches are 13 I_REF: R_B, the OTA tail, the NBIAS leg, the sink reference, two comparator tails of 2 I_REF, two Gm tails and I_CH = 3 I_REF. That gives 14.3 uA, and the same operating point draws 13.4 uA from VDD. The comparators' second stages conduct only while tripped, about 0.5 uA on average, and the plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA. The sum of 20.2 uA lies 4% under the simulated 21.1 uA.
