@@ -72,7 +72,7 @@ What the schematic meets and misses:
 
 ## Planted fault
 
-The fault `comparator_tail` (tests/faults/comparator_tail.patch) widens the first-stage tail of the comparator cell from two to eight bias units in ramp/sizing.toml, so both CMP_H and CMP_L draw about 13 uA more at tt. `signoff run signoff/ramp.toml` plants it in a copy, simulates the supply_current row alone and reports it caught. The sized design leaves 11 uA of margin at ff_hot, less than the fault adds there, so the catch comes from the ff_hot corner; if the design saves current later, the catch must be checked again.
+The fault `comparator_tail` (tests/faults/comparator_tail.patch) widens the first-stage tail of the comparator cell from two to eight bias units in ramp/sizing.toml, so both CMP_H and CMP_L draw about 13 uA more at tt. `signoff run signoff/ramp.toml` plants it in a copy, simulates the supply_current row alone and reports it caught. At tt the fault takes 21 uA to about 34 uA, still under the specification's 45 uA, so the catch can only come from the fast hot corner, where the design draws 34 uA without the fault. If the design saves current later, the catch must be checked again.
 
 ## Hand comparisons
 
