@@ -101,7 +101,8 @@ Findings
      - serious
      - All four sampling and hold capacitors are preset while EN is low, and
        both loops must settle within 15 cycles at all corners and delays.
-     - ``ramp:spec:startup`` and ``review:DR7``
+     - The stretch row startup of the settle bench, which prints every valley
+       from EN rising, and ``review:DR7``
    * - M1
      - The loop polynomial carried one cycle too much delay. The corrected
        polynomial ``z^2 - (1.5 - 0.5 k) z + 0.5`` is stable for k below 6.
