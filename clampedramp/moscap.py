@@ -5,7 +5,7 @@ from .fet import check_count, check_size
 from .netlist import Subckt
 from .pair import ROW_GAP, join_rows
 from .ring import check_reach, wrap
-from .row import Gate, Row
+from .row import Gate, Row, stack
 
 DEVICE = "nfet_01v8"
 PORTS = ["G", "VSS"]
@@ -37,29 +37,24 @@ def moscap(name, w=4.0, l=4.0, columns=4, rows=3, ring=True):
     check_count(rows, "rows", MAX_ROWS)
 
     core = Canvas(f"{name}_core" if ring else name)
-    stack = [Row(DEVICE, w, l, [Gate("G", "top") for _ in range(columns)],
+    array = [Row(DEVICE, w, l, [Gate("G", "top") for _ in range(columns)],
                  ["VSS"] * (columns + 1), {"VSS": "bottom"}) for _ in range(rows)]
-    y = 0.0
-    for index, row in enumerate(stack):
-        if index:
-            y += stack[index - 1].extent("top") + ROW_GAP + row.extent("bottom")
-        row.draw(core, dy=y)
-        y += row.w
+    stack(core, array, ROW_GAP)
     check_reach(core, "use fewer rows or columns")
 
     # BUSES
-    gate_buses = [row.buses["G"][0] for row in stack]
-    ground_buses = [row.buses["VSS"][0] for row in stack]
+    gate_buses = [row.buses["G"][0] for row in array]
+    ground_buses = [row.buses["VSS"][0] for row in array]
     core.pin("met2", "G", gate_buses[0])
     if ring:
         if rows > 1:
-            join_rows(core, stack[0].length, {"G": gate_buses})
+            join_rows(core, array[0].length, {"G": gate_buses})
         for box in ground_buses:
             core.straps.append({"box": box, "edge": "left", "net": "VSS"})
         cell = wrap(core, "ptap", "VSS", name)
     else:
         if rows > 1:
-            join_rows(core, stack[0].length, {"G": gate_buses, "VSS": ground_buses})
+            join_rows(core, array[0].length, {"G": gate_buses, "VSS": ground_buses})
         core.pin("met2", "VSS", ground_buses[0])
         cell = core
 

@@ -4,7 +4,7 @@ from .canvas import Canvas
 from .fet import RING_OF, check_device, check_fingers, check_size
 from .netlist import Subckt
 from .ring import wrap
-from .row import LANDING_X, TRACK_PITCH, Gate, Row
+from .row import LANDING_X, Gate, Row, stack
 from .tech import RULES, snap
 
 R = RULES
@@ -55,12 +55,7 @@ def pair(name, device="nfet_01v8", w=1.0, l=0.5, fingers=4, style="abba", ring=T
     else:
         rows = [make_row(device, w, l, "AB", half), make_row(device, w, l, "BA", half)]
 
-    y = 0.0
-    for index, row in enumerate(rows):
-        if index:
-            y += rows[index - 1].extent("top") + ROW_GAP + row.extent("bottom")
-        row.draw(core, dy=y)
-        y += row.w
+    stack(core, rows, ROW_GAP)
 
     buses = {net: [box for row in rows for box in row.buses.get(net, [])] for net in PORTS if net != "B"}
     if len(rows) > 1:

@@ -170,8 +170,7 @@ def bootstrap(sizes):
 
     # ON: BOOST CAPACITOR BETWEEN IN AND GATE
     block.mos("p", "gate", "x", "top", "top", t["pull"])
-    block.mos("n", "x", "PHI", "bot", "VSS", t["kick"])
-    block.mos("n", "x", "PHI", "bot", "VSS", t["kick"])
+    block.mos("n", "x", "PHI", "bot", "VSS", t["kick"], 2)
     block.mos("n", "bot", "gate", "IN", "VSS", t["pull"])
     block.mos("n", "bot", "top", "bot", "VSS", t["boost"])
     return block

@@ -258,3 +258,13 @@ class Row:
             reach = half_via + R["m2.5"]
             box = canvas.box("met2", min(xs) - reach, y - BUS_HALF, max(xs) + reach, y + BUS_HALF)
             self.buses.setdefault(net, []).append(box)
+
+
+def stack(canvas, rows, gap):
+    """Draw rows bottom to top, each clear of the one below by gap."""
+    y = 0.0
+    for index, row in enumerate(rows):
+        if index:
+            y += rows[index - 1].extent("top") + gap + row.extent("bottom")
+        row.draw(canvas, dy=y)
+        y += row.w
