@@ -7,7 +7,7 @@ RING_CELLS := ring_ptap ring_ntap
 RESISTOR_CELLS := $(filter res_%,$(CELLS))
 TRANSISTOR_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
 
-.PHONY: all setup gds test unit signoff hand doc check-rings check-ring-ports check-resistors rings ring-ports resistors clean
+.PHONY: all setup gds test unit signoff hand doc doc-ramp check-rings check-implants check-ring-ports check-resistors rings implants ring-ports resistors clean
 
 all: setup gds
 
@@ -25,13 +25,16 @@ gds: setup
 	$(PY) -m clampedramp.ramp $(BUILD)/spice/ramp.spice
 
 # TESTS
-test: unit rings ring-ports resistors signoff hand
+test: unit rings implants ring-ports resistors signoff hand
 
 unit: setup
 	$(PY) -m pytest -q
 
 rings: gds
 	@for cell in $(CELLS); do $(MAKE) --no-print-directory check-rings CELL=$$cell || exit 1; done
+
+implants: gds
+	@for cell in $(CELLS); do $(MAKE) --no-print-directory check-implants CELL=$$cell || exit 1; done
 
 ring-ports: gds
 	@for cell in $(RING_CELLS); do $(MAKE) --no-print-directory check-ring-ports CELL=$$cell || exit 1; done
@@ -45,17 +48,26 @@ signoff: gds
 
 # CHARACTERISATION AGAINST HAND CALCULATIONS
 VALUES := $(BUILD)/signoff/primitives/spec/values.csv
+RAMP_VALUES := $(BUILD)/signoff/ramp/spec/values.csv
+RAMP_COMMAND := signoff run signoff/ramp.toml
 
 hand:
 	$(PY) -m clampedramp.datasheet $(VALUES)
 
-doc:
+doc: doc-ramp
 	$(PY) -m clampedramp.datasheet $(VALUES) --doc doc/primitives.md
+
+doc-ramp:
+	$(PY) -m clampedramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --command "$(RAMP_COMMAND)"
 
 # OWN CHECKS
 check-rings:
 	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
 	$(PY) -m clampedramp.checks.rings $(BUILD)/gds/$(CELL).gds $(CELL)
+
+check-implants:
+	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
+	$(PY) -m clampedramp.checks.implants $(BUILD)/gds/$(CELL).gds $(CELL)
 
 check-ring-ports:
 	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }

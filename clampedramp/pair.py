@@ -1,20 +1,18 @@
-"""Common-centroid differential pairs: ABBA in one row, or a cross quad."""
-
 from .canvas import Canvas
 from .fet import RING_OF, check_device, check_fingers, check_size
 from .netlist import Subckt
 from .ring import wrap
 from .row import LANDING_X, Gate, Row, stack
-from .tech import RULES, snap
+from .tech import GRID, RULES, snap
 
 R = RULES
 PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
 SIDES = {"D1": "top", "D2": "top", "S": "bottom"}
 GATE_SIDE = {"G1": "top", "G2": "bottom"}
 HALF = {"A": ("G1", "D1"), "B": ("G2", "D2")}
-ROW_GAP = 0.40
-RISER_GAP = 0.60
-RISER_PITCH = 0.45
+ROW_GAP = 0.40                     # between the outer shapes of two rows, over li.3, m1.2 and m2.2
+RISER_GAP = 0.60                   # row end to the first met1 riser
+RISER_PITCH = 2 * LANDING_X + R["m1.2"] + 0.05   # riser landing, m1.2 and 0.05 um to spare
 
 
 def unit(letter, fingers):
@@ -85,5 +83,5 @@ def join_rows(canvas, length, buses):
         landing = half_via + R["via.5a"]
         canvas.box("met1", x - LANDING_X, min(centres) - landing, x + LANDING_X, max(centres) + landing)
         for box, cy in zip(boxes, centres):
-            canvas.box("met2", box[2] - 0.01, box[1], x + reach, box[3])
+            canvas.box("met2", box[2] - 2 * GRID, box[1], x + reach, box[3])   # overlaps the bus
             canvas.box("via", x - half_via, cy - half_via, x + half_via, cy + half_via)

@@ -1,16 +1,11 @@
-"""Transistor-level schematic of the delay-compensated ramp: python3 -m clampedramp.ramp OUT."""
-
 import argparse
 import pathlib
 import sys
 import tomllib
 
-from .library import build
+from .library import SIZING, build, sized_cells
 from .netlist import fmt
 
-SIZING = pathlib.Path(__file__).resolve().parent.parent / "ramp" / "sizing.toml"
-PRIMITIVES = ["pair_nfet_quad_gm", "mirror_nfet_sink", "moscap_1p5", "mim_ct",
-              "mim_0p1", "res_rb", "switch_nfet_boot", "switch_tg_hold"]
 PORTS = ["VDD", "VSS", "VH", "VL", "EN", "LOOPEN", "RAMP", "DCH", "CMPH_OUT", "CMPH_IN", "CMPL_OUT", "CMPL_IN"]
 MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
@@ -86,81 +81,81 @@ def gates(sizes):
 # ANALOG
 def comparator(sizes):
     """Two stages and a buffer; the trip edge is the one the second stage's PMOS drives."""
-    c, unit = sizes["comparator"], sizes["bias"]["unit"]
+    size, unit = sizes["comparator"], sizes["bias"]["unit"]
     block = Block("ramp_comparator", ["INP", "INN", "OUT", "NBIAS", "VDD", "VSS"])
-    block.mos("n", "o1", "INP", "tail", "VSS", c["pair"])
-    block.mos("n", "d1", "INN", "tail", "VSS", c["pair"])
-    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * c["tail_units"])
-    block.mos("p", "d1", "d1", "VDD", "VDD", c["load"])
-    block.mos("p", "o1", "d1", "VDD", "VDD", c["load"])
-    block.mos("p", "o2", "o1", "VDD", "VDD", c["second"])
-    block.mos("n", "o2", "NBIAS", "VSS", "VSS", c["second_sink"])
-    block.mos("p", "o3", "o2", "VDD", "VDD", c["inverter_p"])
-    block.mos("n", "o3", "o2", "VSS", "VSS", c["inverter_n"])
-    block.mos("p", "OUT", "o3", "VDD", "VDD", c["inverter_p"])
-    block.mos("n", "OUT", "o3", "VSS", "VSS", c["inverter_n"])
+    block.mos("n", "o1", "INP", "tail", "VSS", size["pair"])
+    block.mos("n", "d1", "INN", "tail", "VSS", size["pair"])
+    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * size["tail_units"])
+    block.mos("p", "d1", "d1", "VDD", "VDD", size["load"])
+    block.mos("p", "o1", "d1", "VDD", "VDD", size["load"])
+    block.mos("p", "o2", "o1", "VDD", "VDD", size["second"])
+    block.mos("n", "o2", "NBIAS", "VSS", "VSS", size["second_sink"])
+    block.mos("p", "o3", "o2", "VDD", "VDD", size["inverter_p"])
+    block.mos("n", "o3", "o2", "VSS", "VSS", size["inverter_n"])
+    block.mos("p", "OUT", "o3", "VDD", "VDD", size["inverter_p"])
+    block.mos("n", "OUT", "o3", "VSS", "VSS", size["inverter_n"])
     return block
 
 
 def transconductor(sizes):
-    g, unit = sizes["gm"], sizes["bias"]["unit"]
+    size, unit = sizes["gm"], sizes["bias"]["unit"]
     block = Block("ramp_gm", ["INP", "INN", "OUT", "NBIAS", "VDD", "VSS"])
     block.inst("pair_nfet_quad_gm", "d1", "OUT", "INP", "INN", "tail", "VSS")
-    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * g["tail_units"])
-    block.mos("p", "d1", "d1", "VDD", "VDD", g["load"])
-    block.mos("p", "OUT", "d1", "VDD", "VDD", g["load"])
+    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * size["tail_units"])
+    block.mos("p", "d1", "d1", "VDD", "VDD", size["load"])
+    block.mos("p", "OUT", "d1", "VDD", "VDD", size["load"])
     return block
 
 
 def bias(sizes):
     """The OTA holds R_B's top at VL through a PMOS pass device, whose gate is PBIAS."""
-    b = sizes["bias"]
+    size = sizes["bias"]
     block = Block("ramp_bias", ["VL", "PBIAS", "NBIAS", "VDD", "VSS"])
 
     # V/R LOOP
     # An NMOS follower under a pfet_01v8 diode leaves no headroom at VL = 0.9 V,
     # so the pass device is a PMOS and the loop is Miller compensated across it.
-    block.mos("n", "d1", "rb", "tail", "VSS", b["ota_pair"])
-    block.mos("n", "PBIAS", "VL", "tail", "VSS", b["ota_pair"])
-    block.mos("n", "tail", "NBIAS", "VSS", "VSS", b["unit"])
-    block.mos("p", "d1", "d1", "VDD", "VDD", b["ota_load"])
-    block.mos("p", "PBIAS", "d1", "VDD", "VDD", b["ota_load"])
-    block.mos("p", "rb", "PBIAS", "VDD", "VDD", b["punit"])
+    block.mos("n", "d1", "rb", "tail", "VSS", size["ota_pair"])
+    block.mos("n", "PBIAS", "VL", "tail", "VSS", size["ota_pair"])
+    block.mos("n", "tail", "NBIAS", "VSS", "VSS", size["unit"])
+    block.mos("p", "d1", "d1", "VDD", "VDD", size["ota_load"])
+    block.mos("p", "PBIAS", "d1", "VDD", "VDD", size["ota_load"])
+    block.mos("p", "rb", "PBIAS", "VDD", "VDD", size["punit"])
     block.inst("res_rb", "rb", "VSS", "VSS")
-    c, r = b["miller"], b["nulling"]
-    for _ in range(c["units"]):
+    miller, nulling = size["miller"], size["nulling"]
+    for _ in range(miller["units"]):
         block.count += 1
-        block.lines.append(f"XC{block.count} PBIAS zero sky130_fd_pr__cap_mim_m3_1 W={fmt(c['w'])} L={fmt(c['l'])} MF=1")
+        block.lines.append(f"XC{block.count} PBIAS zero sky130_fd_pr__cap_mim_m3_1 W={fmt(miller['w'])} L={fmt(miller['l'])} MF=1")
     block.count += 1
-    block.lines.append(f"XR{block.count} zero rb VSS sky130_fd_pr__res_xhigh_po_0p69 L={fmt(r['l'])} mult=1")
+    block.lines.append(f"XR{block.count} zero rb VSS sky130_fd_pr__res_xhigh_po_0p69 L={fmt(nulling['l'])} mult=1")
 
     # NBIAS FROM PBIAS
-    block.mos("p", "NBIAS", "PBIAS", "VDD", "VDD", b["punit"])
-    block.mos("n", "NBIAS", "NBIAS", "VSS", "VSS", b["unit"])
+    block.mos("p", "NBIAS", "PBIAS", "VDD", "VDD", size["punit"])
+    block.mos("n", "NBIAS", "NBIAS", "VSS", "VSS", size["unit"])
 
     # START-UP
     # The zero-current state is stable, so a weak pull-up holds su high and
     # pulls PBIAS down until NBIAS current arrives and overrides it.
-    block.mos("p", "su", "VSS", "VDD", "VDD", b["startup_pull"])
-    block.mos("n", "su", "NBIAS", "VSS", "VSS", b["unit"])
-    block.mos("n", "PBIAS", "su", "VSS", "VSS", b["startup_kick"])
+    block.mos("p", "su", "VSS", "VDD", "VDD", size["startup_pull"])
+    block.mos("n", "su", "NBIAS", "VSS", "VSS", size["unit"])
+    block.mos("n", "PBIAS", "su", "VSS", "VSS", size["startup_kick"])
     return block
 
 
 def bootstrap(sizes):
     """Bootstrapped NMOS sampler: its gate is held VDD above IN while PHI is high."""
-    t = sizes["bootstrap"]
+    size = sizes["bootstrap"]
     block = Block("ramp_bootstrap", ["IN", "OUT", "PHI", "PHIB", "VDD", "VSS"])
     block.inst("switch_nfet_boot", "IN", "OUT", "gate", "PHIB", "VSS")
 
     # OFF: BOOST CAPACITOR TO VDD, GATE TO VSS
     # The bottom plate is grounded by a weak device, so that the gate falls
     # before the bottom plate lets go of IN.
-    block.mos("n", "VSS", "PHIB", "bot", "VSS", t["weak"])
-    block.mos("p", "top", "gate", "VDD", "top", t["switch"])
-    block.mos("n", "gate", "VDD", "mid", "VSS", t["pull"])
-    block.mos("n", "mid", "late", "VSS", "VSS", t["pull"])
-    block.mos("p", "x", "PHI", "VDD", "VDD", t["lift"])
+    block.mos("n", "VSS", "PHIB", "bot", "VSS", size["weak"])
+    block.mos("p", "top", "gate", "VDD", "top", size["switch"])
+    block.mos("n", "gate", "VDD", "mid", "VSS", size["pull"])
+    block.mos("n", "mid", "late", "VSS", "VSS", size["pull"])
+    block.mos("p", "x", "PHI", "VDD", "VDD", size["lift"])
 
     # The gate is discharged a little after PHIB rises, once x has turned the
     # PMOS from the boost capacitor off; otherwise the capacitor follows the
@@ -169,10 +164,10 @@ def bootstrap(sizes):
     block.inst("ramp_inv", "early", "late", "VDD", "VSS")
 
     # ON: BOOST CAPACITOR BETWEEN IN AND GATE
-    block.mos("p", "gate", "x", "top", "top", t["pull"])
-    block.mos("n", "x", "PHI", "bot", "VSS", t["kick"], 2)
-    block.mos("n", "bot", "gate", "IN", "VSS", t["pull"])
-    block.mos("n", "bot", "top", "bot", "VSS", t["boost"])
+    block.mos("p", "gate", "x", "top", "top", size["pull"])
+    block.mos("n", "x", "PHI", "bot", "VSS", size["kick"], 2)
+    block.mos("n", "bot", "gate", "IN", "VSS", size["pull"])
+    block.mos("n", "bot", "top", "bot", "VSS", size["boost"])
     return block
 
 
@@ -231,7 +226,7 @@ def control(sizes):
 
 # TOP
 def top(sizes):
-    s = sizes["sink"]
+    sink = sizes["sink"]
     block = Block("ramp", PORTS)
     rails = ("VDD", "VSS")
 
@@ -243,8 +238,8 @@ def top(sizes):
     punit = sizes["bias"]["punit"]
     block.mos("p", "nsink", "pbias", "VDD", "VDD", punit)
     block.inst("mirror_nfet_sink", "nsink", "sinkd", "VSS", "VSS")
-    block.mos("n", "VSS", "nsink", "VSS", "VSS", s["decap"], s["decap"]["fingers"])
-    block.mos("n", "RAMP", "sink", "sinkd", "VSS", s["switch"])
+    block.mos("n", "VSS", "nsink", "VSS", "VSS", sink["decap"], sink["decap"]["fingers"])
+    block.mos("n", "RAMP", "sink", "sinkd", "VSS", sink["switch"])
     block.inst("mim_ct", "RAMP", "VSS", "VSS")
 
     # COMPARATORS AND CONTROL
@@ -284,7 +279,8 @@ def schematic(sizing=SIZING):
     with open(sizing, "rb") as stream:
         sizes = tomllib.load(stream)
     parts = ["* ramp, written by python3 -m clampedramp.ramp from ramp/sizing.toml", ""]
-    parts += [build(name)[1] for name in PRIMITIVES]
+    cells = sized_cells(sizing)
+    parts += [build(name, cells)[1] for name in cells]
     blocks = gates(sizes) + [comparator(sizes), transconductor(sizes), bias(sizes), bootstrap(sizes),
                              control(sizes), top(sizes)]
     parts += [block.text() for block in blocks]

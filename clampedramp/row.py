@@ -1,5 +1,3 @@
-"""A row of MOS fingers with shared diffusion, gate bars and met2 buses."""
-
 from dataclasses import dataclass, field
 
 from .tech import DEVICES, RULES, snap, snap_up
@@ -13,7 +11,7 @@ MCON_PITCH = R["ct.1"] + R["ct.2"]
 LI_END = 0.09                                      # li beyond the last licon, li.5 with margin
 GATE_LICON = 0.32                                  # diff edge to the poly licon row
 TRACK0 = 0.95                                      # diff edge to the first bus centre
-TRACK_PITCH = 0.42
+TRACK_PITCH = 0.42                                 # met2 bus, m2.2 and 0.02 um to spare
 BUS_HALF = R["via.1a"] / 2 + R["m2.4"]
 LANDING_X = R["via.1a"] / 2 + R["via.4a"]
 LANDING_Y = R["via.1a"] / 2 + R["via.5a"]
@@ -91,7 +89,7 @@ class Row:
     def extent(self, side):
         """Distance from the diff edge to the outer edge of this side's shapes."""
         count = len(self.tracks(side))
-        outer = GATE_LICON + R["licon.1"] + 0.08
+        outer = GATE_LICON + R["licon.1"] + R["li.5"]
         if count:
             outer = max(outer, TRACK0 + (count - 1) * TRACK_PITCH + LANDING_Y)
         if side == "top":

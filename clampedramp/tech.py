@@ -74,6 +74,9 @@ RULES = {
     "nsd.1": 0.38,        # implant width
     "nsd.2": 0.38,        # implant spacing
     "nsd.5a": 0.125,      # implant enclosure of diff
+    "psd.5a": 0.125,      # psdm enclosure of p+ diff
+    "nsd.5b": 0.125,      # nsdm enclosure of n+ tap
+    "psd.5b": 0.125,      # psdm enclosure of p+ tap
     "li.1": 0.17,         # width
     "li.3": 0.17,         # spacing
     "li.5": 0.08,         # enclosure of licon on two opposite sides

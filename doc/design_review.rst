@@ -44,9 +44,11 @@ Findings
        40 Monte Carlo samples pass, and a true 90% yield passes 36 of 40 only
        63% of the time.
      - serious
-     - The budget now has signed terms. The Gm input devices are at least
-       30 um2 with a high-gain load, S_LS opens 0.3 to 0.5 ns after the sink
-       stops, and the design targets at least 97.5% yield on each edge.
+     - The budget now has signed terms, the Gm input devices are at least
+       30 um2, S_LS opens 0.3 to 0.5 ns after the sink stops, and the design
+       targets at least 97.5% yield on each edge. The plan also asks for a
+       high-gain Gm load. The load built so far is a plain PMOS mirror with a
+       gain near 130, so that part is still open.
      - ``ramp:spec:mismatch_yield`` and ``review:DR2`` (Gm zero-current
        offset sweep at seven corners)
    * - DR3
@@ -55,10 +57,11 @@ Findings
        the conventional growth came to 35 to 41 mV against the specification's
        40 mV minimum, and the untrimmed frequency spans about 6.5 to 14 MHz.
      - serious
-     - C_T is sized for 1.0 pF on the whole RAMP node, the optimiser holds
-       growth_mv above 45 mV at ss_cold, and a growth_ratio row holds the
-       growth to the slope sum times the added delay. The frequency row is
-       expected to stay unmet without trim.
+     - C_T is sized for 1.0 pF on the whole RAMP node, and a growth_ratio row
+       holds the growth to the slope sum times the added delay. The sizing
+       study is to hold growth_mv above 45 mV at ss_cold, but it is not
+       written yet (``study:sizing``). The frequency row is expected to stay
+       unmet without trim.
      - ``ramp:spec:delay_sensitivity``, ``ramp:spec:delay_mechanism`` and
        ``review:DR3``
    * - DR4
@@ -69,10 +72,10 @@ Findings
        saves widens the gap.
      - serious
      - The fault patches the first-stage tail of the comparator cell shared by
-       CMP_H and CMP_L, and the sizing step prints the patched current at each
-       corner. Where the fault escapes it is listed as a miss. No current is
-       added to catch it.
-     - ``faults:comparator_tail``
+       CMP_H and CMP_L. Where it escapes it is listed as a miss, and no
+       current is added to catch it. The sizing study is to print the patched
+       current at each corner, and it is not written yet.
+     - The fault entry comparator_tail of signoff/ramp.toml, which CI runs
    * - DR5
      - The locked rows imply about 82 runs. A stand-in of 165 transistors and
        2,700 parasitic elements took 8 s to load and 4 to 28 s per simulated
@@ -140,8 +143,9 @@ Findings
    * - M6
      - The peak sampler lags RAMP by about 1.5 mV with a plain 4/0.15 gate.
      - minor
-     - The bootstrapped gate reduces the lag to about 0.7 mV, and the error
-       budget carries it.
+     - The samplers are bootstrapped. The one run so far, the settle bench
+       at tt and 0 ns, gives a held peak 1.08 mV above the RAMP extreme,
+       against the 0.7 mV that the error budget carries.
      - The settle bench (held_peak_error_mv)
    * - M7
      - When LOOPEN falls, V_L' dumps about 0.3 pC onto VL through the 10 kOhm
@@ -230,5 +234,6 @@ doc/ramp_schematic.md.
        capacitors stay on their presets until then.
      - The settle bench (every_valley_v from EN rising)
 
-Each entry in the Covered by column is a pending row that CI prints until its
-test or run exists, and the row is then replaced by the name of the test.
+An entry of the Covered by column in literal type is a row of
+signoff/pending, which CI prints until its test or run exists. The other
+entries name a test, bench or cell that exists and runs in CI.

@@ -6,11 +6,14 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from clampedramp.checks.rings import check_rings
+from clampedramp.checks.rings import CONTACT_REACH, check_rings
 from clampedramp.tech import RULES
-from tests.cases.ring_layouts import Sketch, nmos_in_ring, pmos_in_ring, region
+from tests.cases.ring_layouts import Sketch, bands, nmos_in_ring, pmos_in_ring, region
 
 REPO = Path(__file__).resolve().parents[1]
+NO_CONTACT = "p-tap ring around (0.500, 0.250) um carries no licon under li"
+FLOATING = ("p-tap ring around (0.500, 0.250) um reaches no port label "
+            "through licon, li, mcon, met1, via and met2")
 
 
 def run_cli(*args):
@@ -70,6 +73,7 @@ def test_gate_in_notch_of_l_shaped_ring_fails(tmp_path):
     outline = hole.sized(410)
     sketch.draw("tap", outline - hole)
     sketch.draw("psdm", outline.sized(125) - hole.sized(-125))
+    sketch.strap(bands(outline - hole))
     problems = check_rings(sketch.write(tmp_path / "a.gds"))
     assert problems == ["NMOS gate at (5.500, 5.250) um is not inside a closed p-tap ring"]
 
@@ -150,6 +154,133 @@ def test_one_gate_outside_fails_in_either_order(tmp_path):
         assert problems == ["NMOS gate at (5.500, 0.250) um is not inside a closed p-tap ring"]
 
 
+# RING CONTACTS
+
+def test_ring_without_contacts_or_metal_fails(tmp_path):
+    sketch = Sketch()
+    sketch.mos("nfet")
+    sketch.ring("p", contacts=False, li=False, mcon=False, metal=False)
+    assert check_rings(sketch.write(tmp_path / "a.gds")) == [NO_CONTACT, FLOATING]
+
+
+def test_licon_without_li_fails(tmp_path):
+    sketch = Sketch()
+    sketch.mos("nfet")
+    sketch.ring("p", li=False)
+    assert check_rings(sketch.write(tmp_path / "a.gds")) == [NO_CONTACT, FLOATING]
+
+
+def test_li_without_licon_fails(tmp_path):
+    sketch = Sketch()
+    sketch.mos("nfet")
+    sketch.ring("p", contacts=False)
+    assert check_rings(sketch.write(tmp_path / "a.gds")) == [NO_CONTACT, FLOATING]
+
+
+def test_licon_beside_the_ring_does_not_count(tmp_path):
+    sketch = Sketch()
+    sketch.mos("nfet")
+    sketch.ring("p", contacts=False)
+    sketch.draw("licon", region((-0.6, 0.0, -0.43, 0.17)))
+    sketch.draw("li", region((-0.9, -0.1, -0.35, 0.27)))
+    assert check_rings(sketch.write(tmp_path / "a.gds")) == [NO_CONTACT, FLOATING]
+
+
+def test_contact_gap_at_the_limit_passes(tmp_path):
+    assert check_rings(nmos_in_ring(tmp_path / "a.gds", bare=2 * CONTACT_REACH)) == []
+    assert check_rings(pmos_in_ring(tmp_path / "b.gds", bare=2 * CONTACT_REACH)) == []
+
+
+def test_contact_gap_past_the_limit_fails(tmp_path):
+    bare = 2 * CONTACT_REACH + 0.01
+    assert check_rings(nmos_in_ring(tmp_path / "a.gds", bare=bare)) == [
+        "p-tap ring tap at (1.905, 0.250) um lies farther than 0.50 um from a licon under li"
+    ]
+    assert check_rings(pmos_in_ring(tmp_path / "b.gds", bare=bare)) == [
+        "n-tap ring tap at (1.905, 0.250) um lies farther than 0.50 um from a licon under li"
+    ]
+
+
+# RING NETS
+
+def test_floating_ring_fails(tmp_path):
+    assert check_rings(nmos_in_ring(tmp_path / "a.gds", net=None)) == [FLOATING]
+
+
+def test_floating_ring_alone_fails(tmp_path):
+    sketch = Sketch()
+    sketch.ring("p", net=None)
+    assert check_rings(sketch.write(tmp_path / "a.gds")) == [FLOATING]
+
+
+def test_ring_labelled_on_li_passes(tmp_path):
+    assert check_rings(nmos_in_ring(tmp_path / "a.gds", mcon=False, metal=False)) == []
+
+
+def test_ring_without_mcon_under_its_label_fails(tmp_path):
+    assert check_rings(nmos_in_ring(tmp_path / "a.gds", mcon=False)) == [FLOATING]
+
+
+def test_label_on_a_pad_beside_the_ring(tmp_path):
+    for gap, expected in ((0.0, []), (0.005, [FLOATING])):
+        sketch = Sketch()
+        sketch.mos("nfet")
+        outer = sketch.ring("p", net=None)
+        pad = (outer[2] + gap, 0.0, outer[2] + gap + 0.5, 0.5)
+        sketch.draw("met1", region(pad))
+        sketch.label("met1.label", "B", pad[0] + 0.25, 0.25)
+        assert check_rings(sketch.write(tmp_path / "a.gds")) == expected
+
+
+def test_ring_tied_through_met2(tmp_path):
+    for via, expected in ((True, []), (False, [FLOATING])):
+        sketch = Sketch()
+        sketch.mos("nfet")
+        bottom = sketch.ring("p", net=None)[1] + 0.205
+        if via:
+            sketch.draw("via", region((0.425, bottom - 0.075, 0.575, bottom + 0.075)))
+        sketch.draw("met2", region((0.32, bottom - 2.0, 0.68, bottom + 0.18)))
+        sketch.label("met2.label", "B", 0.5, bottom - 1.5)
+        assert check_rings(sketch.write(tmp_path / "a.gds")) == expected
+
+
+def test_ring_tied_through_met2_to_a_labelled_met1_pad_passes(tmp_path):
+    sketch = Sketch()
+    sketch.mos("nfet")
+    bottom = sketch.ring("p", net=None)[1] + 0.205
+    for y in (bottom, bottom - 1.5):
+        sketch.draw("via", region((0.425, y - 0.075, 0.575, y + 0.075)))
+    sketch.draw("met2", region((0.32, bottom - 1.68, 0.68, bottom + 0.18)))
+    sketch.draw("met1", region((0.2, bottom - 1.8, 0.8, bottom - 1.2)))
+    sketch.label("met1.label", "B", 0.5, bottom - 1.5)
+    assert check_rings(sketch.write(tmp_path / "a.gds")) == []
+
+
+def test_label_across_a_channel_does_not_tie_the_ring(tmp_path):
+    sketch = Sketch()
+    sketch.mos("nfet")
+    sketch.ring("p", net=None)
+    for x in (0.1, 0.73):
+        sketch.draw("licon", region((x, 0.165, x + 0.17, 0.335)))
+    sketch.draw("li", region((-0.9, 0.165, 0.3, 0.335)))
+    sketch.draw("li", region((0.7, 0.085, 0.93, 0.415)))
+    sketch.label("li.label", "D", 0.815, 0.25)
+    assert check_rings(sketch.write(tmp_path / "a.gds")) == [FLOATING]
+
+
+def test_label_of_one_ring_does_not_tie_another_in_either_order(tmp_path):
+    for nets in (("B", None), (None, "B")):
+        sketch = Sketch()
+        for x, net in zip((0.0, 5.0), nets):
+            sketch.mos("nfet", x=x)
+            sketch.ring("p", around=(x, 0.0, x + 1.0, 0.5), net=net)
+        floating = 0.5 if nets[0] is None else 5.5
+        assert check_rings(sketch.write(tmp_path / "a.gds")) == [
+            f"p-tap ring around ({floating:.3f}, 0.250) um reaches no port label "
+            "through licon, li, mcon, met1, via and met2"
+        ]
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
@@ -203,6 +334,11 @@ def test_cli_fails_missing_ring(tmp_path):
     sketch.mos("nfet")
     code, lines = run_cli(sketch.write(tmp_path / "a.gds"))
     assert code == 1 and lines[-1] == "RINGS FAIL" and "p-tap" in lines[0]
+
+
+def test_cli_fails_floating_ring(tmp_path):
+    code, lines = run_cli(nmos_in_ring(tmp_path / "a.gds", net=None))
+    assert code == 1 and lines == [FLOATING, "RINGS FAIL"]
 
 
 def test_cli_fails_garbled_file(tmp_path):

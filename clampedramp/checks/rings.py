@@ -1,4 +1,4 @@
-"""Guard-ring check: every MOS gate sits in a closed tap ring of the matching type."""
+"""Guard-ring check: every MOS gate sits in a closed tap ring of the matching type, contacted and on a port."""
 
 import os
 import sys
@@ -8,6 +8,15 @@ import klayout.db as kdb
 from clampedramp.tech import LAYERS
 
 GDS_HEADER = b"\x00\x06\x00\x02"
+
+# Rings drawn by clampedramp.ring keep every tap point within 0.29 um of a
+# licon. This limit lets a ring miss two contacts in a row but not three.
+CONTACT_REACH = 0.5     # um of tap from the nearest licon under li
+
+# Leave diff and poly out of the stack, since a merged diff runs through the
+# channel and would join a source to its drain.
+STACK = ["tap", "licon", "li", "mcon", "met1", "via", "met2"]
+LABELS = {"li": "li.label", "met1": "met1.label", "met2": "met2.label"}
 
 
 class InputError(Exception):
@@ -74,6 +83,39 @@ def _holes(rings):
     return holes
 
 
+def _texts(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return kdb.Texts()
+    return kdb.Texts(cell.begin_shapes_rec(index))
+
+
+def _contact_problems(ring, contacts, reach, kind, dbu):
+    mine = contacts.inside(ring)
+    if mine.is_empty():
+        return [f"{kind} ring around {_places(ring, dbu)[0]} um carries no licon under li"]
+    uncovered = (ring - mine.sized(reach)).merged()
+    return [f"{kind} ring tap at {place} um lies farther than {reach * dbu:.2f} um from a licon under li"
+            for place in _places(uncovered, dbu)]
+
+
+def _tied(ring, stack, labels):
+    reached = {name: kdb.Region() for name in STACK}
+    reached["tap"] = ring
+    previous = -1
+    while True:
+        for index, name in enumerate(STACK):
+            neighbours = kdb.Region()
+            for other in STACK[max(index - 1, 0):index + 2]:
+                neighbours += reached[other]
+            reached[name] = stack[name].interacting(neighbours)
+        count = sum(region.count() for region in reached.values())
+        if count == previous:
+            break
+        previous = count
+    return any(not reached[metal].interacting(texts).is_empty() for metal, texts in labels.items())
+
+
 def _places(gates, dbu):
     centers = sorted((polygon.bbox().center() for polygon in gates.each()), key=lambda p: (p.x, p.y))
     return [f"({p.x * dbu:.3f}, {p.y * dbu:.3f})" for p in centers]
@@ -98,13 +140,28 @@ def check_rings(gds_path, cell_name=None):
     n_rings = _rings(tap & layer("nsdm") & nwell)
     p_holes = _holes(p_rings)
     n_holes = _holes(n_rings)
+    dbu = layout.dbu
+
+    # RING CONTACTS AND NETS
+    stack = {name: layer(name) for name in STACK}
+    labels = {metal: _texts(layout, cell, name) for metal, name in LABELS.items()}
+    contacts = stack["licon"].inside(stack["li"])
+    reach = round(CONTACT_REACH / dbu)
+    ring_problems = []
+    for kind, rings in (("p-tap", p_rings), ("n-tap", n_rings)):
+        for polygon in rings.each():
+            ring = kdb.Region(polygon)
+            ring_problems += _contact_problems(ring, contacts, reach, kind, dbu)
+            if not _tied(ring, stack, labels):
+                ring_problems.append(f"{kind} ring around {_places(ring, dbu)[0]} um reaches no port label "
+                                     "through licon, li, mcon, met1, via and met2")
 
     # Let a ring cell alone pass, so that ring generators can be checked
     # before any device is placed in them.
     if gates.is_empty():
         if p_rings.is_empty() and n_rings.is_empty():
             return [f"cell {cell.name}: no MOS gate and no ring found"]
-        return []
+        return ring_problems
 
     # GATE TYPES
     nmos = gates.outside(nwell)
@@ -129,7 +186,6 @@ def check_rings(gds_path, cell_name=None):
     pmos_bare = pmos_open - pmos_other_well - pmos_wrong
 
     # REPORT
-    dbu = layout.dbu
     messages = [
         (straddling, "MOS gate at {} um straddles the nwell edge"),
         (nmos_bare, "NMOS gate at {} um is not inside a closed p-tap ring"),
@@ -141,7 +197,7 @@ def check_rings(gds_path, cell_name=None):
     problems = []
     for region, message in messages:
         problems += [message.format(place) for place in _places(region, dbu)]
-    return problems
+    return problems + ring_problems
 
 
 def main(argv=None):

@@ -12,6 +12,11 @@ WELL_ENCLOSURE = RULES["difftap.10"]
 DEVICE_WELL_ENCLOSURE = 0.3
 TAP_WIDTH = 0.41
 CLEARANCE = 0.7
+LICON = RULES["licon.1"]
+LICON_PITCH = RULES["licon.1"] + RULES["licon.2"]
+MCON = RULES["ct.1"]
+MCON_PITCH = RULES["ct.1"] + RULES["ct.2"]
+CUT_MARGIN = RULES["licon.7"]
 
 
 def grow(box, amount):
@@ -23,6 +28,30 @@ def region(box):
     return kdb.Region(kdb.DBox(*box).to_itype(DBU))
 
 
+def spread(low, high, size, pitch, bare=0.0):
+    """Cut positions from low to high, centred, or leaving `bare` um empty at the middle."""
+    if not bare:
+        count = int((high - low - size) / pitch + 1e-6) + 1
+        start = low + (high - low - size - (count - 1) * pitch) / 2
+        return [start + k * pitch for k in range(count)]
+    middle = (low + high) / 2
+    above = middle + bare / 2
+    below = middle - bare / 2 - size
+    count_above = int((high - size - above) / pitch + 1e-6) + 1
+    count_below = int((below - low) / pitch + 1e-6) + 1
+    return [below - k * pitch for k in range(count_below)] + [above + k * pitch for k in range(count_above)]
+
+
+def bands(tap):
+    """Boxes in um that tile a tap region, for contacting a ring of any outline."""
+    boxes = []
+    for polygon in tap.merged().each():
+        for piece in polygon.decompose_trapezoids():
+            box = piece.bbox()
+            boxes.append((box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+    return boxes
+
+
 class Sketch:
     def __init__(self, name="TOP"):
         self.layout = kdb.Layout()
@@ -32,6 +61,41 @@ class Sketch:
     def draw(self, layer, shapes, cell=None):
         target = cell or self.cell
         target.shapes(self.layout.layer(*LAYERS[layer])).insert(shapes)
+
+    def label(self, layer, net, x, y, cell=None):
+        target = cell or self.cell
+        target.shapes(self.layout.layer(*LAYERS[layer])).insert(kdb.DText(net, x, y))
+
+    def cuts(self, layer, box, size, pitch, bare=0.0):
+        """Square cuts along the middle of a band, keeping licon.7 from its ends."""
+        x1, y1, x2, y2 = box
+        if x2 - x1 >= y2 - y1:
+            middle = (y1 + y2) / 2
+            for x in spread(x1 + CUT_MARGIN, x2 - CUT_MARGIN, size, pitch, bare):
+                self.draw(layer, region((x, middle - size / 2, x + size, middle + size / 2)))
+        else:
+            middle = (x1 + x2) / 2
+            for y in spread(y1 + CUT_MARGIN, y2 - CUT_MARGIN, size, pitch, bare):
+                self.draw(layer, region((middle - size / 2, y, middle + size / 2, y + size)))
+
+    def strap(self, boxes, net="B", contacts=True, li=True, mcon=True, metal=True, bare=0.0):
+        """Licon, li, mcon and met1 over tap bands, with `bare` um left uncontacted in the last."""
+        for index, box in enumerate(boxes):
+            if contacts:
+                self.cuts("licon", box, LICON, LICON_PITCH, bare if index == len(boxes) - 1 else 0.0)
+            if li:
+                self.draw("li", region(box))
+            if mcon:
+                self.cuts("mcon", box, MCON, MCON_PITCH)
+            if metal:
+                self.draw("met1", region(box))
+
+        # Port label on the first band
+        x1, y1, x2, y2 = boxes[0]
+        if net and metal:
+            self.label("met1.label", net, (x1 + x2) / 2, (y1 + y2) / 2)
+        elif net and li:
+            self.label("li.label", net, (x1 + x2) / 2, (y1 + y2) / 2)
 
     def mos(self, kind, x=0.0, y=0.0, well=False, cell=None):
         width = DEVICE[2] - DEVICE[0]
@@ -47,7 +111,7 @@ class Sketch:
         if well:
             self.draw("nwell", region(grow(diff, DEVICE_WELL_ENCLOSURE)), cell)
 
-    def ring(self, kind, around=DEVICE, gap=0.0, overlap=None, corners=True, well="full"):
+    def ring(self, kind, around=DEVICE, gap=0.0, overlap=None, corners=True, well="full", **strap_options):
         hole = grow(around, CLEARANCE)
         outer = grow(hole, TAP_WIDTH)
         annulus = region(outer) - region(hole)
@@ -82,6 +146,16 @@ class Sketch:
             self.draw("nwell", region(grow(outer, WELL_ENCLOSURE)))
         elif kind == "n" and well == "ring":
             self.draw("nwell", region(grow(outer, WELL_ENCLOSURE)) - region(grow(hole, -WELL_ENCLOSURE)))
+
+        # Contacts and metal, right side last
+        sides = [
+            (outer[0], outer[1], outer[2], hole[1]),
+            (outer[0], hole[3], outer[2], outer[3]),
+            (outer[0], hole[1], hole[0], hole[3]),
+            (hole[2], hole[1], outer[2], hole[3]),
+        ]
+        self.strap(sides, **strap_options)
+        return outer
 
     def write(self, path):
         self.layout.write(str(path))

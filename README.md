@@ -27,6 +27,10 @@ and the specification rows. A cell is signed off only when the last line of
 `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, which is not a sign-off.
 
+After `make test`, `make doc` rewrites the generated tables of doc/primitives.md
+and doc/ramp_schematic.md from the spec/values.csv of the last `signoff run` of
+each configuration.
+
 ## Primitives
 
 | Primitive | Function | Drawing |
@@ -51,9 +55,13 @@ count of each device must be a multiple of 4. The dummies have their gate and
 outer diffusion on the ring net B. The other primitives, their ports and their
 characterisation are described in doc/primitives.md.
 
-## Signed-off cells
+## Cells of the primitives configuration
 
-The cells are listed in `clampedramp/library.py` with their arguments.
+`signoff/primitives.toml` lists the cells below. The cells that the ramp uses
+are sized in `ramp/sizing.toml` and the others in `clampedramp/library.py`.
+`signoff run signoff/primitives.toml` ends SIGNOFF OPEN, not PASS, because its
+lvs refuses the two ring cells, which hold no device. Those two items are
+'tool:' rows of `signoff/pending`, and `make check-ring-ports` stands in for them.
 
 | Cell | Primitive | Size |
 | --- | --- | --- |
@@ -66,7 +74,8 @@ The cells are listed in `clampedramp/library.py` with their arguments.
 | mirror_pfet_min | mirror 1:1 | pfet 0.42 x 0.15 um units |
 | moscap_1p5 | MOS capacitor | 12 units of 4 x 4 um, about 1.5 pF |
 | moscap_small | MOS capacitor | 2 units of 0.42 x 0.15 um |
-| switch_nfet_sampler | switch, NMOS | W = 12 um, L = 0.15 um, the valley sampler |
+| switch_nfet_sampler | switch, NMOS | W = 12 um, L = 0.15 um, the plain sampler that bootstrapping replaced in the ramp |
+| switch_nfet_boot | switch, NMOS | two fingers of 0.5 x 0.15 um, the bootstrapped samplers S_HS and S_LS |
 | switch_tg_hold | switch, transmission gate | 4/0.15 in each half, the hold switch |
 | switch_pfet_wide | switch, PMOS | W = 48 um, L = 0.5 um |
 | mim_0p1 | MIM array | 2 units of 4.85 x 4.85 um, about 0.1 pF |
@@ -85,7 +94,8 @@ includes the locked limits file of its name.
 
 | Command | Checks |
 | --- | --- |
-| `make check-rings CELL=name` | every MOS gate of the cell lies inside a closed ring of the right tap type |
+| `make check-rings CELL=name` | every MOS gate of the cell lies inside a closed ring of the right tap type, and every ring carries licon under li along its whole length and reaches a port label through its metal |
+| `make check-implants CELL=name` | nsdm and psdm enclose every diff and tap by nsd.5a, psd.5a, nsd.5b and psd.5b, which Magic's rules do not see because Magic regenerates the implants |
 | `make check-ring-ports CELL=name` | a device-free ring cell extracts to exactly its schematic ports and no device |
 | `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
 | `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up and window figures of the settle bench, from its waveform |

@@ -2,7 +2,7 @@
 
 The primitives are drawn with klayout.db from their arguments, and each one writes its SPICE subcircuit from the same arguments, apart from the drawing. Every transistor primitive sits in its own guard ring, a p-tap ring on VSS for NMOS and an n-tap ring in n-well on VDD for PMOS. Matched rows end in a dummy finger whose gate and outer diffusion are tied to the ring.
 
-All figures below come from the extracted netlists of `signoff run signoff/primitives.toml`, at the corners of the primitives' limits file (tt, ss_cold and ff_hot). The tables between the figure markers are written by `python3 -m clampedramp.datasheet build/signoff/primitives/spec/values.csv --doc doc/primitives.md`, which also holds each kind of figure to its hand calculation and fails when the two differ by more than a factor of 1.5. The characterisation rows are stretch rows, so they are printed by every signoff run and gate nothing.
+The characterisation figures below come from the extracted netlists of `signoff run signoff/primitives.toml`, at the corners of the primitives' limits file (tt, ss_cold and ff_hot). The switch thresholds that the hand formula uses are the exception, because they come from schematic runs of the switch_vth bench, as the sampling switch section says. The tables between the figure markers are written by `python3 -m clampedramp.datasheet build/signoff/primitives/spec/values.csv --doc doc/primitives.md`, which also holds each kind of figure to its hand calculation and fails when the two differ by more than a factor of 1.5. The characterisation rows are stretch rows, so they are printed by every signoff run and gate nothing.
 
 ## Current mirror
 
@@ -33,7 +33,7 @@ The hand value is Pelgrom's law with the kit's vth0 mismatch slope (3.356 mV um 
 | moscap_1p5 | 4 x 4 | 4 columns by 3 rows | 19.96 x 21.13 |
 | moscap_small | 0.42 x 0.15 | 2 columns by 1 row | 3.06 x 4.31 |
 
-`moscap_1p5` is C_HMOS and C_LMOS of the ramp, biased in inversion at 0.9 V to 1.2 V. The bench (benches/moscap_cv.sp) measures the small-signal capacitance from G to VSS at 100 kHz with the gate held at V_G. From 0.9 V to 1.2 V the capacitance stays within 3% of 1.5 pF at all three corners. At 0.6 V, about 60 mV above the threshold of a unit, it is 13% to 20% lower than at 1.2 V.
+`moscap_1p5` is C_HMOS and C_LMOS of the ramp, biased in inversion at 0.9 V to 1.2 V. The bench (benches/moscap_cv.sp) measures the small-signal capacitance from G to VSS at 100 kHz with the gate held at V_G. From 0.9 V to 1.2 V the capacitance lies between 1.454 pF (ff_hot, 0.9 V) and 1.522 pF (ss_cold, 1.2 V), within 3.1% of 1.5 pF at all three corners. At 0.6 V, about 60 mV above the threshold of a unit, it is 13% to 20% lower than at 1.2 V.
 
 The hand value is Cox W L with toxe = 4.148 nm, the value of every bin of the kit's nfet_01v8 model, which gives 8.32 fF/um2. The inversion-layer capacitance (the model's charge centroid) takes about 8% of it, and overlap and wiring add back about 3%. For `moscap_small` the overlap and wiring are as large as the gate itself, so the oxide estimate does not apply there and is not held.
 
@@ -56,7 +56,7 @@ across both rings. `w_p` sets the PMOS finger width of a tg and defaults to `w`.
 
 | Cell | Kind | W x L per finger (um) | Switch fingers | Use |
 | --- | --- | --- | --- | --- |
-| switch_nfet_sampler | nfet | 3 x 0.15 | 4 (W = 12 um) | valley sampler |
+| switch_nfet_sampler | nfet | 3 x 0.15 | 4 (W = 12 um) | plain sampler, the case for bootstrapping (DR6) |
 | switch_tg_hold | tg | 2 x 0.15 in each half | 2 (W = 4 um each) | hold switch |
 | switch_pfet_wide | pfet | 6 x 0.5 | 8 (W = 48 um) | the wide end of the range |
 
