@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+import pytest
 
 from clampedramp.checks.rings import CONTACT_REACH, check_rings
 from clampedramp.tech import RULES
@@ -351,3 +352,9 @@ def test_cli_fails_garbled_file(tmp_path):
 def test_cli_fails_without_arguments():
     code, lines = run_cli()
     assert code != 0 and lines[-1] == "RINGS FAIL"
+
+
+# LISTED MISSES
+@pytest.mark.xfail(strict=True, reason="the ring check takes any text as a port and does not know which net a p-tap ring must carry, so a p-tap ring labelled VDD passes")
+def test_ptap_ring_on_the_supply_net_fails(tmp_path):
+    assert check_rings(nmos_in_ring(tmp_path / "a.gds", net="VDD")) != []

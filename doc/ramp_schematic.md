@@ -50,7 +50,7 @@ What the schematic meets and misses:
 
 ## Planted fault
 
-The fault `comparator_tail` (tests/faults/comparator_tail.patch) widens the first-stage tail of the comparator cell from two to eight bias units in ramp/sizing.toml, so both CMP_H and CMP_L draw about 13 uA more at tt. `signoff run signoff/ramp.toml` plants it in a copy, simulates the supply_current row alone and reports it caught. At tt the fault takes 21 uA to about 34 uA, still under the specification's 45 uA, so the catch can only come from the fast hot corner, where the design draws 34 uA without the fault. If the design saves current later, the catch must be checked again.
+The fault `comparator_tail` (tests/faults/comparator_tail.patch) widens the first-stage tail of the comparator cell from two to eight bias units in ramp/sizing.toml, so both CMP_H and CMP_L draw about 13 uA more at tt. `signoff run signoff/ramp.toml` plants it in a copy and simulates the supply_current row alone, and the fault item of that run's report says whether the row failed. At tt the fault takes 21 uA to about 34 uA by the hand count above (13 uA more), still under the specification's 45 uA, so a catch can only come from the fast hot corner, where the design draws 34 uA without the fault. If the design saves current later, the catch must be checked again.
 
 ## Hand comparisons
 
@@ -65,7 +65,7 @@ The frequency at tt is compared with I_CH over C_RAMP times the swing. The conve
 | DR1 | settle at tt, 0 ns, held sample minus the RAMP extreme of its period | peak +1.08 mV, valley +5.3 mV |
 | DR2 | `signoff sim signoff/ramp.toml gm_offset --schematic`, zero-current offset of Gm at output 0.9, 1.0, 1.1 and 1.2 V | see the table below |
 | DR3 | conventional at ss_cold on the schematic | growth 60.1 mV, ratio 0.91; the extracted run waits for the layout |
-| DR5 | one settle run of 30 periods (3.05 us), one ngspice process at tt | 1 min 50 s wall time on this machine; the target is 45 s |
+| DR5 | `signoff sim signoff/ramp.toml settle --schematic --corner tt --at extra_ns=0 --samples 0`, one settle run of 30 periods (3.05 us) | 178 CPU-s (2 min 59 s wall time) on this machine; the target is 45 s |
 | DR7 | every valley from EN rising, 0 ns | see below |
 
 Zero-current offset of the Gm cell, V(INN) - V(INP) in mV, from the run above:
