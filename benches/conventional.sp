@@ -35,7 +35,7 @@ Alout [l_out] [cmpl_in] to_analog
 foreach delay 0 1 2
   alterparam extra_ns = $delay
   reset
-  tran 0.1n 1.4u 0 0.5n
+  tran 0.1n 1.4u 0 2n
   wrdata conventional_{$delay}.txt v(ramp) v(dch) i(Vsupply)
 end
 .endc

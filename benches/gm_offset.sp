@@ -1,28 +1,36 @@
 * zero-current input offset of a Gm stage against its output voltage
 
-.param vref=0.9 gain=1e10
+.param vref=0.9
 
 Vsupply vdd 0 {vdd}
 Vref inp 0 {vref}
-Bin inn 0 V = {vref} + {gain} * i(Vout)
+Vdiff inn inp 0
 Vout out 0 1.0
-Itail_ref vdd nbias 1.1u
-Xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
-Xbias2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
-
-X1 inp inn out nbias vdd 0 ramp_gm
+Vvl vl 0 0.9
+Xbias vl pbias nbias pcas ncas starting vdd 0 ramp_bias
+X1 inp inn out nbias pbias pcas ncas vdd 0 ramp_gm
 
 * The whole block sits beside the stage, held off by EN, because signoff
 * runs a deck only where it places the configured cell.
 Vvh vh 0 1.2
-X2 vdd 0 vh inp 0 0 idle_ramp idle_dch idle_h idle_h idle_l idle_l ramp
+X2 vdd 0 vh vl 0 0 idle_ramp idle_dch idle_h idle_h idle_l idle_l ramp
 
+.nodeset v(xbias.rb)=0.9 v(pbias)=0.8 v(nbias)=0.6
+
+* The offset is the input difference at which the output current crosses
+* zero, found on a DC sweep, because a feedback source around a gain near
+* 10^4 does not converge at every corner.
 .control
-foreach level 0.9 1.0 1.1 1.2
-  alter Vout dc = $level
-  op
-  let offset = (v(inn) - v(inp)) * 1000
-  echo "offset_mv = $&offset"
+foreach reference 0.9 1.2
+  alterparam vref = $reference
+  reset
+  foreach level 0.9 1.0 1.1 1.2
+    alter Vout dc = $level
+    dc Vdiff -30m 30m 0.2m
+    meas dc zero when i(Vout)=0
+    let offset = zero * 1000
+    echo "offset_mv = $&offset"
+  end
 end
 .endc
 .end

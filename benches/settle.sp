@@ -29,11 +29,11 @@ Alout [l_out] [cmpl_in] to_analog
 * expressions, and ngspice reports that as an error even when it recovers.
 .nodeset v(x1.x1.rb)=0.9 v(x1.pbias)=0.8 v(x1.nbias)=0.6 v(x1.nsink)=0.7
 
-.save v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en)
+.save v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)
 
 * 30 periods of 101 ns after EN
 .control
-tran 0.1n 3.05u 0 0.5n
-wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en)
+tran 0.1n 3.05u 0 2n
+wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)
 .endc
 .end

@@ -8,6 +8,7 @@ import csv
 import sys
 
 from . import hand
+from .library import CELLS, build
 from .mim import mim_capacitance
 from .moscap import oxide_capacitance
 from .resistor import resistance
@@ -96,9 +97,17 @@ def comparisons(values):
     return [row + (BAND,) for row in active_comparisons(values)] + passive_comparisons(values)
 
 
+def mirror_fingers(name):
+    """Device, W, L and the finger counts of a mirror cell's reference and first output, from its netlist."""
+    arguments = CELLS[name][1]
+    drains = [line.split()[1] for line in build(name)[1].splitlines() if line.startswith("X")]
+    return (arguments["device"], arguments["w"], arguments["l"], drains.count("REF"), drains.count("OUT1"))
+
+
 def active_comparisons(values):
     sink_gm_id = figure(values, "sink_ref_gm_id", "tt")[0]
     charge_gm_id = figure(values, "charge_ref_gm_id", "tt")[0]
+    moscap = CELLS["moscap_1p5"][1]
     return [
         ("switch_nfet_sampler on-resistance at 0.9 V, tt", figure(values, "ron_sampler_0v9_tt", "tt vin=0.9")[0],
          ron_hand("nfet", 3.0, 0.15, 0.9, fingers=4, corrected=True) / 1000, "kOhm",
@@ -107,12 +116,13 @@ def active_comparisons(values):
          ron_hand("tg", 2.0, 0.15, 1.2, fingers=2, corrected=True) / 1000, "kOhm",
          "BSIM4 effective overdrive and mobility, kit Vth"),
         ("moscap_1p5 capacitance at V_G = 1.2 V, tt", figure(values, "moscap_1p5_cv", "tt vg=1.2")[0],
-         oxide_capacitance(4.0, 4.0, 12) * 1e12, "pF", "Cox W L, toxe 4.148 nm"),
+         oxide_capacitance(moscap["w"], moscap["l"], moscap["columns"] * moscap["rows"]) * 1e12, "pF",
+         "Cox W L, toxe 4.148 nm"),
         ("1:30 sink mirror ratio error sigma", figure(values, "sink_ratio_sigma", MC)[0],
-         hand.pelgrom_ratio_sigma_pct("nfet_01v8", 0.42, 2.0, 2, 60, sink_gm_id), "%",
+         hand.pelgrom_ratio_sigma_pct(*mirror_fingers("mirror_nfet_sink"), sink_gm_id), "%",
          f"Pelgrom, vth0 only, gm/Id {sink_gm_id:.1f} /V"),
         ("1:3 charge mirror ratio error sigma", figure(values, "charge_ratio_sigma", MC)[0],
-         hand.pelgrom_ratio_sigma_pct("pfet_01v8", 2.0, 2.0, 4, 12, charge_gm_id), "%",
+         hand.pelgrom_ratio_sigma_pct(*mirror_fingers("mirror_pfet_charge"), charge_gm_id), "%",
          f"Pelgrom, vth0 only, gm/Id {charge_gm_id:.1f} /V"),
     ]
 

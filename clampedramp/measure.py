@@ -1,6 +1,6 @@
 """Figures of the ramp's benches from the waveforms their decks write.
 
-python3 -m clampedramp.measure settle|conventional [FOLDER]
+python3 -m clampedramp.measure settle|powerup|conventional [FOLDER]
 """
 
 import os
@@ -16,7 +16,10 @@ MEASURED = 10
 WARMUP = 2
 BEFORE_PEAK = 10e-9                # the peak is searched from here before DCH rises
 BEFORE_VALLEY = 5e-9
-SETTLE_COLUMNS = ["ramp", "dch", "isupply", "chs", "cls", "chh", "clh", "vhp", "vlp", "hs", "ls", "en"]
+FIT_BEFORE = 1e-9                  # the slope of RAMP is fitted over this time before a reconnection
+STEP_AFTER = 2e-9                  # and its step is searched over this time after it
+SETTLE_COLUMNS = ["ramp", "dch", "isupply", "chs", "cls", "chh", "clh", "vhp", "vlp", "hs", "ls", "en",
+                  "lh", "hh", "vl"]
 CONVENTIONAL_COLUMNS = ["ramp", "dch", "isupply"]
 DELAYS_NS = (0, 1, 2)
 
@@ -67,15 +70,16 @@ def extreme(time, signal, start, stop, highest):
     return float(values.max() if highest else values.min())
 
 
-def at(time, signal, moment):
-    return float(numpy.interp(moment, time, signal))
-
-
 def first_after(moments, moment):
     later = moments[moments > moment]
     if not len(later):
         raise MeasureError(f"no edge after {moment * 1e9:.2f} ns")
     return float(later[0])
+
+
+def last_sample(time, signal, moment):
+    """The last sample at or before moment."""
+    return float(signal[numpy.searchsorted(time, moment, side="right") - 1])
 
 
 # PERIODS
@@ -102,6 +106,43 @@ def extremes(wave, pairs, level, peak_until, valley_until):
         valley = extreme(time, ramp, fall - BEFORE_VALLEY, valley_until(fall), False)
         found.append((rise, fall, peak, valley))
     return found
+
+
+# RECONNECTION STEPS
+def step(time, ramp, moment, until):
+    """Largest departure of RAMP between moment and until from the line fitted just before moment."""
+    before = (time >= moment - FIT_BEFORE) & (time <= moment)
+    after = (time > moment) & (time <= until)
+    if numpy.count_nonzero(before) < 3 or not numpy.any(after):
+        raise MeasureError(f"too few samples around the reconnection at {moment * 1e9:.2f} ns")
+
+    # Times relative to the edge keep the fit well conditioned late in a run.
+    line = numpy.polyfit(time[before] - moment, ramp[before], 1)
+    trend = numpy.polyval(line, time[after] - moment)
+    return float(numpy.max(numpy.abs(ramp[after] - trend)))
+
+
+def reconnection_steps(wave, pairs, level):
+    """Steps of RAMP where C_LS rejoins it after each peak and C_HS after each valley."""
+    time, ramp = wave["time"], wave["ramp"]
+    ls_close = edges(time, wave["ls"], True, level)
+    hs_close = edges(time, wave["hs"], True, level)
+    peak, valley = [], []
+    for rise, fall in pairs:
+        joins = first_after(ls_close, rise)
+        peak.append(step(time, ramp, joins, joins + STEP_AFTER))
+        joins = first_after(hs_close, fall)
+        valley.append(step(time, ramp, joins, joins + STEP_AFTER))
+    return peak, valley
+
+
+# HOLD EDGES
+def hold_edge(closes, opening, reconnections):
+    """The first closing of a hold switch after its sampling switch opens, before that capacitor reconnects."""
+    edge = first_after(closes, opening)
+    if edge >= first_after(reconnections, opening):
+        raise MeasureError(f"no hold switch closes between {opening * 1e9:.2f} ns and the reconnection")
+    return edge
 
 
 # SETTLE
@@ -150,15 +191,36 @@ def settle(wave, vdd):
         figures["startup_us"] = [(found[settled][1] - start) * 1e6]
 
     # HELD SAMPLES AGAINST THE EXTREMES
+    # A sample is read where its share begins, because the sampling switch
+    # still steps the capacitor for a while after it opens.
     hs_open = edges(time, wave["hs"], False, level)
     ls_open = edges(time, wave["ls"], False, level)
+    hh_close = edges(time, wave["hh"], True, level)
+    lh_close = edges(time, wave["lh"], True, level)
     figures["held_peak_error_mv"] = []
     figures["held_valley_error_mv"] = []
     for rise, fall, peak, valley in measured:
-        held_peak = at(time, wave["chs"], first_after(hs_open, rise - BEFORE_PEAK))
-        held_valley = at(time, wave["cls"], first_after(ls_open, fall - BEFORE_VALLEY))
+        opening = first_after(hs_open, rise - BEFORE_PEAK)
+        held_peak = last_sample(time, wave["chs"], hold_edge(hh_close, opening, hs_close))
+        opening = first_after(ls_open, fall - BEFORE_VALLEY)
+        held_valley = last_sample(time, wave["cls"], hold_edge(lh_close, opening, ls_close))
         figures["held_peak_error_mv"].append((held_peak - peak) * 1e3)
         figures["held_valley_error_mv"].append((held_valley - valley) * 1e3)
+
+    # STEPS AT THE RECONNECTIONS
+    peak_steps, valley_steps = reconnection_steps(wave, [(rise, fall) for rise, fall, _, _ in measured], level)
+    figures["step_mv"] = [max(peak_steps + valley_steps) * 1e3]
+    figures["step_peak_mv"] = [max(peak_steps) * 1e3]
+    figures["step_valley_mv"] = [max(valley_steps) * 1e3]
+
+    # PRESET
+    # With EN low the preset holds C_LS at VL, and VL must not move under that load.
+    index = numpy.searchsorted(time, start, side="left") - 1
+    if index < 1:
+        raise MeasureError("EN rises at the first sample, so no sample shows the preset")
+    preset = max(abs(wave["vl"][index] - VL), abs(wave["cls"][index] - VL))
+    figures["preset_error_mv"] = [preset * 1e3]
+
     figures["every_peak_v"] = [peak for _, _, peak, _ in found]
     figures["every_valley_v"] = [valley for _, _, _, valley in found]
     return figures
@@ -211,14 +273,14 @@ def conventional(waves, vdd):
 # COMMAND
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
-    if not args or args[0] not in ("settle", "conventional") or len(args) > 2:
-        print("usage: python3 -m clampedramp.measure settle|conventional [FOLDER]")
+    if not args or args[0] not in ("settle", "powerup", "conventional") or len(args) > 2:
+        print("usage: python3 -m clampedramp.measure settle|powerup|conventional [FOLDER]")
         return 2
     folder = pathlib.Path(args[1] if len(args) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        if args[0] == "settle":
-            figures = settle(read(folder / "settle.txt", SETTLE_COLUMNS), vdd)
+        if args[0] in ("settle", "powerup"):
+            figures = settle(read(folder / f"{args[0]}.txt", SETTLE_COLUMNS), vdd)
         else:
             waves = [read(folder / f"conventional_{delay}.txt", CONVENTIONAL_COLUMNS) for delay in DELAYS_NS]
             figures = conventional(waves, vdd)

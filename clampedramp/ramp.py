@@ -98,19 +98,33 @@ def comparator(sizes):
 
 
 def transconductor(sizes):
+    """Folded cascode with an NMOS pair, so that the output keeps its gain up to 1.2 V at a low supply."""
     size, unit = sizes["gm"], sizes["bias"]["unit"]
-    block = Block("ramp_gm", ["INP", "INN", "OUT", "NBIAS", "VDD", "VSS"])
-    block.inst("pair_nfet_quad_gm", "d1", "OUT", "INP", "INN", "tail", "VSS")
-    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * size["tail_units"])
-    block.mos("p", "d1", "d1", "VDD", "VDD", size["load"])
-    block.mos("p", "OUT", "d1", "VDD", "VDD", size["load"])
+    block = Block("ramp_gm", ["INP", "INN", "OUT", "NBIAS", "PSOURCE", "PCAS", "NCAS", "VDD", "VSS"])
+
+    # INPUT PAIR
+    block.inst("pair_nfet_quad_gm", "f1", "f2", "INP", "INN", "tail", "VSS")
+    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, size["tail_fingers"])
+
+    # FOLDED BRANCHES
+    # Long sources and a long mirror keep their mismatch under the pair's.
+    for node in ("f1", "f2"):
+        block.mos("p", node, "PSOURCE", "VDD", "VDD", size["source"])
+    block.mos("p", "n1", "PCAS", "f1", "VDD", size["cascode_p"])
+    block.mos("p", "OUT", "PCAS", "f2", "VDD", size["cascode_p"])
+
+    # CASCODED MIRROR
+    block.mos("n", "n1", "NCAS", "m1", "VSS", size["cascode_n"])
+    block.mos("n", "OUT", "NCAS", "m2", "VSS", size["cascode_n"])
+    block.mos("n", "m1", "n1", "VSS", "VSS", size["mirror"])
+    block.mos("n", "m2", "n1", "VSS", "VSS", size["mirror"])
     return block
 
 
 def bias(sizes):
     """The OTA holds R_B's top at VL through a PMOS pass device, whose gate is PBIAS."""
     size = sizes["bias"]
-    block = Block("ramp_bias", ["VL", "PBIAS", "NBIAS", "VDD", "VSS"])
+    block = Block("ramp_bias", ["VL", "PBIAS", "NBIAS", "PSOURCE", "PCAS", "NCAS", "STARTING", "VDD", "VSS"])
 
     # V/R LOOP
     # An NMOS follower under a pfet_01v8 diode leaves no headroom at VL = 0.9 V,
@@ -133,12 +147,24 @@ def bias(sizes):
     block.mos("p", "NBIAS", "PBIAS", "VDD", "VDD", size["punit"])
     block.mos("n", "NBIAS", "NBIAS", "VSS", "VSS", size["unit"])
 
+    # GM SOURCES
+    block.mos("p", "PSOURCE", "PSOURCE", "VDD", "VDD", sizes["gm"]["diode"])
+    block.mos("n", "PSOURCE", "NBIAS", "VSS", "VSS", size["unit"], sizes["gm"]["tail_fingers"])
+
+    # CASCODE GATES
+    # Each diode runs at a current density far above its cascode's, so the
+    # devices under the cascodes keep about 0.15 V across them.
+    block.mos("p", "PCAS", "PCAS", "VDD", "VDD", size["pcas_diode"])
+    block.mos("n", "PCAS", "NBIAS", "VSS", "VSS", size["unit"], size["cascode_fingers"])
+    block.mos("p", "NCAS", "PBIAS", "VDD", "VDD", size["punit"], size["cascode_fingers"] * 2)
+    block.mos("n", "NCAS", "NCAS", "VSS", "VSS", size["ncas_diode"])
+
     # START-UP
-    # The zero-current state is stable, so a weak pull-up holds su high and
+    # The zero-current state is stable, so a weak pull-up holds STARTING high and
     # pulls PBIAS down until NBIAS current arrives and overrides it.
-    block.mos("p", "su", "VSS", "VDD", "VDD", size["startup_pull"])
-    block.mos("n", "su", "NBIAS", "VSS", "VSS", size["unit"])
-    block.mos("n", "PBIAS", "su", "VSS", "VSS", size["startup_kick"])
+    block.mos("p", "STARTING", "VSS", "VDD", "VDD", size["startup_pull"])
+    block.mos("n", "STARTING", "NBIAS", "VSS", "VSS", size["unit"])
+    block.mos("n", "PBIAS", "STARTING", "VSS", "VSS", size["startup_kick"])
     return block
 
 
@@ -174,17 +200,23 @@ def bootstrap(sizes):
 # CONTROL
 def control(sizes):
     """Latch, start of sampling, phase generator and presets."""
-    block = Block("ramp_control", ["S", "R", "EN", "LOOPEN", "DCH", "SINK",
+    block = Block("ramp_control", ["S", "R", "EN", "READY", "LOOPEN", "DCH", "SINK",
                                    "HS", "HSB", "LS", "LSB", "HH", "HHB", "LH", "LHB",
-                                   "PRE", "PREB", "PREV", "PREVB", "CONN", "CONNB", "VDD", "VSS"])
+                                   "PRE", "PREB", "PREV", "PREVB", "PREL", "PRELB", "CONN", "CONNB",
+                                   "VDD", "VSS"])
     rails = ("VDD", "VSS")
+
+    # ENABLE
+    # The block counts as enabled only once the bias has come up, so that RUN
+    # cannot power up set when EN is tied high.
+    block.inst("ramp_and2", "EN", "READY", "enabled", *rails)
+    block.inst("ramp_inv", "enabled", "enb", *rails)
 
     # RESET-DOMINANT LATCH
     # EN low forces the set side and blocks reset, so DCH stays high.
-    block.inst("ramp_inv", "EN", "enb", *rails)
-    block.inst("ramp_inv", "S", "sb", *rails)
-    block.inst("ramp_nand2", "sb", "EN", "set", *rails)
-    block.inst("ramp_and2", "R", "EN", "reset", *rails)
+    block.inst("ramp_inv", "S", "sn", *rails)
+    block.inst("ramp_nand2", "sn", "enabled", "set", *rails)
+    block.inst("ramp_and2", "R", "enabled", "reset", *rails)
     block.inst("ramp_nor2", "reset", "qb", "q", *rails)
     block.inst("ramp_nor2", "set", "q", "qb", *rails)
     block.inst("ramp_inv", "q", "qi", *rails)
@@ -193,7 +225,7 @@ def control(sizes):
     # RUN FROM THE FIRST PEAK
     # Sampling starts only at the first peak after EN rises, so that no
     # capacitor samples the ramp at ground on the way up.
-    block.inst("ramp_and2", "S", "EN", "start", *rails)
+    block.inst("ramp_and2", "S", "enabled", "start", *rails)
     block.inst("ramp_nor2", "enb", "runb", "run", *rails)
     block.inst("ramp_nor2", "start", "run", "runb", *rails)
 
@@ -221,6 +253,15 @@ def control(sizes):
     block.inst("ramp_inv", "PREV", "PREVB", *rails)
     block.inst("ramp_inv", "PREV", "CONN", *rails)
     block.inst("ramp_inv", "CONN", "CONNB", *rails)
+
+    # THRESHOLD GUARD
+    # RAMP above V_H' and below V_L' while charging means that V_L' has
+    # crossed V_H'. The reset-dominant latch would then hold the discharge
+    # off, so V_L' is pulled back to VL through its preset switch.
+    block.inst("ramp_and2", "S", "R", "both", *rails)
+    block.inst("ramp_nand2", "both", "qb", "crossedb", *rails)
+    block.inst("ramp_nand2", "PREVB", "crossedb", "PREL", *rails)
+    block.inst("ramp_inv", "PREL", "PRELB", *rails)
     return block
 
 
@@ -230,7 +271,7 @@ def top(sizes):
     block = Block("ramp", PORTS)
     rails = ("VDD", "VSS")
 
-    block.inst("ramp_bias", "VL", "pbias", "nbias", *rails)
+    block.inst("ramp_bias", "VL", "pbias", "nbias", "psource", "pcas", "ncas", "starting", *rails)
     charge = sizes["bias"]["punit"]
     block.mos("p", "RAMP", "pbias", "VDD", "VDD", charge, charge["fingers"] * sizes["charge"]["units"])
     # The sink has a reference leg of its own, so the kick of its output
@@ -245,30 +286,34 @@ def top(sizes):
     # COMPARATORS AND CONTROL
     block.inst("ramp_comparator", "RAMP", "vhp", "CMPH_OUT", "nbias", *rails)
     block.inst("ramp_comparator", "vlp", "RAMP", "CMPL_OUT", "nbias", *rails)
-    block.inst("ramp_control", "CMPH_IN", "CMPL_IN", "EN", "LOOPEN", "DCH", "sink",
+    block.inst("ramp_inv", "starting", "ready", *rails)
+    block.inst("ramp_control", "CMPH_IN", "CMPL_IN", "EN", "ready", "LOOPEN", "DCH", "sink",
                "hs", "hsb", "ls", "lsb", "hh", "hhb", "lh", "lhb",
-               "pre", "preb", "prev", "prevb", "conn", "connb", *rails)
+               "pre", "preb", "prev", "prevb", "prel", "prelb", "conn", "connb", *rails)
 
     # PEAK LOOP
+    loop = sizes["loop"]
     block.inst("ramp_bootstrap", "RAMP", "chs", "hs", "hsb", *rails)
-    block.inst("mim_0p1", "chs", "VSS", "VSS")
+    block.inst(loop["sample"], "chs", "VSS", "VSS")
     block.inst("switch_tg_hold", "chs", "chh", "hh", "hhb", *rails)
-    block.inst("mim_0p1", "chh", "VSS", "VSS")
-    block.inst("ramp_gm", "VH", "chh", "gmh", "nbias", *rails)
+    if loop["hold"]:
+        block.inst(loop["hold"], "chh", "VSS", "VSS")
+    block.inst("ramp_gm", "VH", "chh", "gmh", "nbias", "psource", "pcas", "ncas", *rails)
     block.inst("switch_tg_hold", "gmh", "vhp", "conn", "connb", *rails)
-    block.inst("moscap_1p5", "vhp", "VSS")
+    block.inst(loop["threshold"], "vhp", "VSS")
 
     # VALLEY LOOP
     block.inst("ramp_bootstrap", "RAMP", "cls", "ls", "lsb", *rails)
-    block.inst("mim_0p1", "cls", "VSS", "VSS")
+    block.inst(loop["sample"], "cls", "VSS", "VSS")
     block.inst("switch_tg_hold", "cls", "clh", "lh", "lhb", *rails)
-    block.inst("mim_0p1", "clh", "VSS", "VSS")
-    block.inst("ramp_gm", "VL", "clh", "gml", "nbias", *rails)
+    if loop["hold"]:
+        block.inst(loop["hold"], "clh", "VSS", "VSS")
+    block.inst("ramp_gm", "VL", "clh", "gml", "nbias", "psource", "pcas", "ncas", *rails)
     block.inst("switch_tg_hold", "gml", "vlp", "conn", "connb", *rails)
-    block.inst("moscap_1p5", "vlp", "VSS")
+    block.inst(loop["threshold"], "vlp", "VSS")
 
     # PRESETS
-    for node, reference, on, off in (("vhp", "VH", "prev", "prevb"), ("vlp", "VL", "prev", "prevb"),
+    for node, reference, on, off in (("vhp", "VH", "prev", "prevb"), ("vlp", "VL", "prel", "prelb"),
                                      ("chs", "VH", "pre", "preb"), ("chh", "VH", "pre", "preb"),
                                      ("cls", "VL", "pre", "preb"), ("clh", "VL", "pre", "preb")):
         block.inst("switch_tg_hold", reference, node, on, off, *rails)

@@ -14,7 +14,7 @@ MC = "tt, sigma of 30 samples"
 def values_text(sink_sigma=None, charge_sigma=2.0, sink_gm_id=19.4, charge_gm_id=14.9, moscap=1.51, sampler=0.76, hold=2.26, resistor_ratio=1.0,
                 resistor_corner="tt", capacitor_ratio=1.03, capacitor_corner="tt", extra=""):
     if sink_sigma is None:
-        sink_sigma = hand.pelgrom_ratio_sigma_pct("nfet_01v8", 0.42, 2.0, 2, 60, 19.4)
+        sink_sigma = hand.pelgrom_ratio_sigma_pct(*datasheet.mirror_fingers("mirror_nfet_sink"), 19.4)
     lines = ["row,where,value,unit,netlist",
              f'sink_ratio_sigma,"{MC}",{sink_sigma},%,layout',
              f'charge_ratio_sigma,"{MC}",{charge_sigma},%,layout',
@@ -53,7 +53,7 @@ def run(tmp_path, text):
 
 
 def sink_hand(gm_id=19.4):
-    return hand.pelgrom_ratio_sigma_pct("nfet_01v8", 0.42, 2.0, 2, 60, gm_id)
+    return hand.pelgrom_ratio_sigma_pct(*datasheet.mirror_fingers("mirror_nfet_sink"), gm_id)
 
 
 def test_clean_values_pass(tmp_path):
@@ -90,7 +90,7 @@ def test_capacitor_band_edges(tmp_path, corner, ratio, verdict):
 
 
 def test_one_bad_row_fails_in_either_place(tmp_path):
-    charge_hand = hand.pelgrom_ratio_sigma_pct("pfet_01v8", 2.0, 2.0, 4, 12, 14.9)
+    charge_hand = hand.pelgrom_ratio_sigma_pct(*datasheet.mirror_fingers("mirror_pfet_charge"), 14.9)
     assert run(tmp_path, values_text(sink_sigma=3 * sink_hand(), charge_sigma=charge_hand)) == 1
     assert run(tmp_path, values_text(sink_sigma=sink_hand(), charge_sigma=3 * charge_hand)) == 1
 

@@ -2,9 +2,18 @@ import numpy
 import pytest
 
 from clampedramp import measure
-from tests.cases.ramp_waves import conventional_table, settle_table
+from tests.cases.ramp_waves import (HH_OPEN, HS_CLOSE, LH_OPEN, LS_CLOSE, LS_OPEN, SINK_ON, STEP, VDD,
+                                    conventional_table, discharges, settle_table)
 
 PERIODS = 13
+CLEAN = [101e-9] * PERIODS
+
+# The clean charge runs from 0.9002 V one sample after DCH falls to 1.2 V as
+# the sink turns on, 91.6 ns later. C_HS is sampled as DCH rises and C_LS
+# 0.6 ns after DCH falls, so each misses its extreme by a stretch of that slope.
+CHARGE_SLOPE = (1.2 - 0.9002) / (91e-9 - STEP + SINK_ON)
+HELD_PEAK_MV = -CHARGE_SLOPE * SINK_ON * 1e3
+HELD_VALLEY_MV = (0.0002 + CHARGE_SLOPE * (LS_OPEN - STEP / 2 - STEP)) * 1e3
 
 
 def write(tmp_path, table, name="settle.txt"):
@@ -12,85 +21,116 @@ def write(tmp_path, table, name="settle.txt"):
     return tmp_path
 
 
-def settle_figures(tmp_path, periods=None, peaks=None, valleys=None):
-    periods = periods or [101e-9] * PERIODS
-    peaks = peaks or [1.2] * len(periods)
-    valleys = valleys or [0.9] * (len(periods) + 1)
-    write(tmp_path, settle_table(periods, peaks, valleys))
+def clean_table(**options):
+    return settle_table(CLEAN, [1.2] * PERIODS, [0.9] * (PERIODS + 1), **options)
+
+
+def column(name):
+    return 2 * measure.SETTLE_COLUMNS.index(name) + 1
+
+
+def file_figures(tmp_path, table):
+    write(tmp_path, table)
     return measure.settle(measure.read(tmp_path / "settle.txt", measure.SETTLE_COLUMNS), 1.8)
 
 
+def table_figures(table):
+    # Most cases skip the text file, which takes a second to write and read.
+    wave = {"time": table[:, 0]}
+    wave.update({name: table[:, column(name)] for name in measure.SETTLE_COLUMNS})
+    return measure.settle(wave, 1.8)
+
+
+def settle_figures(periods=None, peaks=None, valleys=None, **options):
+    periods = periods or CLEAN
+    peaks = peaks or [1.2] * len(periods)
+    valleys = valleys or [0.9] * (len(periods) + 1)
+    return table_figures(settle_table(periods, peaks, valleys, **options))
+
+
 def test_clean_ramp(tmp_path):
-    figures = settle_figures(tmp_path)
+    figures = file_figures(tmp_path, clean_table())
     assert figures["peak_v"] == pytest.approx([1.2] * 10, abs=1e-6)
     assert figures["valley_v"] == pytest.approx([0.9] * 10, abs=1e-6)
     assert figures["in_window"] == [1]
     assert figures["supply_ua"][0] == pytest.approx(20.0, rel=1e-6)
     assert figures["freq_mhz"][0] == pytest.approx(1e3 / 101, rel=1e-4)
+    assert figures["held_peak_error_mv"] == pytest.approx([HELD_PEAK_MV] * 10, abs=1e-6)
+    assert figures["held_valley_error_mv"] == pytest.approx([HELD_VALLEY_MV] * 10, abs=1e-6)
+    assert HELD_PEAK_MV == pytest.approx(-2.291, abs=1e-3) and HELD_VALLEY_MV == pytest.approx(1.836, abs=1e-3)
+    assert figures["step_mv"][0] < 1e-6
+    assert figures["preset_error_mv"][0] < 1e-6
 
 
 @pytest.mark.parametrize("first, second", [(95e-9, 110e-9), (110e-9, 95e-9)])
-def test_unequal_periods_in_both_orders(tmp_path, first, second):
+def test_unequal_periods_in_both_orders(first, second):
     periods = [first if k % 2 else second for k in range(PERIODS)]
     peaks = [1.195 if k % 2 else 1.205 for k in range(PERIODS)]
-    figures = settle_figures(tmp_path, periods, peaks)
+    figures = settle_figures(periods, peaks)
     measured = periods[-11:-1]
     assert figures["freq_mhz"][0] == pytest.approx(10 / sum(measured) / 1e6, rel=1e-4)
     assert sorted(set(round(peak, 4) for peak in figures["peak_v"])) == [1.195, 1.205]
 
 
 @pytest.mark.parametrize("peak, inside", [(1.2099, 1), (1.2101, 0), (1.1901, 1), (1.1899, 0)])
-def test_peak_just_inside_and_past_the_window(tmp_path, peak, inside):
+def test_peak_just_inside_and_past_the_window(peak, inside):
     peaks = [1.2] * PERIODS
     peaks[-5] = peak
-    assert settle_figures(tmp_path, peaks=peaks)["in_window"] == [inside]
+    assert settle_figures(peaks=peaks)["in_window"] == [inside]
 
 
 @pytest.mark.parametrize("valley, inside", [(0.8901, 1), (0.8899, 0), (0.9101, 0)])
-def test_valley_just_inside_and_past_the_window(tmp_path, valley, inside):
+def test_valley_just_inside_and_past_the_window(valley, inside):
     valleys = [0.9] * (PERIODS + 1)
     valleys[-4] = valley
-    assert settle_figures(tmp_path, valleys=valleys)["in_window"] == [inside]
+    assert settle_figures(valleys=valleys)["in_window"] == [inside]
 
 
-def test_startup_is_the_valley_after_the_last_miss(tmp_path):
+def test_startup_is_the_valley_after_the_last_miss():
     valleys = [0.9] * (PERIODS + 1)
     valleys[3] = 0.85
-    figures = settle_figures(tmp_path, valleys=valleys)
+    figures = settle_figures(valleys=valleys)
     # Valley 3 ends period 2, so the ramp is settled from the valley that ends period 3.
     expected = 100e-9 + 4 * 101e-9 - 20e-9
     assert figures["startup_us"][0] == pytest.approx(expected * 1e6, rel=1e-3)
 
 
-def test_unsettled_run_has_no_startup_figure(tmp_path):
+def test_unsettled_run_has_no_startup_figure():
     valleys = [0.9] * (PERIODS + 1)
     valleys[-2] = 0.85
-    assert "startup_us" not in settle_figures(tmp_path, valleys=valleys)
+    assert "startup_us" not in settle_figures(valleys=valleys)
 
 
-def test_the_unmeasured_last_period_does_not_decide(tmp_path):
+def test_the_unmeasured_last_period_does_not_decide():
     valleys = [0.9] * (PERIODS + 1)
     valleys[-1] = 0.85
-    figures = settle_figures(tmp_path, valleys=valleys)
+    figures = settle_figures(valleys=valleys)
     assert figures["in_window"] == [1] and "startup_us" in figures
 
 
-def test_a_period_cut_off_by_the_end_of_the_run_is_left_out(tmp_path):
-    periods = [101e-9] * PERIODS
-    table = settle_table(periods, [1.2] * PERIODS, [0.9] * (PERIODS + 1))
-    last_fall = 100e-9 + sum(periods)
-    table = table[table[:, 0] < last_fall + 1e-9]
-    write(tmp_path, table)
-    figures = measure.settle(measure.read(tmp_path / "settle.txt", measure.SETTLE_COLUMNS), 1.8)
+@pytest.mark.parametrize("after_fall, count", [(1e-9, 12), (HS_CLOSE - 0.1e-9, 12), (HS_CLOSE + 0.1e-9, 13)])
+def test_a_period_cut_off_before_c_hs_reconnects_is_left_out(after_fall, count):
+    table = clean_table()
+    last_fall = discharges(CLEAN)[-1][1]
+    figures = table_figures(table[table[:, 0] < last_fall + after_fall])
+    assert len(figures["every_peak_v"]) == count
+    assert len(figures["peak_v"]) == 10 and figures["in_window"] == [1]
+
+
+def test_a_period_without_c_ls_reconnecting_is_left_out():
+    table = clean_table()
+    last_rise = discharges(CLEAN)[-1][0]
+    table[table[:, 0] > last_rise, column("ls")] = 0.0
+    figures = table_figures(table)
+    assert len(figures["every_peak_v"]) == 12
     assert len(figures["peak_v"]) == 10 and figures["in_window"] == [1]
 
 
 def test_a_run_that_never_oscillates_fails(tmp_path):
-    table = settle_table([101e-9] * PERIODS, [1.2] * PERIODS, [0.9] * (PERIODS + 1))
-    table[:, 3] = 0.0
-    write(tmp_path, table)
+    table = clean_table()
+    table[:, column("dch")] = 0.0
     with pytest.raises(measure.MeasureError, match="periods"):
-        measure.settle(measure.read(tmp_path / "settle.txt", measure.SETTLE_COLUMNS), 1.8)
+        file_figures(tmp_path, table)
     assert measure.main(["settle", str(tmp_path)]) == 1
 
 
@@ -107,19 +147,250 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     assert measure.main(["settle", str(tmp_path)]) == 1
 
 
+@pytest.mark.parametrize("count", [24, 32])
+def test_tables_of_the_dropped_schemes_fail(tmp_path, count):
+    # 24 columns are the first fixed-role table, 32 the swapping scheme's.
+    table = clean_table()
+    write(tmp_path, numpy.column_stack([table, table])[:, :count])
+    with pytest.raises(measure.MeasureError, match=f"{count} columns, expected 30"):
+        measure.read(tmp_path / "settle.txt", measure.SETTLE_COLUMNS)
+    assert measure.main(["settle", str(tmp_path)]) == 1
+
+
 def test_nan_in_table_fails(tmp_path):
-    table = settle_table([101e-9] * PERIODS, [1.2] * PERIODS, [0.9] * (PERIODS + 1))
+    table = clean_table()
     table[50, 1] = numpy.nan
     write(tmp_path, table)
     assert measure.main(["settle", str(tmp_path)]) == 1
 
 
 def test_command_prints_every_measured_period(tmp_path, capsys):
-    write(tmp_path, settle_table([101e-9] * PERIODS, [1.2] * PERIODS, [0.9] * (PERIODS + 1)))
+    write(tmp_path, clean_table())
     assert measure.main(["settle", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert sum(line.startswith("peak_v = ") for line in lines) == 10
     assert sum(line.startswith("supply_ua = ") for line in lines) == 1
+
+
+def test_powerup_reads_its_own_file(tmp_path, capsys):
+    write(tmp_path, clean_table(), "powerup.txt")
+    assert measure.main(["settle", str(tmp_path)]) == 1
+    assert measure.main(["powerup", str(tmp_path)]) == 0
+    assert "in_window = 1" in capsys.readouterr().out
+
+
+# EXTREME WINDOWS
+def spiked_figures(edge, offset, height):
+    # Period 6 is the fifth measured one.
+    table = clean_table()
+    rise, fall = discharges(CLEAN)[6]
+    moment = (rise if edge == "rise" else fall) + offset
+    table[numpy.argmin(abs(table[:, 0] - moment)), column("ramp")] += height
+    return table_figures(table)
+
+
+@pytest.mark.parametrize("offset, seen", [
+    (-10.1e-9, False),
+    (-9.9e-9, True),
+    (LS_CLOSE - 0.05e-9, True),
+    (LS_CLOSE + 0.05e-9, False),
+])
+def test_the_peak_is_searched_from_10_ns_before_dch_rises_until_c_ls_reconnects(offset, seen):
+    figures = spiked_figures("rise", offset, 0.5)
+    assert (figures["peak_v"][4] > 1.3) == seen
+
+
+@pytest.mark.parametrize("offset, seen", [
+    (-5.1e-9, False),
+    (-4.9e-9, True),
+    (HS_CLOSE - 0.05e-9, True),
+    (HS_CLOSE + 0.05e-9, False),
+])
+def test_the_valley_is_searched_from_5_ns_before_dch_falls_until_c_hs_reconnects(offset, seen):
+    figures = spiked_figures("fall", offset, -0.5)
+    assert (figures["valley_v"][4] < 0.8) == seen
+
+
+# HELD SAMPLES
+@pytest.mark.parametrize("kick_after, peak_read, valley_read", [
+    (0.5e-9, True, True),
+    (1.25e-9, True, True),
+    (1.35e-9, True, False),
+    (1.85e-9, True, False),
+    (1.95e-9, False, False),
+])
+def test_held_samples_are_read_where_the_share_begins(kick_after, peak_read, valley_read):
+    # Both shares begin 1.95 ns after their DCH edge, and the sample at 1.9 ns
+    # is read. C_HS last follows RAMP as DCH rises and C_LS 0.6 ns after DCH
+    # falls, so their kicks are read up to 1.9 ns and 1.3 ns.
+    figures = settle_figures(kick=0.004, kick_after=kick_after)
+    peak = HELD_PEAK_MV + (4.0 if peak_read else 0.0)
+    valley = HELD_VALLEY_MV + (4.0 if valley_read else 0.0)
+    assert figures["held_peak_error_mv"] == pytest.approx([peak] * 10, abs=1e-6)
+    assert figures["held_valley_error_mv"] == pytest.approx([valley] * 10, abs=1e-6)
+
+
+@pytest.mark.parametrize("kicked", ["chs", "cls"])
+def test_each_held_sample_is_read_from_its_own_capacitor(kicked):
+    figures = settle_figures(kick=0.004, kicked=(kicked,))
+    peak = HELD_PEAK_MV + (4.0 if kicked == "chs" else 0.0)
+    valley = HELD_VALLEY_MV + (4.0 if kicked == "cls" else 0.0)
+    assert figures["held_peak_error_mv"] == pytest.approx([peak] * 10, abs=1e-6)
+    assert figures["held_valley_error_mv"] == pytest.approx([valley] * 10, abs=1e-6)
+
+
+def share_moved(name, until, begins=False):
+    """The clean table with the share of period 6 held off from its DCH edge
+    until the given moment, and begun there for 0.5 ns if begins."""
+    rise, fall = discharges(CLEAN)[6]
+    table = clean_table()
+    time = table[:, 0]
+    table[(time > (rise if name == "hh" else fall)) & (time < until), column(name)] = 0.0
+    if begins:
+        table[(time >= until) & (time < until + 0.5e-9), column(name)] = VDD
+    return table
+
+
+@pytest.mark.parametrize("name", ["hh", "lh"])
+def test_a_missing_hold_edge_fails(tmp_path, name):
+    # Without the share of period 6 the next one begins only after the
+    # capacitor has rejoined RAMP.
+    (_, fall), (next_rise, _) = discharges(CLEAN)[6:8]
+    until = fall + HH_OPEN + STEP if name == "hh" else next_rise + LH_OPEN + STEP
+    with pytest.raises(measure.MeasureError, match="no hold switch closes"):
+        file_figures(tmp_path, share_moved(name, until))
+    assert measure.main(["settle", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("margin, fails", [(-0.1e-9, False), (0.1e-9, True)])
+@pytest.mark.parametrize("name", ["hh", "lh"])
+def test_a_share_must_begin_before_its_capacitor_reconnects(name, margin, fails):
+    # C_HS reconnects as S_HS closes after the valley, and C_LS as S_LS closes
+    # after the next peak.
+    (_, fall), (next_rise, _) = discharges(CLEAN)[6:8]
+    until = (fall + HS_CLOSE if name == "hh" else next_rise + LS_CLOSE) + margin
+    table = share_moved(name, until, begins=True)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="no hold switch closes"):
+            table_figures(table)
+    else:
+        figures = table_figures(table)
+        assert figures["held_peak_error_mv"][4] == pytest.approx(HELD_PEAK_MV, abs=1e-6)
+        assert figures["held_valley_error_mv"][4] == pytest.approx(HELD_VALLEY_MV, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["hh", "lh"])
+def test_a_share_before_its_sampling_switch_opens_is_not_read(name):
+    # A pulse of the share control while C_HS still follows RAMP before the
+    # peak, or while C_LS still follows it after the valley.
+    rise, fall = discharges(CLEAN)[6]
+    start = rise - 0.45e-9 if name == "hh" else fall + 0.25e-9
+    table = clean_table()
+    time = table[:, 0]
+    table[(time > start) & (time < start + 0.2e-9), column(name)] = VDD
+    figures = table_figures(table)
+    assert figures["held_peak_error_mv"][4] == pytest.approx(HELD_PEAK_MV, abs=1e-6)
+    assert figures["held_valley_error_mv"][4] == pytest.approx(HELD_VALLEY_MV, abs=1e-6)
+
+
+# STEPS AT THE RECONNECTIONS
+@pytest.mark.parametrize("height, past", [(0.00301, True), (0.00299, False), (-0.00301, True), (-0.00299, False)])
+@pytest.mark.parametrize("where", ["peak_step", "valley_step"])
+def test_step_just_past_and_just_under_3_mv(height, past, where):
+    heights = [0.0] * PERIODS
+    heights[-5] = height
+    figures = settle_figures(**{where: heights})
+    assert figures["step_mv"][0] == pytest.approx(abs(height) * 1e3, abs=1e-6)
+    assert (figures["step_mv"][0] > 3.0) == past
+
+
+@pytest.mark.parametrize("peak, valley", [(0.004, 0.002), (0.002, 0.004)])
+def test_steps_of_both_reconnections_in_both_orders(peak, valley):
+    figures = settle_figures(peak_step=-peak, valley_step=valley)
+    assert figures["step_peak_mv"][0] == pytest.approx(peak * 1e3, abs=1e-6)
+    assert figures["step_valley_mv"][0] == pytest.approx(valley * 1e3, abs=1e-6)
+    assert figures["step_mv"][0] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.0035), (0.0035, 0.002)])
+@pytest.mark.parametrize("side", ["peak", "valley"])
+def test_largest_step_over_the_measured_periods(side, first, second):
+    heights = [0.0] * PERIODS
+    heights[-6], heights[-5] = first, second
+    figures = settle_figures(**{f"{side}_step": heights})
+    assert figures[f"step_{side}_mv"][0] == pytest.approx(3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset, seen", [(measure.STEP_AFTER - 0.05e-9, True), (measure.STEP_AFTER + 0.05e-9, False)])
+@pytest.mark.parametrize("side", ["peak", "valley"])
+def test_steps_are_searched_for_2_ns_after_each_reconnection(side, offset, seen):
+    rise, fall = discharges(CLEAN)[6]
+    moment = (rise + LS_CLOSE if side == "peak" else fall + HS_CLOSE) + offset
+    table = clean_table()
+    table[numpy.argmin(abs(table[:, 0] - moment)), column("ramp")] += 0.005
+    assert (table_figures(table)[f"step_{side}_mv"][0] > 4.0) == seen
+
+
+def test_steps_outside_the_measured_periods_do_not_count():
+    heights = [0.0] * PERIODS
+    heights[0] = heights[1] = heights[-1] = 0.05
+    assert settle_figures(peak_step=heights, valley_step=heights)["step_mv"][0] < 1e-6
+
+
+@pytest.mark.parametrize("lead, clean", [(2.0e-9, True), (1.1e-9, True), (0.9e-9, False)])
+@pytest.mark.parametrize("side, other", [("peak", "valley"), ("valley", "peak")])
+def test_a_slope_change_before_the_fit_is_no_step(side, other, lead, clean):
+    # The sink turns on lead before S_LS closes after the peak, or off lead
+    # before S_HS closes after the valley.
+    if side == "peak":
+        figures = settle_figures(sink_on=LS_CLOSE - lead)
+    else:
+        figures = settle_figures(sink_off=HS_CLOSE - lead)
+    assert (figures[f"step_{side}_mv"][0] < 0.1) == clean
+    assert figures[f"step_{other}_mv"][0] < 1e-6
+
+
+@pytest.mark.parametrize("bump_at, seen", [(-1.0e-9, False), (-0.9e-9, True), (2.0e-9, True), (2.1e-9, False)])
+def test_step_windows_end_where_they_should(bump_at, seen):
+    # The edge lies at 0.05 ns, so the fit spans -0.95 to 0.05 ns and the search 0.05 to 2.05 ns.
+    time = numpy.arange(-30, 40) * 0.1e-9
+    ramp = 0.9 + 3.3e6 * time
+    ramp[numpy.argmin(abs(time - bump_at))] += 0.005
+    assert (measure.step(time, ramp, 0.05e-9, 0.05e-9 + measure.STEP_AFTER) > 1e-4) == seen
+
+
+@pytest.mark.parametrize("times, fails", [
+    ([-2.0, -0.9, -0.5, 0.0, 0.5], False),
+    ([-2.0, -1.5, -0.5, 0.0, 0.5], True),
+    ([-2.0, -0.9, -0.5, 0.0, 2.5], True),
+])
+def test_a_reconnection_with_too_few_samples_fails(times, fails):
+    time = numpy.array(times) * 1e-9
+    ramp = 0.9 + 3.3e6 * time
+    if fails:
+        with pytest.raises(measure.MeasureError, match="too few samples"):
+            measure.step(time, ramp, 0.0, measure.STEP_AFTER)
+    else:
+        assert measure.step(time, ramp, 0.0, measure.STEP_AFTER) == pytest.approx(0.0, abs=1e-9)
+
+
+# PRESET
+@pytest.mark.parametrize("vl, preset", [(0.898, 0.903), (0.903, 0.898)])
+def test_preset_error_is_the_larger_of_vl_and_c_ls(vl, preset):
+    assert settle_figures(vl=vl, preset=preset)["preset_error_mv"][0] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first_high, fails", [(1, True), (2, False)])
+def test_en_rising_at_the_first_sample_fails(tmp_path, first_high, fails):
+    table = clean_table()
+    table[:, column("en")] = 0.0
+    table[first_high:, column("en")] = 1.8
+    if fails:
+        with pytest.raises(measure.MeasureError, match="first sample"):
+            file_figures(tmp_path, table)
+        assert measure.main(["settle", str(tmp_path)]) == 1
+    else:
+        assert table_figures(table)["preset_error_mv"][0] < 1e-6
 
 
 # CONVENTIONAL

@@ -46,3 +46,11 @@ def test_every_subcircuit_is_used():
     cells = subcircuits(text)
     used = {line.split()[-1] for cell in cells.values() for line in cell["lines"]}
     assert set(cells) - used == {"ramp"}
+
+
+def test_no_two_nets_differ_only_by_case():
+    for name, cell in subcircuits(schematic()).items():
+        nets = {}
+        for net in cell["ports"] + [word for line in cell["lines"] for word in line.split()[1:-1] if "=" not in word]:
+            nets.setdefault(net.lower(), set()).add(net)
+        assert not [spellings for spellings in nets.values() if len(spellings) > 1], name

@@ -6,21 +6,23 @@ The delay-compensated ramp is written as SPICE subcircuits of kit devices by `py
 
 | Block | Circuit |
 | --- | --- |
-| V/R bias | 5T OTA holding the top of R_B (res_rb, 820 kOhm) at VL through a PMOS pass device whose gate is PBIAS, Miller compensated by 1 pF of MIM with a res_xhigh_po nulling resistor, and a start-up leg |
+| V/R bias | 5T OTA holding the top of R_B (res_rb, 820 kOhm) at VL through a PMOS pass device whose gate is PBIAS, Miller compensated by 1 pF of MIM with a res_xhigh_po nulling resistor, a start-up leg, and the gate voltages of the Gm's long sources and cascodes |
 | Charge source | three PBIAS units into RAMP, I_CH = 3 I_REF |
-| Sink | mirror_nfet_sink (1:30) on a reference leg of its own with a 0.8 pF nfet decoupling capacitor, switched in series by an nfet |
-| CMP_H, CMP_L | one comparator cell: NMOS pair at 2.2 uA with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters |
-| Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases of the plan, gated by RUN |
+| Sink | mirror_nfet_sink (1:30, units of 0.42 x 0.5 um) on a reference leg of its own with a 0.8 pF nfet decoupling capacitor, switched in series by an nfet |
+| CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters |
+| Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases of the plan, gated by RUN; EN counts only once the bias's start-up node has fallen (READY) |
+| Threshold guard | RAMP above V_H' and below V_L' while charging closes the preset switch from VL onto V_L' |
 | Samplers | bootstrapped nfet (switch_nfet_boot, W = 1 um) with half-size dummies on C_HS and C_LS (mim_0p1) |
-| Hold switches | switch_tg_hold onto C_HH and C_LH (mim_0p1) |
-| Gm_H, Gm_L | pair_nfet_quad_gm (32 um2 per side) at a 1.1 uA tail with a PMOS mirror of L = 4 um, into moscap_1p5 |
-| Presets | transmission gates from VH and VL onto V_H', V_L' and the four sampling and hold capacitors |
+| Hold switches | switch_tg_hold onto C_HH and C_LH, which are the Gm input gates alone |
+| Gm_H, Gm_L | folded cascode: pair_nfet_quad_gm (32 um2 per side) on half a bias unit, long PMOS sources (2 x 8 um) and a long cascoded NMOS mirror (2 x 16 um), into the V' capacitor |
+| Presets | transmission gates from VH and VL onto V_H', V_L' and the four sampling and hold nodes |
 
-Three points differ from the plan, each because the plan's form failed in simulation.
+Points that differ from the plan, each because the plan's form failed in simulation:
 
 - The plan's NMOS follower under a PMOS diode cannot hold R_B at 0.9 V. A pfet_01v8 diode at 1.1 uA needs about 1.04 V, which leaves 0.76 V for a source that must sit at 0.9 V. The pass device is therefore a PMOS driven by the OTA, and the PBIAS units mirror it.
-- A series-switched sink leaves its output device in triode while it is off. At each turn-on the channel charge kicked the shared NBIAS up by 63 mV and the discharge ran at about 130 mV/ns. The sink now has its own reference leg and decoupling, and units of 0.42 x 2 um, so the kick is about 29 mV on the sink's own reference. The discharge slope near the valley is 40 mV/ns at tt rather than 30 mV/ns.
-- EN low holds DCH high, so the ramp sits near ground. Sampling starts only at the first peak after EN rises (the RUN latch), and until then all four sampling and hold capacitors stay on their presets. Without this, S_LS would sample the ramp near ground during the first discharge after EN and carry it into C_LH, which is the failure of DR7.
+- A series-switched sink leaves its output device in triode while it is off, and its gate charge kicks the reference at every turn-on. The sink has its own reference leg and decoupling, and short units of 0.42 x 0.5 um, a quarter of the earlier gate area. Current steering, which the plan names, was not built, because it would draw I_DCH (about 33 uA at tt) for the whole period.
+- EN low holds DCH high, so the ramp sits near ground. Sampling starts only at the first peak after EN rises (the RUN latch), and until then all four sampling and hold nodes stay on their presets, which also keeps every sampler open while EN is low.
+- The 5T Gm with a PMOS mirror load had a gain near 130 and, with its input at 1.2 V, lost about 27 mV of offset at ff_hot and 1.62 V. The folded cascode keeps its zero-current offset within 0.3 mV over V' = 0.9 to 1.2 V at every corner and at 1.62 V, and its long sources and mirror keep its mismatch near that of the pair alone.
 
 ## Figures at the schematic level
 
