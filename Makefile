@@ -45,6 +45,7 @@ resistors: gds
 signoff: gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/ramp.toml
+	signoff run signoff/ramp_crossings.toml
 
 # CHARACTERISATION AGAINST HAND CALCULATIONS
 VALUES := $(BUILD)/signoff/primitives/spec/values.csv

@@ -31,6 +31,10 @@ Alout [l_out] [cmpl_in] to_analog
 
 .save v(ramp) v(dch) i(Vsupply)
 
+* A valley read to 1 mV needs the comparators' trip to 30 ps on a 33 mV/ns
+* discharge, which the default tolerance does not give.
+.option reltol=1e-4
+
 .control
 foreach delay 0 1 2
   alterparam extra_ns = $delay

@@ -32,6 +32,10 @@ Alout [l_out] [cmpl_in] to_analog
 .save v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)
 
 * 30 periods of 101 ns after EN
+* A valley read to 1 mV needs the comparators' trip to 30 ps on a 33 mV/ns
+* discharge, which the default tolerance does not give.
+.option reltol=1e-4
+
 .control
 tran 0.1n 3.05u 0 2n
 wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)

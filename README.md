@@ -87,8 +87,14 @@ lvs refuses the two ring cells, which hold no device. Those two items are
 | ring_ptap | p-tap ring | 4 x 3 um inside |
 | ring_ntap | n-tap ring | 4 x 3 um inside |
 
-The configurations are `signoff/primitives.toml` and `signoff/ramp.toml`. Each
-includes the locked limits file of its name.
+The configurations are `signoff/primitives.toml`, `signoff/ramp.toml` and
+`signoff/ramp_crossings.toml`. Each includes the locked limits file of its
+name. The crossings configuration runs the settle bench at the corners that
+cross process, passives and supply (ss_cold with low passives, ff_hot with high
+passives, and ff_hot and ss_cold at 1.62 V). `signoff/ramp.toml` also holds
+rows of the project's own: the step of RAMP where a sampling capacitor
+reconnects, the preset of VL and C_LS while EN is low, and the power-up bench
+(EN tied high while VDD ramps from 0 V in 1 us).
 
 ## Own checks
 
