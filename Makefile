@@ -60,6 +60,8 @@ doc: doc-ramp
 
 doc-ramp:
 	$(PY) -m clampedramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --command "$(RAMP_COMMAND)"
+	$(PY) -m clampedramp.tables $(BUILD)/signoff/ramp_crossings/spec/values.csv --doc doc/ramp_crossings.md \
+		--limits signoff/ramp_crossings.limits.toml --command "signoff run signoff/ramp_crossings.toml"
 
 # OWN CHECKS
 check-rings:

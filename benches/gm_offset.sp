@@ -7,8 +7,8 @@ Vref inp 0 {vref}
 Vdiff inn inp 0
 Vout out 0 1.0
 Vvl vl 0 0.9
-Xbias vl pbias nbias pcas ncas starting vdd 0 ramp_bias
-X1 inp inn out nbias pbias pcas ncas vdd 0 ramp_gm
+Xbias vl pbias nbias psource pcas ncas starting vdd 0 ramp_bias
+X1 inp inn out nbias psource pcas ncas vdd 0 ramp_gm
 
 * The whole block sits beside the stage, held off by EN, because signoff
 * runs a deck only where it places the configured cell.

@@ -234,6 +234,151 @@ doc/ramp_schematic.md.
        capacitors stay on their presets until then.
      - The settle bench (every_valley_v from EN rising)
 
-An entry of the Covered by column in literal type is a row of
-signoff/pending, which CI prints until its test or run exists. The other
-entries name a test, bench or cell that exists and runs in CI.
+Second round: the changed design after the first schematic
+------------------------------------------------------------
+
+The first schematic missed the valley at ss_cold, both delayed rows and the
+Monte Carlo row. A second round on a copy of that schematic (DR8 to DR12),
+two cases from a second reading of the plan (S1 and S2) and the work on the
+schematic since (M10, N6 to N9) found the cases below. Each entry says what
+changed, or that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 32 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR8
+     - With 2 ns of extra delay V_L' must sit 250 to 280 mV above the valley.
+       At ff_hot it crossed V_H' in period 6 and stayed there, because the
+       reset-dominant latch then holds the discharge off until RAMP passes
+       V_L', the samplers stop and V_H' runs down to 0.69 V.
+     - serious
+     - A guard in the control logic: RAMP above V_H' and below V_L' while
+       the latch is charging can only mean that the thresholds have
+       crossed, and it closes the preset switch from VL onto V_L' until
+       RAMP is above V_L' again. The first-stage tail of the comparators
+       went from two to three units, and the sink's kick came down (DR9),
+       so the normal distance of V_L' from V_H' grew.
+     - ``ramp:spec:peak_delayed`` and ``ramp:spec:valley_delayed`` at every
+       corner, and the forced-crossing run in doc/ramp_schematic.md
+   * - DR9
+     - The sink's reference rose by 25 to 37 mV at every turn-on, because
+       the triode gate charge of the 60 output devices could not be taken
+       up by 0.8 pF, so the discharge ran at 44 to 68 mV/ns instead of
+       30 mV/ns.
+     - serious
+     - The sink units are 0.42 x 0.5 um instead of 0.42 x 2 um, a quarter
+       of the gate area. The plan's current steering was not built,
+       because it draws I_DCH (about 33 uA at tt) for the whole period
+       against the specification's 45 uA.
+     - The conventional bench (discharge_slope_mv_ns) at every corner
+   * - DR10
+     - With EN tied high and VDD ramped in 1 us, RUN powered up set and
+       C_LH fell to 0.13 to 0.19 V at ss_cold, and the valley came back
+       within 10 mV only after about 4 us.
+     - serious
+     - The block counts as enabled only when EN is high and the bias's
+       start-up node has fallen (READY), so RUN is held clear until the
+       bias is up.
+     - The row ``powerup`` of signoff/ramp.toml (benches/powerup.sp) at tt
+       and ss_cold
+   * - DR11
+     - The Gm input gates load each hold node as much as its 0.1 pF MIM, so
+       the hold share was 0.35 to 0.37 and the loop decayed by about 0.85
+       a period. At ss_cold the valley was still 18 mV low when the
+       measured window began.
+     - serious
+     - The hold MIMs are left out, so the Gm input gates alone hold C_HH and
+       C_LH and the share is near 0.5.
+     - ``ramp:spec:valley`` at ss_cold and the stretch row startup
+   * - DR12
+     - With a 0.5 ns maximum step the valley moved by up to 16 mV from period
+       to period at tt, and three mismatch samples that failed at 0.5 ns
+       passed at 0.1 ns.
+     - serious
+     - The settle, conventional and power-up decks run at reltol 1e-4 with a
+       2 ns maximum step. A valley read to 1 mV needs the comparators' trip
+       to about 30 ps on the discharge slope, which the default tolerance
+       does not give at any maximum step that was tried.
+     - ``review:DR12`` (comparison with a 0.05 ns reference at tt and
+       ss_cold, 0 and 2 ns)
+   * - S1
+     - Reconnecting C_HS to RAMP after the valley, and C_LS after the peak,
+       steps RAMP by the charge that the capacitor and the bootstrap's
+       bottom plate draw. On the schematic the step is about 24 mV after the
+       valley and 48 mV after the peak, so RAMP is not straight near the
+       valley and a PWM comparator cannot resolve control voltages there.
+     - serious
+     - Open. A settle figure (step_mv) and a row of the project's own hold
+       it to 3 mV. Precharging the capacitors from buffers of VH and VL
+       loads those buffers with about 0.3 uA of average current, and a pair
+       of capacitors that trade roles each period puts the transmission
+       gates' own charge on RAMP at the peak, so neither was kept (design
+       runs on a copy of the schematic, not kept in the project).
+     - ``ramp:spec:step`` (listed in doc/ramp_schematic.md)
+   * - S2
+     - With EN low, a closed S_LS would tie VL through the preset switch to
+       RAMP and the sink, and drag a shared reference ladder down.
+     - serious
+     - Already handled since N5: the samplers are gated by RUN, which is
+       low while EN is low, so S_HS and S_LS are open and the sink sees
+       only RAMP.
+     - The row ``preset`` of signoff/ramp.toml (VL and C_LS at 0.9 V before
+       EN rises)
+   * - M10
+     - The turn-off of S_LS steps C_LS by -6.5 to -7.3 mV after the moment
+       at which the held error was read.
+     - minor
+     - The held errors are read where the hold switch closes, which is the
+       value the share transfers.
+     - The settle bench (held_peak_error_mv, held_valley_error_mv)
+   * - N6
+     - Half-size dummies on a bootstrapped gate swing VDD, while the switch's
+       gate swings from VDD above RAMP to ground, so the dummies do not take
+       back the switch's charge. The peak sample ends 5 to 7 mV low, so the
+       peak settles that much high.
+     - serious
+     - Open. It was hidden by the old Gm's offset. A PMOS peak sampler cancels its
+       charge, but in a design run on a copy of the schematic its
+       reconnection step grew to about 30 mV without the bootstrap's bottom
+       plate pulling the other way. The Monte Carlo row carries the rest of the margin.
+     - ``ramp:spec:peak`` and ``ramp:spec:mismatch_yield``
+   * - N7
+     - The folded cascode first had PMOS sources of 2 x 2 um and an NMOS
+       mirror of 2 x 4 um, and in a design run its offset sigma came to
+       3.3 mV over 30 seeds at tt, above the 2.2 mV that the error budget
+       carries.
+     - serious
+     - Long sources (2 x 8 um) from a diode of the same size and a long
+       mirror (2 x 16 um), all at half a bias unit, bring it to 1.15 mV over
+       30 seeds in a design run on a copy of the schematic.
+     - ``ramp:spec:mismatch_yield``
+   * - N8
+     - The loop's pole radius follows from the share a and the gain k as
+       z^2 - (2 - a) z + (1 - a) + a k = 0, so with a near 0.5 and k near 1
+       the loop is marginal. The folded cascode, which does not leak like a
+       gain of 130, made this visible: the valley rang with a period of about
+       16 cycles and did not settle in 30.
+     - serious
+     - k is halved by a Gm on half a bias unit into 1.5 pF. A still smaller k
+       (3 pF) settles more slowly from start-up.
+     - The stretch row startup and every valley from EN rising
+   * - N9
+     - SPICE names are not case sensitive, so a net en beside the port EN,
+       and sb beside SB, were one net, and the latch fought the bench's
+       source.
+     - serious
+     - Internal nets renamed, and a test holds every subcircuit free of
+       names that differ only by case.
+     - tests/test_ramp_schematic.py
+
+An entry of the Covered by column in literal type is a row of the
+specification, a row of the project's own configuration or a row of
+signoff/pending. The ramp's rows stay open under the pending row ``ramp:*``
+until the layout exists, and CI prints them. The other entries name a test,
+bench or cell that exists and runs in CI.

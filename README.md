@@ -68,11 +68,11 @@ lvs refuses the two ring cells, which hold no device. Those two items are
 | pair_nfet_abba | pair, ABBA | nfet 1 x 0.15 um, 4 fingers per device |
 | pair_nfet_quad_gm | pair, cross quad | nfet 4 x 2 um, 4 fingers per device (32 um2, the Gm input pair) |
 | pair_pfet_abba | pair, ABBA | pfet 2 x 0.5 um, 4 fingers per device |
-| mirror_nfet_sink | mirror 1:30 | nfet 2 x 2 um units, the discharge sink |
+| mirror_nfet_sink | mirror 1:30 | nfet units of two 0.42 x 0.5 um fingers, the discharge sink |
 | mirror_pfet_charge | mirror 1:3 | pfet 2 x 2 um units, the charge source |
 | mirror_nfet_long | mirror 1:1 | nfet 2 x 8 um units |
 | mirror_pfet_min | mirror 1:1 | pfet 0.42 x 0.15 um units |
-| moscap_1p5 | MOS capacitor | 12 units of 4 x 4 um, about 1.5 pF |
+| moscap_1p5 | MOS capacitor | 12 units of 4 x 4 um, about 1.5 pF, C_HMOS and C_LMOS |
 | moscap_small | MOS capacitor | 2 units of 0.42 x 0.15 um |
 | switch_nfet_sampler | switch, NMOS | W = 12 um, L = 0.15 um, the plain sampler that bootstrapping replaced in the ramp |
 | switch_nfet_boot | switch, NMOS | two fingers of 0.5 x 0.15 um, the bootstrapped samplers S_HS and S_LS |

@@ -10,14 +10,14 @@ A mirror is a single row of unit finger pairs (S g D g S), so neighbouring units
 
 | Cell | Device | Unit W x L (um) | Ratio | Units drawn |
 | --- | --- | --- | --- | --- |
-| mirror_nfet_sink | nfet_01v8 | 0.42 x 2, two fingers | 1:30 | 1 + 30 |
+| mirror_nfet_sink | nfet_01v8 | 0.42 x 0.5, two fingers | 1:30 | 1 + 30 |
 | mirror_pfet_charge | pfet_01v8 | 2 x 2, two fingers | 1:3 | 2 + 6 |
 | mirror_nfet_long | nfet_01v8 | 2 x 8, two fingers | 1:1 | 2 + 2 |
 | mirror_pfet_min | pfet_01v8 | 0.42 x 0.15, two fingers | 1:1 | 2 + 2 |
 
 The ramp uses the 1:30 sink for I_DCH and the 1:3 source for I_CH, both from I_REF = 1.1 uA. The benches force I_REF into the reference and hold the output at 0.9 V (sink) or 1.05 V (source), which is mid-ramp. The sink's systematic error of about +3% comes from its output sitting 0.37 V above the reference drain. Both loops of the ramp absorb a slope error of this size.
 
-The hand value is Pelgrom's law with the kit's vth0 mismatch slope (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 in the kit's continuous model), each finger varying on its own, multiplied by the reference's gm/Id. The nfet_01v8 subcircuit scales its vth0 shift, mismatch included, by a factor of W and L, which is 1.69 for the sink's 0.42 x 2 um fingers, and the hand value carries it. The bench finds gm/Id from a second operating point at 2% more reference current. The sink uses narrow units so that its output leaves triode with little channel charge at each turn-on in the ramp, at the price of a larger ratio error.
+The hand value is Pelgrom's law with the kit's vth0 mismatch slope (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 in the kit's continuous model), each finger varying on its own, multiplied by the reference's gm/Id. The nfet_01v8 subcircuit scales its vth0 shift, mismatch included, by a factor of W and L, which is 2.19 for the sink's 0.42 x 0.5 um fingers, and the hand value carries it. The hand comparison reads each mirror's W, L and finger counts from the cell itself. The bench finds gm/Id from a second operating point at 2% more reference current. The sink uses narrow, short units so that its output leaves triode with little channel charge at each turn-on in the ramp, at the price of a ratio error sigma near 20%, which the ramp's loops absorb.
 
 ## MOS capacitor array
 

@@ -26,7 +26,7 @@ Points that differ from the plan, each because the plan's form failed in simulat
 
 ## Figures at the schematic level
 
-The figures come from `signoff sim signoff/ramp.toml settle --schematic --samples 0` and `signoff sim signoff/ramp.toml conventional --schematic`, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods. The peak is searched from 10 ns before DCH rises until S_LS reconnects, and the valley from 5 ns before DCH falls until S_HS reconnects, because RAMP steps by several mV when a sampling capacitor reconnects just after each extreme.
+The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until S_LS reconnects, and the valley from 5 ns before DCH falls until S_HS reconnects, because RAMP steps where a sampling capacitor reconnects.
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
 
