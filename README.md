@@ -7,10 +7,12 @@ descriptions of the cell.
 
 The first block is the delay-compensated PWM ramp (10 MHz, peak 1.2 V, valley
 0.9 V). Its transistor-level schematic is written by `python3 -m clampedramp.ramp`
-from `ramp/sizing.toml`, and its settle and conventional benches run on it
-through `signoff sim signoff/ramp.toml settle --schematic`. It has no layout yet.
-doc/ramp_schematic.md gives its figures at the seven corners. What is built and
-what is still open is listed in `signoff/pending`.
+from `ramp/sizing.toml`, which also sizes the library cells that the ramp uses.
+Its settle, conventional and power-up benches run on it through
+`signoff sim signoff/ramp.toml settle --schematic` and the like. It has no
+layout yet. doc/ramp_schematic.md gives its figures at the seven corners and
+doc/ramp_crossings.md at the crossings of process, passives and supply. What is
+built and what is still open is listed in `signoff/pending`.
 
 ## Set-up and tests
 

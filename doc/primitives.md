@@ -15,7 +15,7 @@ A mirror is a single row of unit finger pairs (S g D g S), so neighbouring units
 | mirror_nfet_long | nfet_01v8 | 2 x 8, two fingers | 1:1 | 2 + 2 |
 | mirror_pfet_min | pfet_01v8 | 0.42 x 0.15, two fingers | 1:1 | 2 + 2 |
 
-The ramp uses the 1:30 sink for I_DCH and the 1:3 source for I_CH, both from I_REF = 1.1 uA. The benches force I_REF into the reference and hold the output at 0.9 V (sink) or 1.05 V (source), which is mid-ramp. The sink's systematic error of about +3% comes from its output sitting 0.37 V above the reference drain. Both loops of the ramp absorb a slope error of this size.
+The ramp uses the 1:30 sink for I_DCH and the 1:3 source for I_CH, both from I_REF = 1.1 uA. The benches force I_REF into the reference and hold the output at 0.9 V (sink) or 1.05 V (source), which is mid-ramp. The sink's systematic error of +3 to +5% comes from its output sitting above the reference drain, which the short units feel more than long ones would. Both loops of the ramp absorb a slope error of this size.
 
 The hand value is Pelgrom's law with the kit's vth0 mismatch slope (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 in the kit's continuous model), each finger varying on its own, multiplied by the reference's gm/Id. The nfet_01v8 subcircuit scales its vth0 shift, mismatch included, by a factor of W and L, which is 2.19 for the sink's 0.42 x 0.5 um fingers, and the hand value carries it. The hand comparison reads each mirror's W, L and finger counts from the cell itself. The bench finds gm/Id from a second operating point at 2% more reference current. The sink uses narrow, short units so that its output leaves triode with little channel charge at each turn-on in the ramp, at the price of a ratio error sigma near 20%, which the ramp's loops absorb.
 
@@ -154,7 +154,7 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 
 | Mirror | Ratio error sigma, tt, 30 seeds (%) | Systematic error, tt (%) | Systematic error, ss_cold (%) | Systematic error, ff_hot (%) |
 | --- | --- | --- | --- | --- |
-| mirror_nfet_sink (1:30) | 5.28 | 3.38 | 3.12 | 3.43 |
+| mirror_nfet_sink (1:30) | 21.2 | 4.06 | 3.13 | 4.87 |
 | mirror_pfet_charge (1:3) | 2.01 | -0.414 | -0.571 | -0.189 |
 
 | Switch | V_IN (V) | tt (kOhm) | ss_cold (kOhm) |
@@ -192,7 +192,7 @@ Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
 | switch_nfet_sampler on-resistance at 0.9 V, tt | 0.76 | 0.665 | kOhm | 1.142 | 0.67 to 1.5 | BSIM4 effective overdrive and mobility, kit Vth |
 | switch_tg_hold on-resistance at 1.2 V, tt | 2.26 | 2.18 | kOhm | 1.040 | 0.67 to 1.5 | BSIM4 effective overdrive and mobility, kit Vth |
 | moscap_1p5 capacitance at V_G = 1.2 V, tt | 1.51 | 1.6 | pF | 0.947 | 0.67 to 1.5 | Cox W L, toxe 4.148 nm |
-| 1:30 sink mirror ratio error sigma | 5.28 | 5.33 | % | 0.991 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 12.0 /V |
+| 1:30 sink mirror ratio error sigma | 21.2 | 20.5 | % | 1.035 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 17.7 /V |
 | 1:3 charge mirror ratio error sigma | 2.01 | 2.52 | % | 0.796 | 0.67 to 1.5 | Pelgrom, vth0 only, gm/Id 14.9 /V |
 | res_rb resistance, tt | 820 | 820 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |
 | res_rb resistance, ss_cold | 943 | 943 | kOhm | 1.000 | 0.95 to 1.05 | sheet and head terms of the kit's model |

@@ -40,54 +40,43 @@ Rows of the limits file with no value in the csv: mismatch_yield, delay_sensitiv
 
 <!-- END TABLES -->
 
-The ff_hot row at 0 ns comes from `signoff sim signoff/ramp.toml settle --schematic --corner ff_hot --at extra_ns=0 --samples 0`, run again after the measurement learned to leave out a period that the end of the run cuts off.
+What the schematic meets and misses, from the same run:
 
-What the schematic meets and misses:
+- At 0 ns the peak and the valley hold their window at every corner, in every one of the ten measured periods. The peak sits 4 to 9 mV above VH, which is the bootstrapped samplers' charge (N6), and leaves little margin.
+- With 1 ns and 2 ns of extra delay the valley misses at several corners by a few mV, because the valley loop still rings when the measured window begins. The table names each missed row.
+- The supply current is at most about 39 uA (ff_hot), under the specification's 45 uA.
+- The step of RAMP where a sampling capacitor reconnects is about 47 to 51 mV after the peak and 22 to 27 mV after the valley at every corner, far from the 3 mV of the project's row step (S1).
+- While EN is low, VL and C_LS sit within 0.001 mV of 0.9 V, so the disabled block does not load VL (row preset, S2).
+- The untrimmed frequency spans about 7.9 to 13.7 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
 
-- At 0 ns the peak and the valley hold their window at six of the seven corners. At ss_cold the valley reaches 0.879 V.
-- The supply current (at most 34.3 uA at ff_hot) and both conventional rows (growth 59 to 115 mV, ratio 0.88 to 0.98) are met everywhere.
-- The valley settles about 3 mV under VL on average and moves by several mV from period to period. Two systematic terms add up: the held valley settles 2 to 3 mV below VL because of the Gm offset below, and the held sample sits 5 to 6 mV above the RAMP minimum, because RAMP still falls by a few mV when S_LS opens. At a 0.5 ns maximum step the valley also moves by up to 8 mV from period to period at tt, where a 0.1 ns step shows 2.5 mV, so part of the movement is the integration step. The step stays at 0.5 ns for the time of a run (DR5).
-- With 1 ns of extra delay the valley misses at five corners, and with 2 ns the two loops ring against each other. V_L' then rises to within about 50 mV of V_H', because the discharge near the valley runs at 40 mV/ns rather than 30 mV/ns, and the loops do not settle in 30 periods at tt, ss_cold and ff_hot.
-- The untrimmed frequency spans 8.0 to 13.8 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
+Every valley from EN rising at 0 ns, in V, from the settle runs above:
 
-## Planted fault
+- tt: 0.821 0.831 0.846 0.864 0.882 0.898 0.910 0.918 0.922 0.923 0.921 0.918 0.913 0.908 0.904 0.900 0.898 0.897 0.897 0.898 0.899 0.901 0.902 0.903 0.904 0.904 0.904 0.904
+- ss_cold: 0.822 0.835 0.857 0.880 0.901 0.917 0.925 0.927 0.923 0.917 0.909 0.901 0.896 0.893 0.893 0.895 0.899 0.901 0.904 0.905 0.905
+- ff_hot: 0.837 0.840 0.847 0.857 0.868 0.878 0.888 0.897 0.904 0.909 0.913 0.915 0.917 0.916 0.915 0.913 0.910 0.908 0.906 0.904 0.902 0.902 0.900 0.900 0.900 0.901 0.901 0.902 0.902 0.902 0.903 0.903 0.903 0.904 0.904 0.904 0.903 0.904
 
-The fault `comparator_tail` (tests/faults/comparator_tail.patch) widens the first-stage tail of the comparator cell from two to eight bias units in ramp/sizing.toml, so both CMP_H and CMP_L draw about 13 uA more at tt. `signoff run signoff/ramp.toml` plants it in a copy and simulates the supply_current row alone, and the fault item of that run's report says whether the row failed. At tt the fault takes 21 uA to about 34 uA by the hand count above (13 uA more), still under the specification's 45 uA, so a catch can only come from the fast hot corner, where the design draws 34 uA without the fault. If the design saves current later, the catch must be checked again.
+The first valleys lie 0.06 to 0.08 V low, because V_L' starts from its EN preset at VL and the comparator path delay carries the first discharges past it. V_L' then slews, since the Gm sources only about 0.3 uA into 1.5 pF, the valley overshoots to about 0.92 V near the tenth period and is within 10 mV from about the thirteenth. The ringing follows the loop of N8 in doc/design_review.rst, whose poles sit near a radius of 0.87 at this loop gain.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+| --- | --- | --- |
+| comparator_tail | the first-stage tail of the comparator cell that CMP_H and CMP_L share, three bias units widened to twelve in ramp/sizing.toml | the row supply_current |
+| gm_l_open | the output of Gm_L opened from the V_L' node in clampedramp/ramp.py, so V_L' stays at its EN preset | the row valley |
+
+`signoff run signoff/ramp.toml` plants each patch in a copy and simulates its row alone, and the fault items of that run's report say whether the row failed. The tail fault adds 2 x 9 I_REF, about 20 uA at tt by the branch count below, so the supply reaches about 44 uA at tt, just under the specification's 45 uA, and about 62 uA at ff_hot.
 
 ## Hand comparisons
 
-The supply current at tt is compared with the sum of its branches. The operating point with EN low gives I_REF = 0.9 V / 820 kOhm = 1.098 uA (`v(x1.x1.rb)`). The static branches are 13 I_REF: R_B, the OTA tail, the NBIAS leg, the sink reference, two comparator tails of 2 I_REF, two Gm tails and I_CH = 3 I_REF. That gives 14.3 uA, and the same operating point draws 13.4 uA from VDD. The comparators' second stages conduct only while tripped, about 0.5 uA on average, and the plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA. The sum of 20.2 uA lies 4% under the simulated 21.1 uA.
+The static branches of the supply current add up to 16.5 I_REF: R_B, the OTA tail, the NBIAS leg and the sink reference (one each), the comparator tails (2 x 3), the two Gm stages (one each, from their sources), the PSOURCE, PCAS and NCAS legs (half each) and I_CH (3). With I_REF = 0.9 V / 820 kOhm = 1.098 uA that is 18.1 uA, and an operating point of the same netlist with EN low draws 16.1 uA from VDD. The plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA, and the comparators' second stages add about 0.5 uA, so the hand sum of about 24 uA lies within 3% of the 24.6 uA that the settle run gives at tt.
 
-The frequency at tt is compared with I_CH over C_RAMP times the swing. The conventional bench measures a charge slope of 3.27 mV/ns, so C_RAMP = 3 x 1.098 uA / 3.27 mV/ns = 1.01 pF, against the plan's 1.0 pF. The charge phase then takes 0.3 V / 3.27 mV/ns = 91.7 ns and the discharge 0.3 V / 40.6 mV/ns = 7.4 ns, which gives 10.1 MHz against the simulated 10.5 MHz.
+The frequency at tt follows I_CH over C_RAMP times the swing. The settle run at tt gives 10.2 MHz for a swing of 0.3 V, so C_RAMP = 3 x 1.098 uA / (0.3 V x 10.2 MHz), about 1.08 pF, against the plan's 1.0 pF. The rest is the sampling capacitors and the bootstrap circuits on RAMP.
 
 ## Design review runs
 
 | Finding | Run | Result |
 | --- | --- | --- |
-| DR1 | settle at tt, 0 ns, held sample minus the RAMP extreme of its period | peak +1.08 mV, valley +5.3 mV |
-| DR2 | `signoff sim signoff/ramp.toml gm_offset --schematic`, zero-current offset of Gm at output 0.9, 1.0, 1.1 and 1.2 V | see the table below |
-| DR3 | conventional at ss_cold on the schematic | growth 60.1 mV, ratio 0.91; the extracted run waits for the layout |
-| DR5 | `signoff sim signoff/ramp.toml settle --schematic --corner tt --at extra_ns=0 --samples 0`, one settle run of 30 periods (3.05 us) | 178 CPU-s (2 min 59 s wall time) on this machine; the target is 45 s |
-| DR7 | every valley from EN rising, 0 ns | see below |
-
-Zero-current offset of the Gm cell, V(INN) - V(INP) in mV, from the run above:
-
-| Corner | 0.9 V | 1.0 V | 1.1 V | 1.2 V |
-| --- | --- | --- | --- | --- |
-| tt | -1.58 | -2.32 | -3.04 | -3.76 |
-| tt_cold | -2.31 | -3.03 | -3.73 | -4.43 |
-| tt_hot | -0.47 | -1.27 | -2.04 | -2.80 |
-| ss_cold | -2.38 | -3.10 | -3.80 | -4.49 |
-| ss_hot | -0.57 | -1.36 | -2.12 | -2.88 |
-| ff_cold | -2.23 | -2.96 | -3.67 | -4.37 |
-| ff_hot | -0.37 | -1.17 | -1.95 | -2.72 |
-
-The finite-gain part is about 0.75 mV per 100 mV of output, a gain near 130, where the plan asks for less than 1 mV over the whole V' range. A cascoded load is the next step.
-
-Every valley from EN rising at 0 ns, in V:
-
-- tt: 0.769 0.813 0.858 0.883 0.902 0.920 0.931 0.932 0.925 0.916 0.906 0.892 0.889 0.873 0.890 0.896 0.895 0.896 0.895 0.909 0.904 0.908 0.907 0.891 0.899 0.898 0.898 0.896
-- ss_cold: 0.782 0.826 0.870 0.897 0.923 0.935 0.933 0.922 0.904 0.893 0.879 0.885 0.886 0.893 0.902 0.904 0.903 0.903 0.897 0.896 0.897
-- ff_hot: 0.804 0.814 0.835 0.858 0.865 0.887 0.910 0.914 0.926 0.920 0.917 0.918 0.904 0.907 0.903 0.895 0.885 0.898 0.890 0.887 0.893 0.894 0.906 0.907 0.906 0.894 0.901 0.892 0.895 0.892 0.903 0.894 0.905 0.895 0.905 0.904 0.903 0.903
-
-The first valley lies 0.1 to 0.13 V low, because V_L' starts from its EN preset at VL and the comparator path delay carries the first discharge past it. The valley loop then overshoots to about 0.92 to 0.93 V by the seventh to ninth period and is within 10 mV from about the twelfth to fifteenth, close to the decay that the loop's pole radius of 0.71 predicts.
+| DR1 | settle at every corner, held sample minus the RAMP extreme of its period, read where the hold switch closes | peak -13 to -18 mV, valley -12 to -17 mV at 0 ns; the sign and size of this figure are not explained yet |
+| DR7, DR11, N8 | settle at tt, ss_cold and ff_hot, every valley from EN rising | listed above; start-up 1.3 to 1.8 us at 0 ns |
+| S1 | settle, step_peak_mv and step_valley_mv | 47 to 51 mV and 22 to 27 mV |
+| S2 | settle, preset_error_mv | under 0.001 mV at every corner |
