@@ -22,7 +22,7 @@ Points that differ from the plan, each because the plan's form failed in simulat
 - The plan's NMOS follower under a PMOS diode cannot hold R_B at 0.9 V. A pfet_01v8 diode at 1.1 uA needs about 1.04 V, which leaves 0.76 V for a source that must sit at 0.9 V. The pass device is therefore a PMOS driven by the OTA, and the PBIAS units mirror it.
 - A series-switched sink leaves its output device in triode while it is off, and its gate charge kicks the reference at every turn-on. The sink has its own reference leg and decoupling, and short units of 0.42 x 0.5 um, a quarter of the earlier gate area. Current steering, which the plan names, was not built, because it would draw I_DCH (about 33 uA at tt) for the whole period.
 - EN low holds DCH high, so the ramp sits near ground. Sampling starts only at the first peak after EN rises (the RUN latch), and until then all four sampling and hold nodes stay on their presets, which also keeps every sampler open while EN is low.
-- The 5T Gm with a PMOS mirror load had a gain near 130 and, with its input at 1.2 V, lost about 27 mV of offset at ff_hot and 1.62 V. The folded cascode keeps its zero-current offset within 0.3 mV over V' = 0.9 to 1.2 V at every corner and at 1.62 V, and its long sources and mirror keep its mismatch near that of the pair alone.
+- The 5T Gm with a PMOS mirror load had a gain near 130 and, with its input at 1.2 V, showed about -27 mV of zero-current offset at ff_hot and 1.62 V. The folded cascode kept its offset within 0.3 mV over V' = 0.9 to 1.2 V at tt, ss_cold and ff_hot and at 1.62 V, and its long sources and mirror keep its mismatch near that of the pair alone (design runs of the Gm offset bench on a copy of the schematic).
 
 ## Figures at the schematic level
 
