@@ -265,7 +265,11 @@ changed, or that it is still open.
        went from two to three units, and the sink's kick came down (DR9),
        so the normal distance of V_L' from V_H' grew.
      - ``ramp:spec:peak_delayed`` and ``ramp:spec:valley_delayed`` at every
-       corner, and the forced-crossing run in doc/ramp_schematic.md
+       corner. A design run on a copy of the schematic at tt forced 1.5 uA
+       into V_L' for 300 ns: V_L' rose to 1.26 V, 40 mV above V_H', the peak
+       reached 1.296 V while they were crossed, and both came back within
+       about 1.2 us. That run does not separate the guard's part from the
+       loop's own recovery.
    * - DR9
      - The sink's reference rose by 25 to 37 mV at every turn-on, because
        the triode gate charge of the 60 output devices could not be taken
