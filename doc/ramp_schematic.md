@@ -48,8 +48,8 @@ What the schematic meets and misses, from the same run:
 - The step of RAMP where a sampling capacitor reconnects is about 47 to 51 mV after the peak and 22 to 27 mV after the valley at every corner, far from the 3 mV of the project's row step (S1).
 - While EN is low, VL and C_LS sit within 0.001 mV of 0.9 V, so the disabled block does not load VL (row preset, S2).
 - The untrimmed frequency spans about 7.9 to 13.7 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
-- The Monte Carlo row: in the CI run, 35 of the first 38 samples at tt held both windows; the three misses are peaks of 1.2100 to 1.2108 V, which is the systematic peak offset of N6 plus mismatch.
-- The conventional bench at ss_cold discharges at 27.5 mV/ns (DR9, against 40 mV/ns and more before), and the swing grows by 56.8 mV from 0 to 2 ns with a growth ratio of 0.945.
+- The Monte Carlo row: in the CI run, 36 of the 40 samples at tt held both windows, exactly the 0.9 that the row asks. The four misses are peaks of 1.2100 to 1.2108 V, the systematic peak offset of N6 plus mismatch, so the row has no margin. At a true yield of 0.9, 36 of 40 comes up 63% of the time.
+- The conventional bench discharges at 27.5 mV/ns at ss_cold and about 36 mV/ns at tt (DR9, against 40.6 mV/ns at tt before). The swing grows by 56.8 mV (ss_cold) and 75 mV (tt) from 0 to 2 ns, with growth ratios of 0.945 to 0.960 at the tt corners and ss_cold.
 
 Every valley from EN rising at 0 ns, in V, from the settle runs above:
 
