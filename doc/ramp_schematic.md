@@ -42,7 +42,8 @@ Rows of the limits file with no value in the csv: mismatch_yield, delay_sensitiv
 
 What the schematic meets and misses, from the same run:
 
-- At 0 ns the peak and the valley hold their window at every corner, in every one of the ten measured periods. The peak sits 4 to 9 mV above VH, which is the bootstrapped samplers' charge (N6), and leaves little margin.
+- At ss_hot the settle and conventional benches found no first operating point (a singular matrix at the NCAS diode), so ss_hot has no figure. The diode has since been widened to 1 um, with which an operating point converges, and the next full run decides.
+- At 0 ns the peak and the valley hold their window at the six other corners, in every one of the ten measured periods. The peak sits 4 to 9 mV above VH, which is the bootstrapped samplers' charge (N6), and leaves little margin.
 - With 1 ns and 2 ns of extra delay the valley misses at several corners by a few mV, because the valley loop still rings when the measured window begins. The table names each missed row.
 - The supply current is at most about 39 uA (ff_hot), under the specification's 45 uA.
 - The step of RAMP where a sampling capacitor reconnects is about 47 to 51 mV after the peak and 22 to 27 mV after the valley at every corner, far from the 3 mV of the project's row step (S1).
