@@ -36,6 +36,10 @@ Alout [l_out] [cmpl_in] to_analog
 * discharge, which the default tolerance does not give.
 .option reltol=1e-4
 
+* KLU takes about a quarter off the CPU time of the default sparse solver on
+* this block, with the same peaks and valleys to 0.5 mV.
+.option klu num_threads=1
+
 .control
 tran 0.1n 3.05u 0 2n
 wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)

@@ -15,7 +15,9 @@ PRIMITIVES = {"fet": fet, "pair": pair, "mirror": mirror, "moscap": moscap, "swi
               "mim": mim, "resistor": resistor, "ring": ring_cell}
 
 # CELLS AT THE FAR ENDS OF THE RANGES
-# The cells the ramp uses are sized in ramp/sizing.toml and join these.
+# The cells the ramp uses are sized in ramp/sizing.toml and join these. The
+# 1.5 pF MOS capacitor and the 0.1 pF MIM were the ramp's until its sampling
+# capacitors grew to 0.3 pF, and stay signed off as library sizes.
 OWN = {
     "pair_nfet_abba": (pair, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4, style="abba")),
     "pair_pfet_abba": (pair, dict(device="pfet_01v8", w=2.0, l=0.5, fingers=4, style="abba")),
@@ -23,8 +25,10 @@ OWN = {
     "mirror_nfet_long": (mirror, dict(device="nfet_01v8", w=2.0, l=8.0, ratios=(1, 1))),
     "mirror_pfet_min": (mirror, dict(device="pfet_01v8", w=0.42, l=0.15, ratios=(1, 1))),
     "moscap_small": (moscap, dict(w=0.42, l=0.15, columns=2, rows=1)),
+    "moscap_1p5": (moscap, dict(w=4.0, l=4.0, columns=4, rows=3)),
     "switch_nfet_sampler": (switch, dict(kind="nfet", w=3.0, l=0.15, fingers=4)),
     "switch_pfet_wide": (switch, dict(kind="pfet", w=6.0, l=0.5, fingers=8)),
+    "mim_0p1": (mim, dict(w=4.85, l=4.85, columns=2, rows=1)),
     "mim_large": (mim, dict(w=4.85, l=4.85, columns=10, rows=8)),
     "res_wide": (resistor, dict(width="5p73", length=20.0, units=4, connect="parallel")),
     "res_min": (resistor, dict(width="0p35", length=0.51, units=1, connect="series")),

@@ -1,6 +1,8 @@
 import re
 
-from clampedramp.ramp import PORTS, schematic
+import pytest
+
+from clampedramp.ramp import PORTS, parallel, schematic, units
 
 KIT = re.compile(r"^sky130_fd_pr__\w+$")
 
@@ -37,8 +39,65 @@ def test_every_instance_is_defined_or_a_kit_device():
 
 
 def test_no_multiplier_on_own_subcircuits():
-    for line in schematic().splitlines():
-        assert not re.search(r"\bm=", line, re.IGNORECASE), line
+    cells = subcircuits(schematic())
+    for cell in cells.values():
+        for line in cell["lines"]:
+            words = [word for word in line.split() if "=" not in word]
+            if words[-1] in cells:
+                assert not re.search(r"\b(m|mult)=", line, re.IGNORECASE), line
+
+
+# PARALLEL UNITS
+CELL = """.subckt pair D1 D2 G1 G2 S B
+XA1 D1 G1 S B sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+XB1 D2 G2 S B sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+XA2 D1 G1 S B sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+XA3 D1 G1 S B sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+XW1 D1 G1 S B sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+XP1 D1 G1 S B sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
+XC1 D1 S sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XC2 D1 S sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+X7 D1 S own
+X8 D1 S own
+.ends pair
+"""
+
+
+def test_parallel_units_become_one_multiplied_instance():
+    lines = subcircuits(parallel(CELL))["pair"]["lines"]
+    assert "XA1 D1 G1 S B sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 mult=3 m=3" in lines
+    assert "XB1 D2 G2 S B sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1" in lines
+
+
+def test_other_sizes_models_and_cells_stay_apart():
+    lines = subcircuits(parallel(CELL))["pair"]["lines"]
+    assert "XW1 D1 G1 S B sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1" in lines
+    assert "XP1 D1 G1 S B sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1" in lines
+    assert [line for line in lines if line.startswith(("XC", "X7", "X8"))] == [
+        "XC1 D1 S sky130_fd_pr__cap_mim_m3_1 W=4 L=4", "XC2 D1 S sky130_fd_pr__cap_mim_m3_1 W=4 L=4",
+        "X7 D1 S own", "X8 D1 S own"]
+
+
+def test_merged_schematic_keeps_every_unit():
+    def count(text):
+        total = {}
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) > 5 and KIT.match(words[5]) and "fet" in words[5]:
+                count = next((int(word[2:]) for word in words if word.startswith("m=")), 1)
+                key = (words[5], tuple(word for word in words[6:] if not word.startswith(("m=", "mult="))))
+                total[key] = total.get(key, 0) + count
+        return total
+
+    assert count(parallel(CELL)) == count(CELL)
+    assert count(schematic()) == count(units())
+
+
+def test_a_multiplied_transistor_or_a_missing_end_is_refused():
+    with pytest.raises(ValueError, match="already multiplied"):
+        parallel(CELL.replace("W=2 nf=1", "W=2 nf=1 m=2"))
+    with pytest.raises(ValueError, match="no .ends"):
+        parallel(CELL.replace(".ends pair\n", ""))
 
 
 def test_every_subcircuit_is_used():
