@@ -15,12 +15,19 @@ Cdch dch 0 20f
 X1 vdd 0 vh vl en loopen ramp dch cmph_out cmph_in cmpl_out cmpl_in ramp
 
 * IDEAL DELAYS FROM EACH COMPARATOR TO THE LATCH
+* At 0 ns each comparator drives its latch input straight, and the event-driven
+* path is cut off, because its bridge finds a crossing only at an analog time
+* point and the delayed runs need a tight trtol for that.
 Ahin [cmph_out] [h_in] to_digital
 Ahdelay h_in h_out extra_delay
-Ahout [h_out] [cmph_in] to_analog
+Ahout [h_out] [h_delayed] to_analog
+Rhdelayed h_delayed cmph_in {extra_ns > 0 ? 1 : 1e12}
+Rhdirect cmph_out cmph_in {extra_ns > 0 ? 1e12 : 1}
 Alin [cmpl_out] [l_in] to_digital
 Aldelay l_in l_out extra_delay
-Alout [l_out] [cmpl_in] to_analog
+Alout [l_out] [l_delayed] to_analog
+Rldelayed l_delayed cmpl_in {extra_ns > 0 ? 1 : 1e12}
+Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
 .model extra_delay d_buffer(rise_delay={max(extra_ns * 1e-9, 1e-12)} fall_delay={max(extra_ns * 1e-9, 1e-12)})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -40,7 +47,11 @@ Alout [l_out] [cmpl_in] to_analog
 * this block, with the same peaks and valleys to 0.5 mV.
 .option klu num_threads=1
 
+* trtol as for analog devices alone where the event-driven path is cut off
+.csparam event_trtol={extra_ns > 0 ? 1 : 7}
+
 .control
+option xtrtol=$&event_trtol
 tran 0.1n 3.05u 0 2n
 wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)
 .endc
