@@ -7,7 +7,7 @@ RING_CELLS := ring_ptap ring_ntap
 RESISTOR_CELLS := $(filter res_%,$(CELLS))
 TRANSISTOR_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
 
-.PHONY: all setup gds test unit signoff hand doc doc-ramp check-rings check-implants check-ring-ports check-resistors rings implants ring-ports resistors clean
+.PHONY: all setup gds test unit signoff hand doc doc-ramp reference check-rings check-implants check-ring-ports check-resistors rings implants ring-ports resistors clean
 
 all: setup gds
 
@@ -62,6 +62,20 @@ doc-ramp:
 	$(PY) -m clampedramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --command "$(RAMP_COMMAND)"
 	$(PY) -m clampedramp.tables $(BUILD)/signoff/ramp_crossings/spec/values.csv --doc doc/ramp_crossings.md \
 		--limits signoff/ramp_crossings.limits.toml --command "signoff run signoff/ramp_crossings.toml"
+
+# BENCHES AGAINST A FINER STEP
+# Not part of make test: the reference runs take about 20 CPU-minutes. signoff
+# sim exits non-zero where a row is missed, so only a missing table stops here.
+REFERENCE := $(BUILD)/reference
+REFERENCE_AT := --schematic --samples 0 --corner tt,ss_cold
+
+reference: gds
+	signoff sim signoff/ramp.toml settle $(REFERENCE_AT) --at extra_ns=0,2 --out $(REFERENCE)/settle || test -s $(REFERENCE)/settle/spec/values.csv
+	signoff sim signoff/ramp.toml settle $(REFERENCE_AT) --at extra_ns=0,2 --at max_step_ns=0.05 --out $(REFERENCE)/settle_fine || test -s $(REFERENCE)/settle_fine/spec/values.csv
+	signoff sim signoff/ramp.toml conventional $(REFERENCE_AT) --out $(REFERENCE)/conventional || test -s $(REFERENCE)/conventional/spec/values.csv
+	signoff sim signoff/ramp.toml conventional $(REFERENCE_AT) --at max_step_ns=0.05 --out $(REFERENCE)/conventional_fine || test -s $(REFERENCE)/conventional_fine/spec/values.csv
+	$(PY) -m clampedramp.reference --bench $(REFERENCE)/settle/spec/values.csv --bench $(REFERENCE)/conventional/spec/values.csv \
+		--fine $(REFERENCE)/settle_fine/spec/values.csv --fine $(REFERENCE)/conventional_fine/spec/values.csv --doc doc/ramp_schematic.md
 
 # OWN CHECKS
 check-rings:

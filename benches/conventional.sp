@@ -1,6 +1,7 @@
 * conventional ramp: both loops held off, swing at 0, 1 and 2 ns of extra delay
 
 .param extra_ns=0
+.param max_step_ns=2
 
 Vsupply vdd 0 {vdd}
 Vvh vh_ideal 0 1.2
@@ -46,6 +47,9 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 * this block, with the same peaks and valleys to 0.5 mV.
 .option klu num_threads=1
 
+* the reference runs of make reference set a finer step
+.csparam max_step={max_step_ns * 1e-9}
+
 .control
 foreach delay 0 1 2
   alterparam extra_ns = $delay
@@ -55,7 +59,7 @@ foreach delay 0 1 2
   else
     option xtrtol=1
   end
-  tran 0.1n 1.4u 0 2n
+  tran 0.1n 1.4u 0 $&max_step
   wrdata conventional_{$delay}.txt v(ramp) v(dch) i(Vsupply)
 end
 .endc

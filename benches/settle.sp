@@ -1,6 +1,7 @@
 * settle bench of the delay-compensated ramp, EN rising from the presets
 
 .param extra_ns=0
+.param max_step_ns=2
 
 Vsupply vdd 0 {vdd}
 Vvh vh_ideal 0 1.2
@@ -50,9 +51,12 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 * trtol as for analog devices alone where the event-driven path is cut off
 .csparam event_trtol={extra_ns > 0 ? 1 : 7}
 
+* the reference runs of make reference set a finer step
+.csparam max_step={max_step_ns * 1e-9}
+
 .control
 option xtrtol=$&event_trtol
-tran 0.1n 3.05u 0 2n
+tran 0.1n 3.05u 0 $&max_step
 wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)
 .endc
 .end

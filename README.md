@@ -9,8 +9,10 @@ The first block is the delay-compensated PWM ramp (10 MHz, peak 1.2 V, valley
 0.9 V). Its transistor-level schematic is written by `python3 -m clampedramp.ramp`
 from `ramp/sizing.toml`, which also sizes the library cells that the ramp uses.
 Its settle, conventional and power-up benches run on it through
-`signoff sim signoff/ramp.toml settle --schematic` and the like. It has no
-layout yet. doc/ramp_schematic.md gives its figures at the seven corners and
+`signoff sim signoff/ramp.toml settle --schematic` and the like. In that
+netlist the parallel units of a kit transistor are one instance with `mult` and
+`m`, which the kit's mismatch model scales, so a transient costs about half the
+CPU time. It has no layout yet. doc/ramp_schematic.md gives its figures at the seven corners and
 doc/ramp_crossings.md at the crossings of process, passives and supply. What is
 built and what is still open is listed in `signoff/pending`.
 
@@ -74,13 +76,15 @@ lvs refuses the two ring cells, which hold no device. Those two items are
 | mirror_pfet_charge | mirror 1:3 | pfet 2 x 2 um units, the charge source |
 | mirror_nfet_long | mirror 1:1 | nfet 2 x 8 um units |
 | mirror_pfet_min | mirror 1:1 | pfet 0.42 x 0.15 um units |
-| moscap_1p5 | MOS capacitor | 12 units of 4 x 4 um, about 1.5 pF, C_HMOS and C_LMOS |
+| moscap_1p5 | MOS capacitor | 12 units of 4 x 4 um, about 1.5 pF |
+| moscap_2p0 | MOS capacitor | 16 units of 4 x 4 um, about 2 pF, C_HMOS and C_LMOS |
 | moscap_small | MOS capacitor | 2 units of 0.42 x 0.15 um |
 | switch_nfet_sampler | switch, NMOS | W = 12 um, L = 0.15 um, the plain sampler that bootstrapping replaced in the ramp |
 | switch_nfet_boot | switch, NMOS | two fingers of 0.5 x 0.15 um, the bootstrapped samplers S_HS and S_LS |
 | switch_tg_hold | switch, transmission gate | 4/0.15 in each half, the hold switch |
 | switch_pfet_wide | switch, PMOS | W = 48 um, L = 0.5 um |
 | mim_0p1 | MIM array | 2 units of 4.85 x 4.85 um, about 0.1 pF |
+| mim_0p3 | MIM array | 6 units of 4.85 x 4.85 um, about 0.3 pF, C_HS and C_LS |
 | mim_ct | MIM array | 15 units, about 0.75 pF, the timing capacitor |
 | mim_large | MIM array | 80 units, about 4 pF |
 | res_rb | resistor | 10 strips of 0p69 x 26 um in series, about 820 kOhm, R_B |
@@ -108,6 +112,7 @@ reconnects, the preset of VL and C_LS while EN is low, and the power-up bench
 | `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
 | `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up and window figures of the settle bench, from its waveform |
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
+| `make reference` | the settle and conventional figures at tt and ss_cold, 0 and 2 ns, against the same decks with a 0.05 ns maximum step, written into doc/ramp_schematic.md (not part of `make test`) |
 
 The guard ring is not a design rule, so neither the kit's DRC deck nor LVS
 can see a missing ring. The ring check reads the GDS with klayout.db. The port

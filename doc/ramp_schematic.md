@@ -68,6 +68,13 @@ Every valley from EN rising at 0 ns, in V, from the settle runs above:
 
 The first valleys lie 0.06 to 0.08 V low, because V_L' starts from its EN preset at VL and the comparator path delay carries the first discharges past it. V_L' then slews, since the Gm sources only about 0.3 uA into 1.5 pF, the valley overshoots to about 0.92 V near the tenth period and is within 10 mV from about the thirteenth. The ringing follows the loop of N8 in doc/design_review.rst, whose poles sit near a radius of 0.87 at this loop gain.
 
+## Bench accuracy
+
+The settle, conventional and power-up decks run at reltol 1e-4 with a 2 ns maximum step. At 0 ns the comparators drive the latch straight and ngspice keeps its analog trtol, and with 1 or 2 ns of extra delay the event-driven delay path sets trtol to 1, because its bridge finds a crossing only at an analog time point. `make reference` runs both decks at tt and ss_cold again with a 0.05 ns maximum step and compares every value.
+
+<!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->
+<!-- END REFERENCE -->
+
 ## Planted faults
 
 | Fault | Patch | Caught by |
