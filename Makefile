@@ -59,7 +59,7 @@ doc: doc-ramp
 	$(PY) -m clampedramp.datasheet $(VALUES) --doc doc/primitives.md
 
 doc-ramp:
-	$(PY) -m clampedramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --command "$(RAMP_COMMAND)"
+	$(PY) -m clampedramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --own signoff/ramp.toml --command "$(RAMP_COMMAND)"
 	$(PY) -m clampedramp.tables $(BUILD)/signoff/ramp_crossings/spec/values.csv --doc doc/ramp_crossings.md \
 		--limits signoff/ramp_crossings.limits.toml --command "signoff run signoff/ramp_crossings.toml"
 

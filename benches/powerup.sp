@@ -27,6 +27,10 @@ Vlwire cmpl_in cmpl_out 0
 * this block, with the same peaks and valleys to 0.5 mV.
 .option klu num_threads=1
 
+* trtol 1 as in the settle bench, where the analog default of 7 moved single
+* valleys by 1 to 3 mV at a 0.5 ns step and by up to 14 mV at 2 ns.
+.option trtol=1
+
 .control
 tran 0.1n 4.05u 0 2n
 wrdata powerup.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)

@@ -17,8 +17,7 @@ X1 vdd 0 vh vl en loopen ramp dch cmph_out cmph_in cmpl_out cmpl_in ramp
 
 * IDEAL DELAYS FROM EACH COMPARATOR TO THE LATCH
 * At 0 ns each comparator drives its latch input straight, and the event-driven
-* path is cut off, because its bridge finds a crossing only at an analog time
-* point and the delayed runs need a tight trtol for that.
+* path, whose bridge finds a crossing only at an analog time point, is cut off.
 Ahin [cmph_out] [h_in] to_digital
 Ahdelay h_in h_out extra_delay
 Ahout [h_out] [h_delayed] to_analog
@@ -48,14 +47,15 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 * this block, with the same peaks and valleys to 0.5 mV.
 .option klu num_threads=1
 
-* trtol as for analog devices alone where the event-driven path is cut off
-.csparam event_trtol={extra_ns > 0 ? 1 : 7}
+* The delay bridges set trtol to 1, and every run keeps it. With the analog
+* default of 7, single valleys moved by 1 to 3 mV at a 0.5 ns step and by up
+* to 14 mV at 2 ns against a 0.05 ns reference.
+.option trtol=1
 
 * the reference runs of make reference set a finer step
 .csparam max_step={max_step_ns * 1e-9}
 
 .control
-option xtrtol=$&event_trtol
 tran 0.1n 3.05u 0 $&max_step
 wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)
 .endc

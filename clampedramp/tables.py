@@ -283,12 +283,20 @@ def main(argv=None):
     parser.add_argument("values")
     parser.add_argument("--doc", default="doc/ramp_schematic.md")
     parser.add_argument("--limits", default="signoff/ramp.limits.toml")
+    parser.add_argument("--own", help="a configuration whose own [[spec]] rows join those of the limits file")
     parser.add_argument("--command", required=True, help="the signoff command that wrote the csv")
     args = parser.parse_args(argv)
     try:
         limits = read_limits(args.limits)
+        source = f"{args.limits}"
+        if args.own:
+            own = read_limits(args.own)
+            if both := sorted(set(own) & set(limits)):
+                raise InputError(f"{args.own}: row {both[0]} is in {args.limits} too")
+            limits |= own
+            source += f"` and the own rows of `{args.own}"
         values, netlist = read_values(args.values, limits)
-        block = tables(values, netlist, limits, args.command, args.limits)
+        block = tables(values, netlist, limits, args.command, source)
         try:
             with open(args.doc, encoding="utf-8") as stream:
                 document = stream.read()

@@ -82,10 +82,16 @@ Findings
        microsecond, which puts a 6 us run at 57 to 177 s and CI at 52 to 131
        minutes against the 60 minute limit.
      - serious
-     - The loops are made faster (k near 1) and settle within 15 periods.
-       The settle run lasts 30 periods, about 3 us, with a fixed 0.5 ns
-       maximum step and only the measured nets saved. The thresholds still start from the EN preset,
-       because an .ic at the settled value would hide the Gm_L open fault. The
+     - The settle run lasts 30 periods, about 3 us, at reltol 1e-4 and
+       trtol 1 with a 2 ns maximum step (DR12), and only the measured nets
+       are saved. The
+       thresholds still start from the EN preset, because an .ic at the
+       settled value would hide the Gm_L open fault. The ramp schematic writes
+       the parallel units of a kit transistor as one instance with mult and m,
+       the benches use KLU, and at 0 ns the comparators drive the latch
+       straight. In design runs at tt on one core these took a settle run
+       from about 290 to about 80 CPU seconds with the same figures to
+       0.5 mV, against the 45 s target. The
        budget counts as met only after a timed extracted run on a two-core
        machine.
      - ``review:DR5`` (timed signoff run of the extracted ramp)
@@ -298,25 +304,32 @@ changed, or that it is still open.
        measured window began.
      - serious
      - The hold MIMs are left out, so the Gm input gates alone hold C_HH and
-       C_LH and the share is near 0.5.
+       C_LH. The sampling capacitors later grew to 0.3 pF (N8), which raises
+       the share further.
      - ``ramp:spec:valley`` at ss_cold and the stretch row startup
    * - DR12
      - With a 0.5 ns maximum step the valley moved by up to 16 mV from period
        to period at tt, and three mismatch samples that failed at 0.5 ns
        passed at 0.1 ns.
      - serious
-     - The settle, conventional and power-up decks run at reltol 1e-4 with a
-       2 ns maximum step. A valley read to 1 mV needs the comparators' trip
+     - The settle, conventional and power-up decks run at reltol 1e-4 and
+       trtol 1 with a 2 ns maximum step. With the analog default trtol at
+       0 ns, single valleys jumped by up to 14 mV (doc/ramp_schematic.md,
+       bench accuracy). A valley read to 1 mV needs the comparators' trip
        to about 30 ps on the discharge slope, which the default tolerance
-       does not give at any maximum step that was tried.
-     - ``review:DR12`` (comparison with a 0.05 ns reference at tt and
-       ss_cold, 0 and 2 ns)
+       does not give at any maximum step that was tried. At reltol 3e-4 single
+       valleys moved by up to 1.8 mV with the delay bridges in the path and by
+       up to 11 mV without them (design runs at tt and ss_cold), so the
+       tolerance stays at 1e-4.
+     - ``make reference``, whose table in doc/ramp_schematic.md compares
+       every value at tt and ss_cold, 0 and 2 ns, with a 0.05 ns step
    * - S1
      - Reconnecting C_HS to RAMP after the valley, and C_LS after the peak,
        steps RAMP by the charge that the capacitor and the bootstrap's
-       bottom plate draw. On the schematic the step is about 24 mV after the
-       valley and 48 mV after the peak, so RAMP is not straight near the
-       valley and a PWM comparator cannot resolve control voltages there.
+       bottom plate draw. On the schematic the step was about 24 mV after the
+       valley and 48 mV after the peak, and with 0.3 pF sampling capacitors
+       it is 58 to 68 mV, so RAMP is not straight near the valley and a PWM
+       comparator cannot resolve control voltages there.
      - serious
      - Open. A settle figure (step_mv) and a row of the project's own hold
        it to 3 mV. Precharging the capacitors from buffers of VH and VL
@@ -347,10 +360,11 @@ changed, or that it is still open.
        back the switch's charge. The peak sample ends 5 to 7 mV low, so the
        peak settles that much high.
      - serious
-     - Open. It was hidden by the old Gm's offset. A PMOS peak sampler cancels its
-       charge, but in a design run on a copy of the schematic its
-       reconnection step grew to about 30 mV without the bootstrap's bottom
-       plate pulling the other way. The Monte Carlo row carries the rest of the margin.
+     - The sampling capacitors are 0.3 pF (mim_0p3) instead of 0.1 pF, so
+       the same charge moves the sample a third as far. The peak now settles
+       2.5 to 5.7 mV above VH on the schematic. The charge itself is not
+       taken back, and a PMOS peak sampler, which cancels it, made the
+       reconnection step grow in a design run on a copy of the schematic.
      - ``ramp:spec:peak`` and ``ramp:spec:mismatch_yield``
    * - N7
      - The folded cascode first had PMOS sources of 2 x 2 um and an NMOS
@@ -369,8 +383,12 @@ changed, or that it is still open.
        gain of 130, made this visible: the valley rang with a period of about
        16 cycles and did not settle in 30.
      - serious
-     - k is halved by a Gm on half a bias unit into 1.5 pF. A still smaller k
-       (3 pF) settles more slowly from start-up.
+     - The Gm runs on half a bias unit. With 0.3 pF sampling capacitors the
+       share a grows well above 0.5, and 2 pF threshold capacitors
+       (moscap_2p0) put k near a/4, where the two poles meet. Design runs of
+       0.2 pF with 1.5 pF or 2.5 pF and of 0.3 pF with 2 pF at tt and
+       ss_cold (2 ns) chose the last: from EN rising, the peak and valley stay
+       within 10 mV after 0.8 to 1.8 us at every corner and delay.
      - The stretch row startup and every valley from EN rising
    * - N9
      - SPICE names are not case sensitive, so a net en beside the port EN,
@@ -383,6 +401,6 @@ changed, or that it is still open.
 
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of
-signoff/pending. The ramp's rows stay open under the pending row ``ramp:*``
-until the layout exists, and CI prints them. The other entries name a test,
+signoff/pending. The ramp's rows stay open under the pending row
+``ramp:spec:*`` until the layout exists, and CI prints them. The other entries name a test,
 bench or cell that exists and runs in CI.

@@ -8,7 +8,7 @@ from clampedramp import tables
 CASES = pathlib.Path(__file__).parent / "cases" / "tables"
 LIMITS = CASES / "limits.toml"
 HEADER = "row,where,value,unit,netlist"
-UNITS = {"peak": "V", "valley": "V", "peak_delayed": "V", "valley_delayed": "V", "supply_current": "uA", "frequency": "MHz",
+UNITS = {"preset": "mV", "peak": "V", "valley": "V", "peak_delayed": "V", "valley_delayed": "V", "supply_current": "uA", "frequency": "MHz",
          "startup": "us", "delay_sensitivity": "mV", "delay_mechanism": "", "mismatch_yield": "", "step_mv": "mV", "area": "um2"}
 HEAD = "# Ramp\n\nText before the tables.\n\n"
 TAIL = "\n\nText after the tables, kept as it is.\n"
@@ -313,3 +313,29 @@ def test_every_column_row_is_in_the_ramp_limits():
         names = {entry["name"] for entry in tomllib.load(stream)["spec"]}
     wanted = {row for columns in (tables.SETTLE, tables.CONVENTIONAL, tables.SIZES) for _, rows, _ in columns for row in rows}
     assert wanted | {tables.YIELD} <= names
+
+
+# OWN ROWS
+OWN = '[[spec]]\nname = "preset"\ncell = "ramp"\nfigure = "settle.preset_error_mv"\nmax = 1\nunit = "mV"\n'
+
+
+def test_own_rows_join_the_limits(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text(OWN)
+    values = write(tmp_path, [HEADER] + settle() + [line("preset", "tt extra_ns=0.0", 1.01)])
+    doc = tmp_path / "doc.md"
+    doc.write_text(HEAD + tables.BEGIN + "\nold\n" + tables.END + TAIL)
+    code = tables.main([str(values), "--doc", str(doc), "--limits", str(LIMITS), "--own", str(own), "--command", "signoff sim test"])
+    assert code == 0
+    assert "preset" in settle_rows(doc.read_text())[0]["Rows missed"]
+
+
+def test_own_rows_without_the_option_or_named_twice_fail(tmp_path, capsys):
+    values = write(tmp_path, [HEADER] + settle() + [line("preset", "tt extra_ns=0.0", 0.5)])
+    doc = tmp_path / "doc.md"
+    doc.write_text(HEAD + tables.BEGIN + "\nold\n" + tables.END + TAIL)
+    assert tables.main([str(values), "--doc", str(doc), "--limits", str(LIMITS), "--command", "c"]) == 1
+    own = tmp_path / "own.toml"
+    own.write_text(OWN.replace("preset", "peak"))
+    assert tables.main([str(values), "--doc", str(doc), "--limits", str(LIMITS), "--own", str(own), "--command", "c"]) == 1
+    assert "is in" in capsys.readouterr().out

@@ -3,4 +3,17 @@
 The corners of the specification move process, temperature and the passives together. The crossings take them apart: slow and cold transistors with low passives, fast and hot transistors with high passives, and both speed extremes at a 1.62 V supply. The locked rows hold the peak, the valley and the supply current there, and slow and cold at 1.62 V is a stretch row. signoff/ramp_crossings.toml runs the settle bench of signoff/ramp.toml at these corners.
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
+
+Figures from `signoff run signoff/ramp_crossings.toml` on the schematic, judged against `signoff/ramp_crossings.limits.toml`. A range runs from the least to the greatest value at that place.
+
+Rows with values that no table shows: peak_slow_low_supply, valley_slow_low_supply.
+
+| Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Rows missed |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0 | not measured | not measured | 24.8, met | none |
+| ss_cold_low_passives | 0 | 1.204 to 1.204, met | 0.895 to 0.897, met | 28.2, met | none |
+| ff_hot_high_passives | 0 | 1.204 to 1.209, met | 0.896 to 0.910, missed | 29.8, met | valley |
+| ff_hot_low_supply | 0 | 1.205 to 1.205, met | 0.893 to 0.895, met | 34.9, met | none |
+| ss_cold_low_supply | 0 | not measured | not measured | 19.0, met | none |
+
 <!-- END TABLES -->

@@ -12,9 +12,9 @@ The delay-compensated ramp is written as SPICE subcircuits of kit devices by `py
 | CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters |
 | Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases of the plan, gated by RUN; EN counts only once the bias's start-up node has fallen (READY) |
 | Threshold guard | RAMP above V_H' and below V_L' while charging closes the preset switch from VL onto V_L' |
-| Samplers | bootstrapped nfet (switch_nfet_boot, W = 1 um) with half-size dummies on C_HS and C_LS (mim_0p1) |
+| Samplers | bootstrapped nfet (switch_nfet_boot, W = 1 um) with half-size dummies on C_HS and C_LS (mim_0p3, 0.3 pF) |
 | Hold switches | switch_tg_hold onto C_HH and C_LH, which are the Gm input gates alone |
-| Gm_H, Gm_L | folded cascode: pair_nfet_quad_gm (32 um2 per side) on half a bias unit, long PMOS sources (2 x 8 um) and a long cascoded NMOS mirror (2 x 16 um), into the V' capacitor |
+| Gm_H, Gm_L | folded cascode: pair_nfet_quad_gm (32 um2 per side) on half a bias unit, long PMOS sources (2 x 8 um) and a long cascoded NMOS mirror (2 x 16 um), into the V' capacitor (moscap_2p0, 2 pF) |
 | Presets | transmission gates from VH and VL onto V_H', V_L' and the four sampling and hold nodes |
 
 Points that differ from the plan, each because the plan's form failed in simulation:
@@ -30,47 +30,67 @@ The tables below are written by `make doc` from the spec/values.csv of the `sign
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
 
-Figures from `signoff run signoff/ramp.toml` on the schematic, judged against `signoff/ramp.limits.toml`. A range runs from the least to the greatest value at that place.
+Figures from `signoff run signoff/ramp.toml` on the schematic, judged against `signoff/ramp.limits.toml` and the own rows of `signoff/ramp.toml`. A range runs from the least to the greatest value at that place.
 
-Rows of the limits file with no value in the csv: peak, valley, peak_delayed, valley_delayed, supply_current, delay_sensitivity, delay_mechanism, area.
+Rows of the limits file with no value in the csv: area, preset.
 
-| Corner | Extra delay (ns) | Frequency (MHz) | Start-up (us) | Rows missed |
-| --- | --- | --- | --- | --- |
-| tt | 0 | 10.2, met | 1.63, met | none |
-| ss_cold | 0 | 7.9, missed | 1.72, met | none |
-| ff_hot | 0 | 13.6, missed | 1.65, met | none |
+Rows with values that no table shows: step, powerup.
+
+| Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Rows missed |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | 1.203 to 1.204, met | 0.896 to 0.897, met | 24.8, met | 10.2, met | 0.96, met | step |
+| tt | 1 | 1.203 to 1.204, met | 0.896 to 0.901, met | not measured | not measured | not measured | none |
+| tt | 2 | 1.203 to 1.204, met | 0.898 to 0.901, met | not measured | not measured | not measured | none |
+| tt_cold | 0 | 1.203 to 1.203, met | 0.896 to 0.898, met | 23.8, met | not measured | not measured | step |
+| tt_cold | 1 | 1.203 to 1.203, met | 0.897 to 0.899, met | not measured | not measured | not measured | none |
+| tt_cold | 2 | 1.203 to 1.203, met | 0.897 to 0.903, met | not measured | not measured | not measured | none |
+| tt_hot | 0 | 1.204 to 1.206, met | 0.895 to 0.897, met | 27.5, met | not measured | not measured | step |
+| tt_hot | 1 | 1.204 to 1.206, met | 0.896 to 0.900, met | not measured | not measured | not measured | none |
+| tt_hot | 2 | 1.204 to 1.206, met | 0.896 to 0.898, met | not measured | not measured | not measured | none |
+| ss_cold | 0 | 1.203 to 1.204, met | 0.895 to 0.902, met | 19.9, met | 7.9, missed | 1.11, met | step |
+| ss_cold | 1 | 1.202 to 1.203, met | 0.895 to 0.905, met | not measured | not measured | not measured | none |
+| ss_cold | 2 | 1.202 to 1.203, met | 0.896 to 0.907, met | not measured | not measured | not measured | none |
+| ss_hot | 0 | 1.204 to 1.206, met | 0.894 to 0.899, met | 21.7, met | not measured | not measured | step |
+| ss_hot | 1 | 1.204 to 1.205, met | 0.895 to 0.901, met | not measured | not measured | not measured | none |
+| ss_hot | 2 | 1.204 to 1.205, met | 0.895 to 0.900, met | not measured | not measured | not measured | none |
+| ff_cold | 0 | 1.204 to 1.204, met | 0.898 to 0.898, met | 29.8, met | not measured | not measured | step |
+| ff_cold | 1 | 1.204 to 1.204, met | 0.898 to 0.898, met | not measured | not measured | not measured | none |
+| ff_cold | 2 | 1.204 to 1.204, met | 0.894 to 0.899, met | not measured | not measured | not measured | none |
+| ff_hot | 0 | 1.205 to 1.205, met | 0.894 to 0.896, met | 39.6, met | 13.5, missed | 0.91, met | step |
+| ff_hot | 1 | 1.205 to 1.206, met | 0.897 to 0.898, met | not measured | not measured | not measured | none |
+| ff_hot | 2 | 1.205 to 1.206, met | 0.895 to 0.902, met | not measured | not measured | not measured | none |
+
+| Corner | growth_mv (mV) | growth_ratio |
+| --- | --- | --- |
+| tt | 63.6, met | 0.967, met |
+| tt_cold | 64.2, met | 0.973, met |
+| tt_hot | 69.3, met | 1.050, met |
+| ss_cold | 48.1, met | 0.961, met |
+| ss_hot | 49.1, met | 0.984, met |
+| ff_cold | 88.2, met | 0.989, met |
+| ff_hot | 90.9, met | 0.971, met |
 
 | Corner | Extra delay (ns) | In window | Yield | Least passing count | P(pass) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 36 of 40 | 0.900, met | 36 of 40 | 0.629 |
+| tt | 0 | 38 of 40 | 0.950, met | 36 of 40 | 0.952 |
 
 P(pass) is the chance that a design whose true yield equals the measured yield y meets the row's min 0.9 again in a fresh draw of n samples. It is the sum over k from m to n of C(n, k) y^k (1 - y)^(n - k), where m is the least passing count.
 
 <!-- END TABLES -->
 
-What the schematic meets and misses, from the same run:
+What the schematic meets and misses, from the CI run of commit 30e7ea7 (whose 0 ns runs used the analog trtol, see bench accuracy):
 
-- At ss_hot the settle and conventional benches found no first operating point (a singular matrix at the NCAS diode), so ss_hot has no figure. The diode has since been widened to 1 um, with which an operating point converges, and the next full run decides.
-- At 0 ns the peak and the valley hold their window at the six other corners, in every one of the ten measured periods. The peak sits 4 to 9 mV above VH, which is the bootstrapped samplers' charge (N6), and leaves little margin.
-- With 1 ns and 2 ns of extra delay the valley misses at several corners by a few mV, because the valley loop still rings when the measured window begins. The table names each missed row.
-- The supply current is at most about 39 uA (ff_hot), under the specification's 45 uA.
-- The step of RAMP where a sampling capacitor reconnects is about 47 to 51 mV after the peak and 22 to 27 mV after the valley at every corner, far from the 3 mV of the project's row step (S1).
-- While EN is low, VL and C_LS sit within 0.001 mV of 0.9 V, so the disabled block does not load VL (row preset, S2).
-- The untrimmed frequency spans about 7.9 to 13.7 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
-- The Monte Carlo row: in the CI run, 36 of the 40 samples at tt held both windows, exactly the 0.9 that the row asks. The four misses are peaks of 1.2100 to 1.2108 V, the systematic peak offset of N6 plus mismatch, so the row has no margin. At a true yield of 0.9, 36 of 40 comes up 63% of the time.
-- The conventional bench discharges at 27.5 mV/ns at ss_cold and about 36 mV/ns at tt (DR9, against 40.6 mV/ns at tt before). The swing grows by 56.8 mV (ss_cold) and 75 mV (tt) from 0 to 2 ns, with growth ratios of 0.945 to 0.960 at the tt corners and ss_cold.
-
-Every valley from EN rising at 0 ns, in V, from the settle runs above:
-
-- tt: 0.821 0.831 0.846 0.864 0.882 0.898 0.910 0.918 0.922 0.923 0.921 0.918 0.913 0.908 0.904 0.900 0.898 0.897 0.897 0.898 0.899 0.901 0.902 0.903 0.904 0.904 0.904 0.904
-- ss_cold: 0.822 0.835 0.857 0.880 0.901 0.917 0.925 0.927 0.923 0.917 0.909 0.901 0.896 0.893 0.893 0.895 0.899 0.901 0.904 0.905 0.905
-- ff_hot: 0.837 0.840 0.847 0.857 0.868 0.878 0.888 0.897 0.904 0.909 0.913 0.915 0.917 0.916 0.915 0.913 0.910 0.908 0.906 0.904 0.902 0.902 0.900 0.900 0.900 0.901 0.901 0.902 0.902 0.902 0.903 0.903 0.903 0.904 0.904 0.904 0.903 0.904
-
-The first valleys lie 0.06 to 0.08 V low, because V_L' starts from its EN preset at VL and the comparator path delay carries the first discharges past it. V_L' then slews, since the Gm sources only about 0.3 uA into 1.5 pF, the valley overshoots to about 0.92 V near the tenth period and is within 10 mV from about the thirteenth. The ringing follows the loop of N8 in doc/design_review.rst, whose poles sit near a radius of 0.87 at this loop gain.
+- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 2.5 to 5.7 mV above VH and valleys from 6.3 mV below to 7.1 mV above VL. With 0.3 pF sampling capacitors the bootstrapped samplers' charge (N6) moves the peak a third as far as with 0.1 pF.
+- The supply current is at most 39.6 uA (ff_hot), under the specification's 45 uA.
+- 38 of the 40 Monte Carlo samples at tt held both windows. The two misses were single valley jumps of the analog trtol, and one of them held its window in a design run with trtol 1.
+- From EN rising, peak and valley stay within 10 mV after 0.8 to 1.8 us at every corner and delay, against 1.3 to 1.8 us at 0 ns before (N8).
+- The step of RAMP where a sampling capacitor reconnects is 58 to 68 mV, far from the 3 mV of the project's row step (S1). It grew with the sampling capacitors.
+- The conventional bench grows the swing by 48 mV (ss_cold) to 91 mV (ff_hot) from 0 to 2 ns, with growth ratios of 0.96 to 1.05.
+- The untrimmed frequency spans about 7.9 to 13.5 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
 
 ## Bench accuracy
 
-The settle, conventional and power-up decks run at reltol 1e-4 with a 2 ns maximum step. At 0 ns the comparators drive the latch straight and ngspice keeps its analog trtol, and with 1 or 2 ns of extra delay the event-driven delay path sets trtol to 1, because its bridge finds a crossing only at an analog time point. `make reference` runs both decks at tt and ss_cold again with a 0.05 ns maximum step and compares every value.
+The settle, conventional and power-up decks run at reltol 1e-4 and trtol 1 with a 2 ns maximum step. At 0 ns the comparators drive the latch straight, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1, drives it. With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7, and by 1 to 3 mV at a 0.5 ns step in design runs at tt and ss_cold. Design runs of the crossing and of one of those samples with trtol 1 showed no jump, and the crossing lay within 0.2 mV of a run with a 0.05 ns step. `make reference` runs both decks at tt and ss_cold again with a 0.05 ns maximum step and compares every value.
 
 <!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->
 <!-- END REFERENCE -->
@@ -95,6 +115,6 @@ The frequency at tt follows I_CH over C_RAMP times the swing. The settle run at 
 | Finding | Run | Result |
 | --- | --- | --- |
 | DR1 | settle at every corner, held sample minus the RAMP extreme of its period, read where the hold switch closes | peak -13 to -18 mV, valley -12 to -17 mV at 0 ns; the sign and size of this figure are not explained yet |
-| DR7, DR11, N8 | settle at tt, ss_cold and ff_hot, every valley from EN rising | listed above; start-up 1.3 to 1.8 us at 0 ns |
-| S1 | settle, step_peak_mv and step_valley_mv | 47 to 51 mV and 22 to 27 mV |
+| DR7, DR11, N8 | settle at every corner, every valley from EN rising | start-up 0.8 to 1.8 us at 0 to 2 ns |
+| S1 | settle, step_mv | 58 to 68 mV |
 | S2 | settle, preset_error_mv | under 0.001 mV at every corner |
