@@ -64,7 +64,7 @@ doc-ramp:
 		--limits signoff/ramp_crossings.limits.toml --command "signoff run signoff/ramp_crossings.toml"
 
 # BENCHES AGAINST A FINER STEP
-# Not part of make test: the reference runs take about 20 CPU-minutes. signoff
+# Not part of make test: the reference runs take about an hour of CPU. signoff
 # sim exits non-zero where a row is missed, so only a missing table stops here.
 REFERENCE := $(BUILD)/reference
 REFERENCE_AT := --schematic --samples 0 --corner tt,ss_cold
@@ -74,8 +74,8 @@ reference: gds
 	signoff sim signoff/ramp.toml settle $(REFERENCE_AT) --at extra_ns=0,2 --at max_step_ns=0.05 --out $(REFERENCE)/settle_fine || test -s $(REFERENCE)/settle_fine/spec/values.csv
 	signoff sim signoff/ramp.toml conventional $(REFERENCE_AT) --out $(REFERENCE)/conventional || test -s $(REFERENCE)/conventional/spec/values.csv
 	signoff sim signoff/ramp.toml conventional $(REFERENCE_AT) --at max_step_ns=0.05 --out $(REFERENCE)/conventional_fine || test -s $(REFERENCE)/conventional_fine/spec/values.csv
-	$(PY) -m clampedramp.reference --bench $(REFERENCE)/settle/spec/values.csv --bench $(REFERENCE)/conventional/spec/values.csv \
-		--fine $(REFERENCE)/settle_fine/spec/values.csv --fine $(REFERENCE)/conventional_fine/spec/values.csv --doc doc/ramp_schematic.md
+	$(PY) -m clampedramp.reference --bench $(REFERENCE)/settle --bench $(REFERENCE)/conventional \
+		--fine $(REFERENCE)/settle_fine --fine $(REFERENCE)/conventional_fine --doc doc/ramp_schematic.md
 
 # OWN CHECKS
 check-rings:

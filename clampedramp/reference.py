@@ -1,95 +1,123 @@
 """Bench figures against a run of the same decks with a finer maximum step.
 
-python3 -m clampedramp.reference --bench VALUES --fine VALUES [--bench ... --fine ...] [--limits FILE] [--doc FILE] [--command TEXT]
+python3 -m clampedramp.reference --bench FOLDER --fine FOLDER [--bench ... --fine ...] [--doc FILE] [--command TEXT]
+
+Each FOLDER is the --out folder of a signoff sim run. Every period's figure is
+read from the post-processing output of each place, because the run's
+values.csv keeps only the distinct values.
 """
 
 import argparse
 import dataclasses
 import pathlib
+import re
 import sys
-
-from .tables import InputError, read_limits, read_values
 
 BEGIN = "<!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->"
 END = "<!-- END REFERENCE -->"
 STEP = "max_step_ns"
-TOLERANCE_MV = 1.0
-SCALE = {"V": 1e3, "mV": 1.0}
-# Rows whose figures the settle and conventional decks print, with the worst of each place.
-ROWS = {"peak": max, "valley": min, "peak_delayed": max, "valley_delayed": min, "delay_sensitivity": min}
+# Figures compared, each with its scale to mV, tolerance in mV and worst value:
+# a tenth of the window of the row that judges it.
+FIGURES = {
+    "peak_v": (1e3, 1.0, max),
+    "valley_v": (1e3, 1.0, min),
+    "growth_mv": (1.0, 1.0, min),
+    "step_mv": (1.0, 0.3, max),
+}
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class InputError(Exception):
+    pass
 
 
 @dataclasses.dataclass(frozen=True)
 class Comparison:
-    row: str
-    place: tuple
+    figure: str
+    place: str
     period_mv: float          # largest change of one value
-    worst_mv: float           # change of the value that the row judges
+    worst_mv: float           # change of the worst value
 
     @property
     def within(self):
-        return self.period_mv <= TOLERANCE_MV
+        return self.period_mv <= FIGURES[self.figure][1]
 
 
 # READING
-def grouped(values, limits, fine):
-    """{(row, place without the step): [values in order]}, from one run."""
-    groups = {}
-    for value in values:
-        if value.row not in ROWS:
-            continue
-        corner, conditions = value.place
-        stepped = [text for name, text in conditions if name == STEP]
+def read_post(path):
+    """{figure: [values]} from one place's post-processing output."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        found = LINE.match(line.strip())
+        if not found:
+            raise InputError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise InputError(f"{path}:{number}: {found.group(2)!r} is not a number") from None
+        figures.setdefault(found.group(1), []).append(value)
+    return figures
+
+
+def read_run(folder, fine):
+    """{(bench, place): {figure: [values in mV]}} and the run's maximum steps."""
+    posts = sorted(pathlib.Path(folder).glob("spec/*/*/post.log"))
+    if not posts:
+        raise InputError(f"{folder}: no spec/BENCH/PLACE/post.log")
+    suffix = re.compile(rf"_{STEP}_([0-9.]+)$")
+    run, steps = {}, set()
+    for path in posts:
+        bench, place = path.parent.parent.name, path.parent.name
+        stepped = suffix.search(place)
         if fine and not stepped:
-            raise InputError(f"{value.row} at {value.where}: the reference run gives no {STEP}")
+            raise InputError(f"{path.parent}: the reference run gives no {STEP}")
         if not fine and stepped:
-            raise InputError(f"{value.row} at {value.where}: the bench run sets {STEP}")
-        if limits[value.row].unit not in SCALE:
-            raise InputError(f"{value.row}: unit {limits[value.row].unit!r} is not V or mV")
-        place = (corner, tuple(condition for condition in conditions if condition[0] != STEP))
-        groups.setdefault((value.row, place), []).append(value.value * SCALE[limits[value.row].unit])
-    if not groups:
-        raise InputError("no peak, valley or growth figure in the values")
-    return groups
+            raise InputError(f"{path.parent}: the bench run sets {STEP}")
+        if stepped:
+            steps.add(stepped.group(1))
+            place = place[:stepped.start()]
+        figures = {name: [value * FIGURES[name][0] for value in values]
+                   for name, values in read_post(path).items() if name in FIGURES}
+        if not figures:
+            raise InputError(f"{path}: none of {', '.join(FIGURES)}")
+        run[(bench, place)] = figures
+    return run, steps
 
 
 def compare(bench, fine):
-    """One Comparison for each row and place of the bench run, which the reference run must have too."""
+    """One Comparison for each figure and place of the bench run, which the reference run must have too."""
     if missing := sorted(set(bench) - set(fine)):
-        raise InputError(f"the reference run has no {missing[0][0]} at {missing[0][1][0]}")
+        raise InputError(f"the reference run has no {missing[0][0]} at {missing[0][1]}")
     if extra := sorted(set(fine) - set(bench)):
-        raise InputError(f"the bench run has no {extra[0][0]} at {extra[0][1][0]}")
+        raise InputError(f"the bench run has no {extra[0][0]} at {extra[0][1]}")
     found = []
-    for (row, place), numbers in bench.items():
-        reference = fine[(row, place)]
-        if len(numbers) != len(reference):
-            raise InputError(f"{row} at {place[0]}: {len(numbers)} values against {len(reference)} in the reference")
-        period = max(abs(a - b) for a, b in zip(numbers, reference))
-        worst = ROWS[row](numbers) - ROWS[row](reference)
-        found.append(Comparison(row, place, period, worst))
+    for key, figures in bench.items():
+        if set(figures) != set(fine[key]):
+            raise InputError(f"{key[0]} at {key[1]}: the runs print different figures")
+        for figure, numbers in figures.items():
+            reference = fine[key][figure]
+            if len(numbers) != len(reference):
+                raise InputError(f"{figure} at {key[1]}: {len(numbers)} values against {len(reference)} in the reference")
+            worst = FIGURES[figure][2]
+            period = max(abs(a - b) for a, b in zip(numbers, reference))
+            found.append(Comparison(figure, key[1], period, worst(numbers) - worst(reference)))
     return found
 
 
 # REPORT
-def fine_step(values):
-    """The one maximum step of the reference run, in ns."""
-    steps = {text for value in values if value.row in ROWS for name, text in value.place[1] if name == STEP}
-    if len(steps) != 1:
-        raise InputError(f"the reference run gives {len(steps)} values of {STEP}, one is expected")
-    return steps.pop()
-
-
 def table(found, command, step):
     lines = [BEGIN, "",
-             f"Figures from `{command}`, each place against the same decks with a {step} ns maximum step. "
-             f"A bench passes where no value moves by more than {TOLERANCE_MV:g} mV.", "",
-             "| Row | Corner | Conditions | Largest change of a value (mV) | Change of the row's worst value (mV) | Within 1 mV |",
+             f"Figures from `{command}`, each period's value against the same deck with a {step} ns maximum step. "
+             "A figure passes where no value moves by more than a tenth of the window of its row.", "",
+             "| Figure | Place | Largest change of a value (mV) | Change of the worst value (mV) | Tolerance (mV) | Within |",
              "| --- | --- | --- | --- | --- | --- |"]
-    for item in sorted(found, key=lambda item: (list(ROWS).index(item.row), item.place)):
-        corner, conditions = item.place
-        words = ", ".join(f"{name}={text}" for name, text in conditions) or "none"
-        lines.append(f"| {item.row} | {corner} | {words} | {item.period_mv:.2f} | {item.worst_mv:+.2f} | "
-                     f"{'yes' if item.within else 'no, a listed miss'} |")
+    for item in sorted(found, key=lambda item: (list(FIGURES).index(item.figure), item.place)):
+        lines.append(f"| {item.figure} | {item.place} | {item.period_mv:.2f} | {item.worst_mv:+.2f} | "
+                     f"{FIGURES[item.figure][1]:g} | {'yes' if item.within else 'no, a listed miss'} |")
     return "\n".join(lines + ["", END])
 
 
@@ -103,17 +131,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="clampedramp.reference")
     parser.add_argument("--bench", type=pathlib.Path, action="append", required=True)
     parser.add_argument("--fine", type=pathlib.Path, action="append", required=True)
-    parser.add_argument("--limits", type=pathlib.Path, default=pathlib.Path("signoff/ramp.limits.toml"))
     parser.add_argument("--doc", type=pathlib.Path)
     parser.add_argument("--command", default="make reference")
     args = parser.parse_args(argv)
     try:
-        limits = read_limits(args.limits)
-        bench = grouped([value for path in args.bench for value in read_values(path, limits)[0]], limits, fine=False)
-        reference = [value for path in args.fine for value in read_values(path, limits)[0]]
-        fine = grouped(reference, limits, fine=True)
+        bench, fine, steps = {}, {}, set()
+        for folder in args.bench:
+            bench |= read_run(folder, fine=False)[0]
+        for folder in args.fine:
+            run, stepped = read_run(folder, fine=True)
+            fine |= run
+            steps |= stepped
+        if len(steps) != 1:
+            raise InputError(f"the reference runs give {len(steps)} values of {STEP}, one is expected")
         found = compare(bench, fine)
-        block = table(found, args.command, fine_step(reference))
+        block = table(found, args.command, steps.pop())
         if args.doc:
             args.doc.write_text(replace(args.doc.read_text(), block))
     except (InputError, OSError) as error:
@@ -122,7 +154,7 @@ def main(argv=None):
     print(block)
     misses = [item for item in found if not item.within]
     for item in misses:
-        print(f"MISS {item.row} at {item.place[0]} {dict(item.place[1])}: {item.period_mv:.2f} mV")
+        print(f"MISS {item.figure} at {item.place}: {item.period_mv:.2f} mV")
     return 1 if misses else 0
 
 
