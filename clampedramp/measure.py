@@ -16,8 +16,12 @@ MEASURED = 10
 WARMUP = 2
 BEFORE_PEAK = 10e-9                # the peak is searched from here before DCH rises
 BEFORE_VALLEY = 5e-9
+AFTER_VALLEY = 5e-9                # and the valley up to here after DCH falls
 FIT_BEFORE = 1e-9                  # the slope of RAMP is fitted over this time before a reconnection
 STEP_AFTER = 2e-9                  # and its step is searched over this time after it
+CHARGE_MARGIN = 2e-9               # the charge phase is judged from here after DCH falls to here before it rises
+CHARGE_SPAN = 2e-9                 # in changes of RAMP over this time
+CHARGE_GRID = 0.1e-9
 SETTLE_COLUMNS = ["ramp", "dch", "isupply", "chs", "cls", "chh", "clh", "vhp", "vlp", "hs", "ls", "en",
                   "lh", "hh", "vl"]
 CONVENTIONAL_COLUMNS = ["ramp", "dch", "isupply"]
@@ -97,13 +101,13 @@ def periods(wave, start, level):
     return pairs
 
 
-def extremes(wave, pairs, level, peak_until, valley_until):
-    """Peak and valley of each period, each searched up to a reconnection edge."""
+def extremes(wave, pairs, peak_until, valley_after=AFTER_VALLEY):
+    """Peak and valley of each period, the peak searched up to a reconnection edge."""
     time, ramp = wave["time"], wave["ramp"]
     found = []
     for rise, fall in pairs:
         peak = extreme(time, ramp, rise - BEFORE_PEAK, peak_until(rise), True)
-        valley = extreme(time, ramp, fall - BEFORE_VALLEY, valley_until(fall), False)
+        valley = extreme(time, ramp, fall - BEFORE_VALLEY, fall + valley_after, False)
         found.append((rise, fall, peak, valley))
     return found
 
@@ -122,18 +126,26 @@ def step(time, ramp, moment, until):
     return float(numpy.max(numpy.abs(ramp[after] - trend)))
 
 
-def reconnection_steps(wave, pairs, level):
-    """Steps of RAMP where C_LS rejoins it after each peak and C_HS after each valley."""
+def reconnection_steps(wave, rises, level):
+    """Steps of RAMP where C_LS and C_HS rejoin it after each peak."""
     time, ramp = wave["time"], wave["ramp"]
-    ls_close = edges(time, wave["ls"], True, level)
-    hs_close = edges(time, wave["hs"], True, level)
-    peak, valley = [], []
-    for rise, fall in pairs:
-        joins = first_after(ls_close, rise)
-        peak.append(step(time, ramp, joins, joins + STEP_AFTER))
-        joins = first_after(hs_close, fall)
-        valley.append(step(time, ramp, joins, joins + STEP_AFTER))
-    return peak, valley
+    found = {}
+    for name in ("ls", "hs"):
+        closes = edges(time, wave[name], True, level)
+        found[name] = [step(time, ramp, first_after(closes, rise), first_after(closes, rise) + STEP_AFTER)
+                       for rise in rises]
+    return found
+
+
+# CHARGE PHASE
+def charge_step(time, ramp, start, stop):
+    """Largest change of RAMP over CHARGE_SPAN between start and stop, less the median change."""
+    grid = numpy.arange(start, stop - CHARGE_SPAN, CHARGE_GRID)
+    inside = numpy.count_nonzero((time >= start) & (time <= stop))
+    if len(grid) < 10 or inside < 3:
+        raise MeasureError(f"too few samples in the charge phase from {start * 1e9:.2f} ns")
+    change = numpy.interp(grid + CHARGE_SPAN, time, ramp) - numpy.interp(grid, time, ramp)
+    return float(numpy.max(numpy.abs(change - numpy.median(change))))
 
 
 # HOLD EDGES
@@ -154,17 +166,16 @@ def settle(wave, vdd):
         raise MeasureError("EN never rises")
     start = float(enable[0])
 
-    # The search for each extreme stops where a sampling capacitor reconnects
-    # to RAMP (S_LS after the peak, S_HS after the valley), because RAMP steps there.
+    # The search for the peak stops where the first sampling capacitor
+    # rejoins RAMP after it, because RAMP steps there.
     ls_close = edges(time, wave["ls"], True, level)
     hs_close = edges(time, wave["hs"], True, level)
     # A period whose reconnection edges fall after the end of the run is not complete.
     pairs = [(rise, fall) for rise, fall in periods(wave, start, level)
-             if numpy.any(ls_close > rise) and numpy.any(hs_close > fall)]
+             if numpy.any(ls_close > rise) and numpy.any(hs_close > rise)]
     if len(pairs) < MEASURED + 1:
         raise MeasureError(f"only {len(pairs)} periods after EN, at least {MEASURED + 1} are needed")
-    found = extremes(wave, pairs, level, lambda rise: first_after(ls_close, rise),
-                     lambda fall: first_after(hs_close, fall))
+    found = extremes(wave, pairs, lambda rise: min(first_after(ls_close, rise), first_after(hs_close, rise)))
 
     # LAST PERIODS
     measured = found[-MEASURED - 1:-1]
@@ -208,10 +219,17 @@ def settle(wave, vdd):
         figures["held_valley_error_mv"].append((held_valley - valley) * 1e3)
 
     # STEPS AT THE RECONNECTIONS
-    peak_steps, valley_steps = reconnection_steps(wave, [(rise, fall) for rise, fall, _, _ in measured], level)
-    figures["step_mv"] = [max(peak_steps + valley_steps) * 1e3]
-    figures["step_peak_mv"] = [max(peak_steps) * 1e3]
-    figures["step_valley_mv"] = [max(valley_steps) * 1e3]
+    steps = reconnection_steps(wave, [rise for rise, _, _, _ in measured], level)
+    figures["step_mv"] = [max(steps["ls"] + steps["hs"]) * 1e3]
+    figures["step_ls_mv"] = [max(steps["ls"]) * 1e3]
+    figures["step_hs_mv"] = [max(steps["hs"]) * 1e3]
+
+    # STRAIGHT CHARGE PHASE
+    # Each measured valley up to the next peak, which the run always has.
+    index = len(found) - MEASURED - 1
+    figures["charge_step_mv"] = [max(charge_step(time, wave["ramp"], found[k][1] + CHARGE_MARGIN,
+                                                 found[k + 1][0] - CHARGE_MARGIN)
+                                     for k in range(index, index + MEASURED)) * 1e3]
 
     # PRESET
     # With EN low the preset holds C_LS at VL, and VL must not move under that load.
@@ -242,7 +260,7 @@ def swing(wave, vdd):
     if len(pairs) < WARMUP + 2:
         raise MeasureError(f"only {len(pairs)} periods, at least {WARMUP + 2} are needed")
     pairs = pairs[WARMUP:]
-    found = extremes(wave, pairs, level, lambda rise: rise + 3e-9, lambda fall: fall + 3e-9)
+    found = extremes(wave, pairs, lambda rise: rise + 3e-9, 3e-9)
     swings, charge, discharge = [], [], []
     for k, (rise, fall, peak, valley) in enumerate(found):
         swings.append(peak - valley)

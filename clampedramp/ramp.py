@@ -237,11 +237,16 @@ def control(sizes):
         node = f"t{k}"
 
     # ORDERED PHASES
+    # C_HS lets go at the peak, shares its sample with C_HH and rejoins RAMP
+    # four taps after the peak, while the sink is still on, so that neither
+    # sampling capacitor steps RAMP in the charge phase.
     block.inst("ramp_and2", "q", "t1", "SINK", *rails)
     block.inst("ramp_and2", "t4", "t1", "ls_raw", *rails)
-    block.inst("ramp_and2", "t3", "t2", "hh_raw", *rails)
+    block.inst("ramp_inv", "t1", "t1b", *rails)
+    block.inst("ramp_nor2", "t1b", "t3", "hh_raw", *rails)
     block.inst("ramp_nor2", "t2", "t3", "lh_raw", *rails)
-    block.inst("ramp_nor2", "q", "t4", "hs_raw", *rails)
+    block.inst("ramp_inv", "t4", "t4b", *rails)
+    block.inst("ramp_nand2", "q", "t4b", "hs_raw", *rails)
     for name in ("HS", "LS", "HH", "LH"):
         raw = name.lower() + "_raw"
         block.inst("ramp_nand2", raw, "run", f"{name}B", *rails)

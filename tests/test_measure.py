@@ -2,8 +2,8 @@ import numpy
 import pytest
 
 from clampedramp import measure
-from tests.cases.ramp_waves import (HH_OPEN, HS_CLOSE, LH_OPEN, LS_CLOSE, LS_OPEN, SINK_ON, STEP, VDD,
-                                    conventional_table, discharges, settle_table)
+from tests.cases.ramp_waves import (CHARGE_STEP_AT, HH_OPEN, HS_CLOSE, LH_OPEN, LS_CLOSE, LS_OPEN, SINK_ON, STEP,
+                                    VDD, conventional_table, discharges, settle_table)
 
 PERIODS = 13
 CLEAN = [101e-9] * PERIODS
@@ -59,6 +59,7 @@ def test_clean_ramp(tmp_path):
     assert figures["held_valley_error_mv"] == pytest.approx([HELD_VALLEY_MV] * 10, abs=1e-6)
     assert HELD_PEAK_MV == pytest.approx(-2.291, abs=1e-3) and HELD_VALLEY_MV == pytest.approx(1.836, abs=1e-3)
     assert figures["step_mv"][0] < 1e-6
+    assert figures["charge_step_mv"][0] < 1e-6
     assert figures["preset_error_mv"][0] < 1e-6
 
 
@@ -108,8 +109,8 @@ def test_the_unmeasured_last_period_does_not_decide():
     assert figures["in_window"] == [1] and "startup_us" in figures
 
 
-@pytest.mark.parametrize("after_fall, count", [(1e-9, 12), (HS_CLOSE - 0.1e-9, 12), (HS_CLOSE + 0.1e-9, 13)])
-def test_a_period_cut_off_before_c_hs_reconnects_is_left_out(after_fall, count):
+@pytest.mark.parametrize("after_fall, count", [(-0.15e-9, 12), (0.15e-9, 13)])
+def test_a_period_cut_off_before_dch_falls_is_left_out(after_fall, count):
     table = clean_table()
     last_fall = discharges(CLEAN)[-1][1]
     figures = table_figures(table[table[:, 0] < last_fall + after_fall])
@@ -117,10 +118,11 @@ def test_a_period_cut_off_before_c_hs_reconnects_is_left_out(after_fall, count):
     assert len(figures["peak_v"]) == 10 and figures["in_window"] == [1]
 
 
-def test_a_period_without_c_ls_reconnecting_is_left_out():
+@pytest.mark.parametrize("name", ["ls", "hs"])
+def test_a_period_without_a_capacitor_reconnecting_is_left_out(name):
     table = clean_table()
     last_rise = discharges(CLEAN)[-1][0]
-    table[table[:, 0] > last_rise, column("ls")] = 0.0
+    table[table[:, 0] > last_rise, column(name)] = 0.0
     figures = table_figures(table)
     assert len(figures["every_peak_v"]) == 12
     assert len(figures["peak_v"]) == 10 and figures["in_window"] == [1]
@@ -203,10 +205,10 @@ def test_the_peak_is_searched_from_10_ns_before_dch_rises_until_c_ls_reconnects(
 @pytest.mark.parametrize("offset, seen", [
     (-5.1e-9, False),
     (-4.9e-9, True),
-    (HS_CLOSE - 0.05e-9, True),
-    (HS_CLOSE + 0.05e-9, False),
+    (measure.AFTER_VALLEY - 0.15e-9, True),
+    (measure.AFTER_VALLEY + 0.15e-9, False),
 ])
-def test_the_valley_is_searched_from_5_ns_before_dch_falls_until_c_hs_reconnects(offset, seen):
+def test_the_valley_is_searched_from_5_ns_before_to_5_ns_after_dch_falls(offset, seen):
     figures = spiked_figures("fall", offset, -0.5)
     assert (figures["valley_v"][4] < 0.8) == seen
 
@@ -214,15 +216,16 @@ def test_the_valley_is_searched_from_5_ns_before_dch_falls_until_c_hs_reconnects
 # HELD SAMPLES
 @pytest.mark.parametrize("kick_after, peak_read, valley_read", [
     (0.5e-9, True, True),
-    (1.25e-9, True, True),
-    (1.35e-9, True, False),
-    (1.85e-9, True, False),
-    (1.95e-9, False, False),
+    (0.65e-9, True, True),
+    (0.75e-9, False, True),
+    (1.25e-9, False, True),
+    (1.35e-9, False, False),
 ])
 def test_held_samples_are_read_where_the_share_begins(kick_after, peak_read, valley_read):
-    # Both shares begin 1.95 ns after their DCH edge, and the sample at 1.9 ns
-    # is read. C_HS last follows RAMP as DCH rises and C_LS 0.6 ns after DCH
-    # falls, so their kicks are read up to 1.9 ns and 1.3 ns.
+    # The peak's share begins 0.75 ns after DCH rises and the valley's 1.95 ns
+    # after it falls, and the samples at 0.7 ns and 1.9 ns are read. C_HS last
+    # follows RAMP as DCH rises and C_LS 0.6 ns after DCH falls, so their kicks
+    # are read up to 0.7 ns and 1.3 ns.
     figures = settle_figures(kick=0.004, kick_after=kick_after)
     peak = HELD_PEAK_MV + (4.0 if peak_read else 0.0)
     valley = HELD_VALLEY_MV + (4.0 if valley_read else 0.0)
@@ -255,8 +258,8 @@ def share_moved(name, until, begins=False):
 def test_a_missing_hold_edge_fails(tmp_path, name):
     # Without the share of period 6 the next one begins only after the
     # capacitor has rejoined RAMP.
-    (_, fall), (next_rise, _) = discharges(CLEAN)[6:8]
-    until = fall + HH_OPEN + STEP if name == "hh" else next_rise + LH_OPEN + STEP
+    (rise, _), (next_rise, _) = discharges(CLEAN)[6:8]
+    until = rise + HH_OPEN + STEP if name == "hh" else next_rise + LH_OPEN + STEP
     with pytest.raises(measure.MeasureError, match="no hold switch closes"):
         file_figures(tmp_path, share_moved(name, until))
     assert measure.main(["settle", str(tmp_path)]) == 1
@@ -265,10 +268,10 @@ def test_a_missing_hold_edge_fails(tmp_path, name):
 @pytest.mark.parametrize("margin, fails", [(-0.1e-9, False), (0.1e-9, True)])
 @pytest.mark.parametrize("name", ["hh", "lh"])
 def test_a_share_must_begin_before_its_capacitor_reconnects(name, margin, fails):
-    # C_HS reconnects as S_HS closes after the valley, and C_LS as S_LS closes
+    # C_HS reconnects as S_HS closes after the peak, and C_LS as S_LS closes
     # after the next peak.
-    (_, fall), (next_rise, _) = discharges(CLEAN)[6:8]
-    until = (fall + HS_CLOSE if name == "hh" else next_rise + LS_CLOSE) + margin
+    (rise, _), (next_rise, _) = discharges(CLEAN)[6:8]
+    until = (rise + HS_CLOSE if name == "hh" else next_rise + LS_CLOSE) + margin
     table = share_moved(name, until, begins=True)
     if fails:
         with pytest.raises(measure.MeasureError, match="no hold switch closes"):
@@ -295,7 +298,7 @@ def test_a_share_before_its_sampling_switch_opens_is_not_read(name):
 
 # STEPS AT THE RECONNECTIONS
 @pytest.mark.parametrize("height, past", [(0.00301, True), (0.00299, False), (-0.00301, True), (-0.00299, False)])
-@pytest.mark.parametrize("where", ["peak_step", "valley_step"])
+@pytest.mark.parametrize("where", ["ls_step", "hs_step"])
 def test_step_just_past_and_just_under_3_mv(height, past, where):
     heights = [0.0] * PERIODS
     heights[-5] = height
@@ -304,16 +307,16 @@ def test_step_just_past_and_just_under_3_mv(height, past, where):
     assert (figures["step_mv"][0] > 3.0) == past
 
 
-@pytest.mark.parametrize("peak, valley", [(0.004, 0.002), (0.002, 0.004)])
-def test_steps_of_both_reconnections_in_both_orders(peak, valley):
-    figures = settle_figures(peak_step=-peak, valley_step=valley)
-    assert figures["step_peak_mv"][0] == pytest.approx(peak * 1e3, abs=1e-6)
-    assert figures["step_valley_mv"][0] == pytest.approx(valley * 1e3, abs=1e-6)
+@pytest.mark.parametrize("ls, hs", [(0.004, 0.002), (0.002, 0.004)])
+def test_steps_of_both_reconnections_in_both_orders(ls, hs):
+    figures = settle_figures(ls_step=-ls, hs_step=hs)
+    assert figures["step_ls_mv"][0] == pytest.approx(ls * 1e3, abs=1e-6)
+    assert figures["step_hs_mv"][0] == pytest.approx(hs * 1e3, abs=1e-6)
     assert figures["step_mv"][0] == pytest.approx(4.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(0.002, 0.0035), (0.0035, 0.002)])
-@pytest.mark.parametrize("side", ["peak", "valley"])
+@pytest.mark.parametrize("side", ["ls", "hs"])
 def test_largest_step_over_the_measured_periods(side, first, second):
     heights = [0.0] * PERIODS
     heights[-6], heights[-5] = first, second
@@ -322,10 +325,10 @@ def test_largest_step_over_the_measured_periods(side, first, second):
 
 
 @pytest.mark.parametrize("offset, seen", [(measure.STEP_AFTER - 0.05e-9, True), (measure.STEP_AFTER + 0.05e-9, False)])
-@pytest.mark.parametrize("side", ["peak", "valley"])
+@pytest.mark.parametrize("side", ["ls", "hs"])
 def test_steps_are_searched_for_2_ns_after_each_reconnection(side, offset, seen):
-    rise, fall = discharges(CLEAN)[6]
-    moment = (rise + LS_CLOSE if side == "peak" else fall + HS_CLOSE) + offset
+    rise, _ = discharges(CLEAN)[6]
+    moment = rise + (LS_CLOSE if side == "ls" else HS_CLOSE) + offset
     table = clean_table()
     table[numpy.argmin(abs(table[:, 0] - moment)), column("ramp")] += 0.005
     assert (table_figures(table)[f"step_{side}_mv"][0] > 4.0) == seen
@@ -334,20 +337,17 @@ def test_steps_are_searched_for_2_ns_after_each_reconnection(side, offset, seen)
 def test_steps_outside_the_measured_periods_do_not_count():
     heights = [0.0] * PERIODS
     heights[0] = heights[1] = heights[-1] = 0.05
-    assert settle_figures(peak_step=heights, valley_step=heights)["step_mv"][0] < 1e-6
+    assert settle_figures(ls_step=heights, hs_step=heights)["step_mv"][0] < 1e-6
 
 
 @pytest.mark.parametrize("lead, clean", [(2.0e-9, True), (1.1e-9, True), (0.9e-9, False)])
-@pytest.mark.parametrize("side, other", [("peak", "valley"), ("valley", "peak")])
-def test_a_slope_change_before_the_fit_is_no_step(side, other, lead, clean):
-    # The sink turns on lead before S_LS closes after the peak, or off lead
-    # before S_HS closes after the valley.
-    if side == "peak":
-        figures = settle_figures(sink_on=LS_CLOSE - lead)
-    else:
-        figures = settle_figures(sink_off=HS_CLOSE - lead)
+@pytest.mark.parametrize("side", ["ls", "hs"])
+def test_a_slope_change_before_the_fit_is_no_step(side, lead, clean):
+    # The sink turns on lead before S_LS or S_HS closes after the peak.
+    figures = settle_figures(sink_on=(LS_CLOSE if side == "ls" else HS_CLOSE) - lead)
     assert (figures[f"step_{side}_mv"][0] < 0.1) == clean
-    assert figures[f"step_{other}_mv"][0] < 1e-6
+    if side == "ls":
+        assert figures["step_hs_mv"][0] < 1e-6
 
 
 @pytest.mark.parametrize("bump_at, seen", [(-1.0e-9, False), (-0.9e-9, True), (2.0e-9, True), (2.1e-9, False)])
@@ -372,6 +372,53 @@ def test_a_reconnection_with_too_few_samples_fails(times, fails):
             measure.step(time, ramp, 0.0, measure.STEP_AFTER)
     else:
         assert measure.step(time, ramp, 0.0, measure.STEP_AFTER) == pytest.approx(0.0, abs=1e-9)
+
+
+# STEPS IN THE CHARGE PHASE
+@pytest.mark.parametrize("height, past", [(0.00301, True), (0.00299, False), (-0.00301, True), (-0.00299, False)])
+def test_charge_step_just_past_and_just_under_3_mv(height, past):
+    heights = [0.0] * PERIODS
+    heights[-5] = height
+    figures = settle_figures(charge_step=heights)
+    assert figures["charge_step_mv"][0] == pytest.approx(abs(height) * 1e3, abs=1e-6)
+    assert (figures["charge_step_mv"][0] > 3.0) == past
+    assert figures["step_mv"][0] < 1e-6
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.0035), (0.0035, 0.002)])
+def test_largest_charge_step_over_the_measured_periods(first, second):
+    heights = [0.0] * PERIODS
+    heights[-7], heights[-6] = first, second
+    assert settle_figures(charge_step=heights)["charge_step_mv"][0] == pytest.approx(3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("index, counted", [(1, False), (2, True), (11, True), (12, False)])
+def test_charge_steps_after_the_measured_valleys_count(index, counted):
+    # The measured periods are 2 to 11, and each valley ends one of them.
+    heights = [0.0] * PERIODS
+    heights[index] = 0.005
+    assert (settle_figures(charge_step=heights)["charge_step_mv"][0] > 4.0) == counted
+
+
+@pytest.mark.parametrize("at, seen", [(measure.CHARGE_MARGIN - 0.15e-9, False), (measure.CHARGE_MARGIN + 0.15e-9, True)])
+def test_the_charge_phase_is_judged_from_2_ns_after_dch_falls(at, seen):
+    _, fall = discharges(CLEAN)[6]
+    table = clean_table()
+    time = table[:, 0]
+    table[(time > fall + at) & (time < discharges(CLEAN)[7][0]), column("ramp")] += 0.005
+    assert (table_figures(table)["charge_step_mv"][0] > 4.0) == seen
+
+
+@pytest.mark.parametrize("stop, fails", [(2.85e-9, True), (2.95e-9, False)])
+def test_a_charge_phase_with_too_few_samples_fails(stop, fails):
+    # Ten changes over 2 ns, on a grid of 0.1 ns, need 2.9 ns of charge phase.
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    ramp = 0.9 + 3.3e6 * time
+    if fails:
+        with pytest.raises(measure.MeasureError, match="too few samples"):
+            measure.charge_step(time, ramp, 0.0, stop)
+    else:
+        assert measure.charge_step(time, ramp, 0.0, stop) == pytest.approx(0.0, abs=1e-9)
 
 
 # PRESET

@@ -6,15 +6,17 @@ VDD = 1.8
 VL = 0.9
 
 # Switch edges after their DCH edge, a delay tap being about 0.65 ns. Each
-# lies halfway between two samples, so that no sample sits on an edge.
+# lies halfway between two samples, so that no sample sits on an edge. S_HS
+# rejoins later than it does in the ramp, so that the two steps can be told apart.
 HS_OPEN = STEP / 2                 # after DCH rises
+HH_CLOSE = 0.7e-9 + STEP / 2
 LH_OPEN = 1.3e-9 + STEP / 2
-HH_CLOSE = 1.9e-9 + STEP / 2
+HH_OPEN = 2.0e-9 + STEP / 2
 LS_CLOSE = 2.7e-9 + STEP / 2
+HS_CLOSE = 5.0e-9 + STEP / 2
 LS_OPEN = 0.6e-9 + STEP / 2        # after DCH falls
-HH_OPEN = 1.3e-9 + STEP / 2
 LH_CLOSE = 1.9e-9 + STEP / 2
-HS_CLOSE = 2.6e-9 + STEP / 2
+CHARGE_STEP_AT = 10e-9             # a step in the charge phase, after DCH falls
 SINK_ON = 0.7e-9                   # the sink turns on one tap after DCH rises, on a sample
 
 
@@ -63,27 +65,34 @@ def sampled(time, source, control, kick, kick_after):
     return held
 
 
-def settle_table(periods, peaks, valleys, current=20e-6, sink_on=SINK_ON, sink_off=0.0, peak_step=0.0,
-                 valley_step=0.0, kick=0.0, kick_after=0.5e-9, kicked=("chs", "cls"), vl=VL, preset=VL):
-    """A settle table. peak_step and valley_step (one value, or one for each period) are
+def settle_table(periods, peaks, valleys, current=20e-6, sink_on=SINK_ON, sink_off=0.0, ls_step=0.0,
+                 hs_step=0.0, charge_step=0.0, kick=0.0, kick_after=0.5e-9, kicked=("chs", "cls"), vl=VL, preset=VL):
+    """A settle table. ls_step and hs_step (one value, or one for each period) are
     pulses on RAMP over the first 0.5 ns after S_LS closes and the first nanosecond
-    after S_HS closes. kick steps the held value of the capacitors named in kicked.
-    vl is the VL node throughout and preset is C_LS while EN is low, when C_LH sits at 0.9 V."""
+    after S_HS closes, both after the peak. charge_step lifts RAMP from CHARGE_STEP_AT
+    after each valley to the next peak. kick steps the held value of the capacitors
+    named in kicked. vl is the VL node throughout and preset is C_LS while EN is low,
+    when C_LH sits at 0.9 V."""
     time, ramp, dch = sawtooth(periods, peaks, valleys, sink_on=sink_on, sink_off=sink_off)
     rises, falls = numpy.array(discharges(periods)).T
 
     # SWITCH PHASES
     # S_HS and S_LH are closed before the first peak, as in every charge.
-    hs = switch(time, falls + HS_CLOSE, rises + HS_OPEN, 1)
+    hs = switch(time, rises + HS_CLOSE, rises + HS_OPEN, 1)
     ls = switch(time, rises + LS_CLOSE, falls + LS_OPEN, 0)
-    hh = switch(time, rises + HH_CLOSE, falls + HH_OPEN, 0)
+    hh = switch(time, rises + HH_CLOSE, rises + HH_OPEN, 0)
     lh = switch(time, falls + LH_CLOSE, rises + LH_OPEN, 1)
     en = numpy.where(time > EN_AT, VDD, 0.0)
 
     # STEPS AT THE RECONNECTIONS
-    for moments, heights, length in ((rises + LS_CLOSE, peak_step, 0.5e-9), (falls + HS_CLOSE, valley_step, 1e-9)):
+    for moments, heights, length in ((rises + LS_CLOSE, ls_step, 0.5e-9), (rises + HS_CLOSE, hs_step, 1e-9)):
         for moment, height in zip(moments, numpy.broadcast_to(heights, len(periods))):
             ramp[(time > moment) & (time <= moment + length)] += height
+
+    # STEPS IN THE CHARGE PHASE
+    ends = list(rises[1:]) + [time[-1]]
+    for fall, end, height in zip(falls, ends, numpy.broadcast_to(charge_step, len(periods))):
+        ramp[(time > fall + CHARGE_STEP_AT) & (time < end)] += height
 
     # SAMPLING AND HOLD CAPACITORS
     # C_HS follows RAMP while S_HS is closed and C_LS while S_LS is, and each
