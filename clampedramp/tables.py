@@ -20,6 +20,8 @@ SETTLE = (
     ("Supply (uA)", ("supply_current",), 1),
     ("Frequency (MHz)", ("frequency",), 1),
     ("Start-up (us)", ("startup",), 2),
+    ("Charge step (mV)", ("charge_step",), 2),
+    ("Reconnection step (mV)", ("step",), 1),
 )
 CONVENTIONAL = (
     ("growth_mv (mV)", ("delay_sensitivity",), 1),

@@ -333,13 +333,28 @@ changed, or that it is still open.
        it is 58 to 68 mV, so RAMP is not straight near the valley and a PWM
        comparator cannot resolve control voltages there.
      - serious
-     - Open. A settle figure (step_mv) and a row of the project's own hold
-       it to 3 mV. Precharging the capacitors from buffers of VH and VL
-       loads those buffers with about 0.3 uA of average current, and a pair
-       of capacitors that trade roles each period puts the transmission
-       gates' own charge on RAMP at the peak, so neither was kept (design
-       runs on a copy of the schematic, not kept in the project).
-     - ``ramp:spec:step`` (listed in doc/ramp_schematic.md)
+     - Fixed for the charge phase, open at the reconnections. C_HS now
+       lets go at the peak, shares its sample with C_HH from one to three
+       taps after it, and rejoins RAMP at the fourth tap, with C_LS, while
+       the sink is still on. Both steps then fall in the discharge, whose end
+       CMP_L sets, and no switch touches RAMP in the charge phase. The
+       charge phase is straight within 0.17 to 0.2 mV (settle figure
+       charge_step_mv, design runs at tt, ss_cold and ff_hot at 0 and 2 ns),
+       and the charge source has four units instead of three, since the
+       charge now covers the whole swing. The steps at the reconnections
+       stay at 59 to 64 mV against the 3 mV of the row step, and three
+       attempts did not bring them down (design runs on copies of the
+       schematic): precharging the capacitors from buffers of VH and VL,
+       which loads those inputs with about 0.3 uA; a pair of capacitors that
+       trade roles, which puts the switches' own charge on RAMP at the
+       peak; and three capacitors that take turns, so that each rejoins
+       RAMP at the voltage it holds. The last one left a step of about
+       -36 mV at 0.86 V, and -17 mV with a MIM boost capacitor, because the
+       bootstrapped switch draws the charge of its gate and boost
+       capacitor's parasitics, some 20 to 50 fF times RAMP's voltage, from
+       RAMP as it turns on.
+     - ``ramp:spec:charge_step``; ``ramp:spec:step`` stays missed with its
+       figure (doc/ramp_schematic.md)
    * - S2
      - With EN low, a closed S_LS would tie VL through the preset switch to
        RAMP and the sink, and drag a shared reference ladder down.

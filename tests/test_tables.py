@@ -9,7 +9,8 @@ CASES = pathlib.Path(__file__).parent / "cases" / "tables"
 LIMITS = CASES / "limits.toml"
 HEADER = "row,where,value,unit,netlist"
 UNITS = {"preset": "mV", "peak": "V", "valley": "V", "peak_delayed": "V", "valley_delayed": "V", "supply_current": "uA", "frequency": "MHz",
-         "startup": "us", "delay_sensitivity": "mV", "delay_mechanism": "", "mismatch_yield": "", "step_mv": "mV", "area": "um2"}
+         "startup": "us", "delay_sensitivity": "mV", "delay_mechanism": "", "mismatch_yield": "", "step_mv": "mV", "step": "mV", "charge_step": "mV",
+         "area": "um2"}
 HEAD = "# Ramp\n\nText before the tables.\n\n"
 TAIL = "\n\nText after the tables, kept as it is.\n"
 
@@ -143,6 +144,14 @@ def test_row_absent_everywhere_has_no_column(tmp_path):
     heading, _ = table_lines(text, "Corner | Extra delay")
     assert "Start-up" not in heading
     assert "startup" in block(text).split("no value in the csv:")[1].splitlines()[0]
+
+
+def test_step_rows_have_their_columns(tmp_path):
+    code, text = run(tmp_path, settle() + [line("charge_step", "tt extra_ns=0.0", 0.18), line("step", "tt extra_ns=0.0", 61.3)])
+    assert code == 0
+    row = settle_rows(text)[0]
+    assert (row["Charge step (mV)"], row["Reconnection step (mV)"]) == ("0.18, met", "61.3, missed")
+    assert row["Rows missed"] == "step"
 
 
 def test_row_without_column_is_named(tmp_path):
@@ -308,9 +317,11 @@ def test_splice_keeps_text_outside_the_markers(tmp_path):
 
 
 # COLUMNS AGAINST THE PROJECT'S LIMITS
-def test_every_column_row_is_in_the_ramp_limits():
-    with open(pathlib.Path(__file__).parents[1] / "signoff" / "ramp.limits.toml", "rb") as stream:
-        names = {entry["name"] for entry in tomllib.load(stream)["spec"]}
+def test_every_column_row_is_in_the_ramp_limits_or_its_own_rows():
+    names = set()
+    for name in ("ramp.limits.toml", "ramp.toml"):
+        with open(pathlib.Path(__file__).parents[1] / "signoff" / name, "rb") as stream:
+            names |= {entry["name"] for entry in tomllib.load(stream).get("spec", [])}
     wanted = {row for columns in (tables.SETTLE, tables.CONVENTIONAL, tables.SIZES) for _, rows, _ in columns for row in rows}
     assert wanted | {tables.YIELD} <= names
 

@@ -58,6 +58,18 @@ figure = "settle.step_mv"
 max = 5
 unit = "mV"
 
+[[spec]]
+name = "step"
+figure = "settle.step_mv"
+max = 3
+unit = "mV"
+
+[[spec]]
+name = "charge_step"
+figure = "settle.charge_step_mv"
+max = 3
+unit = "mV"
+
 # STRETCH ROWS
 [[spec]]
 name = "frequency"

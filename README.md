@@ -99,8 +99,9 @@ name. The crossings configuration runs the settle bench at the corners that
 cross process, passives and supply (ss_cold with low passives, ff_hot with high
 passives, and ff_hot and ss_cold at 1.62 V). `signoff/ramp.toml` also holds
 rows of the project's own: the step of RAMP where a sampling capacitor
-reconnects, the preset of VL and C_LS while EN is low, and the power-up bench
-(EN tied high while VDD ramps from 0 V in 1 us).
+reconnects, the largest step in the charge phase, the preset of VL and C_LS
+while EN is low, and the power-up bench (EN tied high while VDD ramps from
+0 V in 1 us).
 
 ## Own checks
 
@@ -110,9 +111,9 @@ reconnects, the preset of VL and C_LS while EN is low, and the power-up bench
 | `make check-implants CELL=name` | nsdm and psdm enclose every diff and tap by nsd.5a, psd.5a, nsd.5b and psd.5b, which Magic's rules do not see because Magic regenerates the implants |
 | `make check-ring-ports CELL=name` | a device-free ring cell extracts to exactly its schematic ports and no device |
 | `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
-| `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up and window figures of the settle bench, from its waveform |
+| `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up, window, held-sample and step figures of the settle bench, from its waveform |
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
-| `make reference` | the settle and conventional figures at tt and ss_cold, 0 and 2 ns, against the same decks with a 0.05 ns maximum step, written into doc/ramp_schematic.md (not part of `make test`) |
+| `make reference` | every period's peak, valley and step of the settle bench and the conventional growth at tt and ss_cold, 0 and 2 ns, against the same decks with a 0.05 ns maximum step, each within a tenth of its row's window, written into doc/ramp_schematic.md (not part of `make test`) |
 
 The guard ring is not a design rule, so neither the kit's DRC deck nor LVS
 can see a missing ring. The ring check reads the GDS with klayout.db. The port

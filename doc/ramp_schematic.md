@@ -7,26 +7,37 @@ The delay-compensated ramp is written as SPICE subcircuits of kit devices by `py
 | Block | Circuit |
 | --- | --- |
 | V/R bias | 5T OTA holding the top of R_B (res_rb, 820 kOhm) at VL through a PMOS pass device whose gate is PBIAS, Miller compensated by 1 pF of MIM with a res_xhigh_po nulling resistor, a start-up leg, and the gate voltages of the Gm's long sources and cascodes |
-| Charge source | three PBIAS units into RAMP, I_CH = 3 I_REF |
+| Charge source | four PBIAS units into RAMP, I_CH = 4 I_REF |
 | Sink | mirror_nfet_sink (1:30, units of 0.42 x 0.5 um) on a reference leg of its own with a 0.8 pF nfet decoupling capacitor, switched in series by an nfet |
 | CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters |
-| Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases of the plan, gated by RUN; EN counts only once the bias's start-up node has fallen (READY) |
+| Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases, gated by RUN; EN counts only once the bias's start-up node has fallen (READY) |
 | Threshold guard | RAMP above V_H' and below V_L' while charging closes the preset switch from VL onto V_L' |
 | Samplers | bootstrapped nfet (switch_nfet_boot, W = 1 um) with half-size dummies on C_HS and C_LS (mim_0p3, 0.3 pF) |
 | Hold switches | switch_tg_hold onto C_HH and C_LH, which are the Gm input gates alone |
 | Gm_H, Gm_L | folded cascode: pair_nfet_quad_gm (32 um2 per side) on half a bias unit, long PMOS sources (2 x 8 um) and a long cascoded NMOS mirror (2 x 16 um), into the V' capacitor (moscap_2p0, 2 pF) |
 | Presets | transmission gates from VH and VL onto V_H', V_L' and the four sampling and hold nodes |
 
+The phases follow DCH through four delay taps of the latch output, each two pairs of slow inverters (about 0.7 ns at tt).
+
+| Switch | Closes | Opens |
+| --- | --- | --- |
+| Sink | one tap after DCH rises | as DCH falls |
+| S_HS, C_HS to RAMP | four taps after DCH rises | as DCH rises |
+| S_HH, C_HS to C_HH | one tap after DCH rises | three taps after DCH rises |
+| S_LS, C_LS to RAMP | four taps after DCH rises | one tap after DCH falls |
+| S_LH, C_LS to C_LH | three taps after DCH falls | two taps after DCH rises |
+
 Points that differ from the plan, each because the plan's form failed in simulation:
 
 - The plan's NMOS follower under a PMOS diode cannot hold R_B at 0.9 V. A pfet_01v8 diode at 1.1 uA needs about 1.04 V, which leaves 0.76 V for a source that must sit at 0.9 V. The pass device is therefore a PMOS driven by the OTA, and the PBIAS units mirror it.
 - A series-switched sink leaves its output device in triode while it is off, and its gate charge kicks the reference at every turn-on. The sink has its own reference leg and decoupling, and short units of 0.42 x 0.5 um, a quarter of the earlier gate area. Current steering, which the plan names, was not built, because it would draw I_DCH (about 33 uA at tt) for the whole period.
 - EN low holds DCH high, so the ramp sits near ground. Sampling starts only at the first peak after EN rises (the RUN latch), and until then all four sampling and hold nodes stay on their presets, which also keeps every sampler open while EN is low.
+- The plan reconnects C_HS to RAMP after the valley, which stepped RAMP by tens of millivolts early in the charge phase (S1). C_HS now shares its peak with C_HH between the first and third taps after the peak and rejoins RAMP at the fourth, with C_LS, while the sink is still on. Both reconnection steps then fall in the discharge, which CMP_L ends, and the charge phase has no switching on RAMP. The charge source has four units, because the charge phase now covers the whole swing.
 - The 5T Gm with a PMOS mirror load had a gain near 130 and, with its input at 1.2 V, showed about -27 mV of zero-current offset at ff_hot and 1.62 V. The folded cascode kept its offset within 0.3 mV over V' = 0.9 to 1.2 V at tt, ss_cold and ff_hot and at 1.62 V, and its long sources and mirror keep its mismatch near that of the pair alone (design runs of the Gm offset bench on a copy of the schematic).
 
 ## Figures at the schematic level
 
-The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until S_LS reconnects, and the valley from 5 ns before DCH falls until S_HS reconnects, because RAMP steps where a sampling capacitor reconnects. signoff records no value for a row when any of its runs gives none, which the ss_hot runs did, so the peak, valley, supply and conventional figures below are read from each run's own log (post.log) in the same CI run.
+The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none, which the ss_hot runs did, so the peak, valley, supply and conventional figures below are read from each run's own log (post.log) in the same CI run.
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
 
