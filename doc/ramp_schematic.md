@@ -133,13 +133,13 @@ Figures from `make reference`, each period's value against the same deck with a 
 | comparator_tail | the first-stage tail of the comparator cell that CMP_H and CMP_L share, three bias units widened to twelve in ramp/sizing.toml | the row supply_current |
 | gm_l_open | the output of Gm_L opened from the V_L' node in clampedramp/ramp.py, so V_L' stays at its EN preset | the row valley |
 
-`signoff run signoff/ramp.toml` plants each patch in a copy and simulates its row alone, and the fault items of that run's report say whether the row failed. The tail fault adds 2 x 9 I_REF, about 20 uA at tt by the branch count below, so the supply reaches about 44 uA at tt, just under the specification's 45 uA, and about 62 uA at ff_hot.
+`signoff run signoff/ramp.toml` plants each patch in a copy and simulates its row alone, and the fault items of that run's report say whether the row failed. The tail fault adds 2 x 9 I_REF, about 20 uA at tt by the branch count below, so the supply reaches about 46 uA at tt, just over the specification's 45 uA, and about 63 uA at ff_hot.
 
 ## Hand comparisons
 
-The static branches of the supply current add up to 16.5 I_REF: R_B, the OTA tail, the NBIAS leg and the sink reference (one each), the comparator tails (2 x 3), the two Gm stages (one each, from their sources), the PSOURCE, PCAS and NCAS legs (half each) and I_CH (3). With I_REF = 0.9 V / 820 kOhm = 1.098 uA that is 18.1 uA, and an operating point of the same netlist with EN low draws 16.1 uA from VDD. The plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA, and the comparators' second stages add about 0.5 uA, so the hand sum of about 24 uA lies within 3% of the 24.6 uA that the settle run gives at tt.
+The static branches of the supply current add up to 17.5 I_REF: R_B, the OTA tail, the NBIAS leg and the sink reference (one each), the comparator tails (2 x 3), the two Gm stages (one each, from their sources), the PSOURCE, PCAS and NCAS legs (half each) and I_CH (4). With I_REF = 0.9 V / 820 kOhm = 1.098 uA that is 19.2 uA, and an operating point of the same netlist at tt with EN low draws 17.2 uA from VDD. The plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA, and the comparators' second stages add about 0.5 uA, so the hand sum of about 25.1 uA lies within 4% of the 26.1 uA that the settle run at tt gives in CI.
 
-The frequency at tt follows I_CH over C_RAMP times the swing. The settle run at tt gives 10.2 MHz for a swing of 0.3 V, so C_RAMP = 3 x 1.098 uA / (0.3 V x 10.2 MHz), about 1.08 pF, against the plan's 1.0 pF. The rest is the sampling capacitors and the bootstrap circuits on RAMP.
+The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C_HS (301 fF) from the MIM model of doc/primitives.md, and the bench's 100 fF on RAMP, 1.154 pF in all, so I_CH = 4 x 1.098 uA charges RAMP at 3.81 mV/ns. The waveform of the same settle run rises at 3.62 mV/ns over its measured charge phases, 5% less, which is the bootstrap circuits, the comparator inputs and the switches on RAMP. Its period of 93 ns is 84 ns of charge over the 0.308 V swing and 9 ns of discharge.
 
 ## Design review runs
 
