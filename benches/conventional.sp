@@ -34,7 +34,10 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 
 * Newton steps in the first operating point can overflow the kit's resistor
 * expressions, and ngspice reports that as an error even when it recovers.
-.nodeset v(x1.x1.rb)=0.9 v(x1.pbias)=0.8 v(x1.nbias)=0.6 v(x1.nsink)=0.7
+* Every bias node starts near its value: with the four above alone, gmin
+* stepping found R_B's top at -2.5 kV in Monte Carlo sample 30 at tt.
+.nodeset v(x1.x1.rb)=0.9 v(x1.x1.zero)=0.9 v(x1.x1.d1)=0.75 v(x1.x1.tail)=0.3 v(x1.pbias)=0.75
++ v(x1.nbias)=0.6 v(x1.nsink)=0.7 v(x1.psource)=0.6 v(x1.pcas)=0.45 v(x1.ncas)=0.85 v(x1.starting)=0
 
 .save v(ramp) v(dch) i(Vsupply)
 

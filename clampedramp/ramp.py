@@ -283,7 +283,7 @@ def top(sizes):
     # The sink has a reference leg of its own, so the kick of its output
     # coming out of triode at turn-on stays off NBIAS and the tails.
     punit = sizes["bias"]["punit"]
-    block.mos("p", "nsink", "pbias", "VDD", "VDD", punit)
+    block.mos("p", "nsink", "pbias", "VDD", "VDD", punit, sink["reference_fingers"])
     block.inst("mirror_nfet_sink", "nsink", "sinkd", "VSS", "VSS")
     block.mos("n", "VSS", "nsink", "VSS", "VSS", sink["decap"], sink["decap"]["fingers"])
     block.mos("n", "RAMP", "sink", "sinkd", "VSS", sink["switch"])

@@ -8,7 +8,7 @@ The delay-compensated ramp is written as SPICE subcircuits of kit devices by `py
 | --- | --- |
 | V/R bias | 5T OTA holding the top of R_B (res_rb, 820 kOhm) at VL through a PMOS pass device whose gate is PBIAS, Miller compensated by 1 pF of MIM with a res_xhigh_po nulling resistor, a start-up leg, and the gate voltages of the Gm's long sources and cascodes |
 | Charge source | four PBIAS units into RAMP, I_CH = 4 I_REF |
-| Sink | mirror_nfet_sink (1:30, units of 0.42 x 0.5 um) on a reference leg of its own with a 0.8 pF nfet decoupling capacitor, switched in series by an nfet |
+| Sink | mirror_nfet_sink (1:30, units of 0.42 x 0.5 um) on a reference leg of its own, fed by five PBIAS fingers (1.25 I_REF, so I_DCH = 37.5 I_REF) and decoupled by a 0.8 pF nfet capacitor, switched in series by an nfet |
 | CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters |
 | Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases, gated by RUN; EN counts only once the bias's start-up node has fallen (READY) |
 | Threshold guard | RAMP above V_H' and below V_L' while charging closes the preset switch from VL onto V_L' |
@@ -32,7 +32,7 @@ Points that differ from the plan, each because the plan's form failed in simulat
 - The plan's NMOS follower under a PMOS diode cannot hold R_B at 0.9 V. A pfet_01v8 diode at 1.1 uA needs about 1.04 V, which leaves 0.76 V for a source that must sit at 0.9 V. The pass device is therefore a PMOS driven by the OTA, and the PBIAS units mirror it.
 - A series-switched sink leaves its output device in triode while it is off, and its gate charge kicks the reference at every turn-on. The sink has its own reference leg and decoupling, and short units of 0.42 x 0.5 um, a quarter of the earlier gate area. Current steering, which the plan names, was not built, because it would draw I_DCH (about 33 uA at tt) for the whole period.
 - EN low holds DCH high, so the ramp sits near ground. Sampling starts only at the first peak after EN rises (the RUN latch), and until then all four sampling and hold nodes stay on their presets, which also keeps every sampler open while EN is low.
-- The plan reconnects C_HS to RAMP after the valley, which stepped RAMP by tens of millivolts early in the charge phase (S1). C_HS now shares its peak with C_HH between the first and third taps after the peak and rejoins RAMP at the fourth, with C_LS, while the sink is still on. Both reconnection steps then fall in the discharge, which CMP_L ends, and the charge phase has no switching on RAMP. The charge source has four units, because the charge phase now covers the whole swing.
+- The plan reconnects C_HS to RAMP after the valley, which stepped RAMP by tens of millivolts early in the charge phase (S1). C_HS now shares its peak with C_HH between the first and third taps after the peak and rejoins RAMP at the fourth, with C_LS, while the sink is still on. Both reconnection steps then fall in the discharge, which CMP_L ends, and the charge phase has no switching on RAMP. The charge source has four units, because the charge phase now covers the whole swing. Both sampling capacitors now load RAMP in the discharge, which slowed it so far that the conventional bench's growth fell to 38.6 mV at ss_cold, under the specification's 40 mV (CI run of commit 27491ef), so the sink's reference takes five PBIAS fingers instead of four.
 - The 5T Gm with a PMOS mirror load had a gain near 130 and, with its input at 1.2 V, showed about -27 mV of zero-current offset at ff_hot and 1.62 V. The folded cascode kept its offset within 0.3 mV over V' = 0.9 to 1.2 V at tt, ss_cold and ff_hot and at 1.62 V, and its long sources and mirror keep its mismatch near that of the pair alone (design runs of the Gm offset bench on a copy of the schematic).
 
 ## Figures at the schematic level
@@ -137,7 +137,7 @@ Figures from `make reference`, each period's value against the same deck with a 
 
 ## Hand comparisons
 
-The static branches of the supply current add up to 17.5 I_REF: R_B, the OTA tail, the NBIAS leg and the sink reference (one each), the comparator tails (2 x 3), the two Gm stages (one each, from their sources), the PSOURCE, PCAS and NCAS legs (half each) and I_CH (4). With I_REF = 0.9 V / 820 kOhm = 1.098 uA that is 19.2 uA, and an operating point of the same netlist at tt with EN low draws 17.2 uA from VDD. The plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA, and the comparators' second stages add about 0.5 uA, so the hand sum of about 25.1 uA lies within 4% of the 26.1 uA that the settle run at tt gives in CI.
+The static branches of the supply current add up to 17.75 I_REF: R_B, the OTA tail and the NBIAS leg (one each), the sink reference (1.25), the comparator tails (2 x 3), the two Gm stages (one each, from their sources), the PSOURCE, PCAS and NCAS legs (half each) and I_CH (4). With I_REF = 0.9 V / 820 kOhm = 1.098 uA that is 19.5 uA, and an operating point of the same netlist at tt with EN low draws 17.5 uA from VDD. The plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA, and the comparators' second stages add about 0.5 uA, so the hand sum of about 25.1 uA lies within 4% of the 26.1 uA that the settle run at tt gives in CI.
 
 The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C_HS (301 fF) from the MIM model of doc/primitives.md, and the bench's 100 fF on RAMP, 1.154 pF in all, so I_CH = 4 x 1.098 uA charges RAMP at 3.81 mV/ns. The waveform of the same settle run rises at 3.62 mV/ns over its measured charge phases, 5% less, which is the bootstrap circuits, the comparator inputs and the switches on RAMP. Its period of 93 ns is 84 ns of charge over the 0.308 V swing and 9 ns of discharge.
 
