@@ -415,9 +415,25 @@ changed, or that it is still open.
      - Internal nets renamed, and a test holds every subcircuit free of
        names that differ only by case.
      - tests/test_ramp_schematic.py
+   * - N10
+     - With EN tied high and VDD ramped from 0 V in 1 us, READY rises with
+       VDD, because the start-up node cannot rise while the supply is low,
+       and RUN starts the loops at once. The bias of the Gm sources
+       (PSOURCE), about 1.3 pF of long PMOS gates fed by half a bias unit,
+       settles only about 0.8 us after VDD is up, and until then neither Gm
+       drives its V' node. At tt the peak then overshot to 1.26 V and the
+       ramp settled only about 3.3 us after the ramp began; at ss_cold it had
+       not settled at 4 us (design runs of the power-up bench, on this design
+       and on commit 7c46501).
+     - serious
+     - Open. RUN must also wait for the Gm bias, or PSOURCE must be pulled
+       to its level at start-up.
+     - ``ramp:spec:powerup/schematic`` (listed)
 
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of
-signoff/pending. The ramp's rows stay open under the pending row
-``ramp:spec:*`` until the layout exists, and CI prints them. The other entries name a test,
-bench or cell that exists and runs in CI.
+signoff/pending. Each of the ramp's rows stays open under its own pending row
+(``ramp:spec:ROW``) until the layout exists, and CI prints them. Its item on the
+schematic (ROW/schematic) fails CI when missed, unless it is listed as well, as
+step and powerup are. The other entries name a test, bench or cell that exists
+and runs in CI.

@@ -114,15 +114,3 @@ def test_no_two_nets_differ_only_by_case():
             nets.setdefault(net.lower(), set()).add(net)
         assert not [spellings for spellings in nets.values() if len(spellings) > 1], name
 
-
-def test_no_two_nets_of_a_subcircuit_differ_only_in_case():
-    # SPICE folds case, so an inner net spelt like a port in other case joins it.
-    for name, cell in subcircuits(units()).items():
-        nets = set(cell["ports"])
-        for line in cell["lines"]:
-            words = [word for word in line.split() if "=" not in word]
-            nets.update(words[1:-1])
-        folded = {}
-        for net in nets:
-            folded.setdefault(net.lower(), set()).add(net)
-        assert all(len(spellings) == 1 for spellings in folded.values()), f"{name}: {folded}"
