@@ -23,6 +23,7 @@ FIGURES = {
     "valley_v": (1e3, 1.0, min),
     "growth_mv": (1.0, 1.0, min),
     "step_mv": (1.0, 0.3, max),
+    "charge_step_mv": (1.0, 0.3, max),
 }
 LINE = re.compile(r"^(\w+) = (\S+)$")
 

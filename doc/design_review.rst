@@ -323,8 +323,8 @@ changed, or that it is still open.
        tolerance stays at 1e-4.
      - ``make reference``, whose table in doc/ramp_schematic.md compares
        every value at tt and ss_cold, 0 and 2 ns, with a 0.05 ns step. On
-       commit 7c46501 no peak or valley moved by more than 0.44 mV, the growth
-       by more than 0.04 mV or the step by more than 0.14 mV.
+       commit 5ec5fc5 no peak or valley moved by more than 0.37 mV, the growth
+       by more than 0.11 mV and neither step by more than 0.02 mV.
    * - S1
      - Reconnecting C_HS to RAMP after the valley, and C_LS after the peak,
        steps RAMP by the charge that the capacitor and the bootstrap's

@@ -69,6 +69,15 @@ def test_the_step_is_held_to_a_tenth_of_its_3_mv_window(tmp_path, change, code):
     assert pair(tmp_path, bench_steps=(63.1,), fine_steps=(63.1 + change,))[0] == code
 
 
+@pytest.mark.parametrize("change, code", [(0.31, 1), (0.29, 0), (-0.31, 1)])
+def test_the_charge_step_is_held_to_a_tenth_of_its_3_mv_window(tmp_path, change, code):
+    bench = conventional_run(tmp_path / "bench")
+    fine = conventional_run(tmp_path / "fine", step="0.05")
+    post(bench, "settle", PLACES[0], {"charge_step_mv": [0.5]})
+    post(fine, "settle", PLACES[0], {"charge_step_mv": [0.5 + change]}, "0.05")
+    assert run(tmp_path, bench, fine)[0] == code
+
+
 @pytest.mark.parametrize("bench, fine, worst", [((0.896, 0.899), (0.897, 0.899), "-1.00"), ((0.899, 0.896), (0.899, 0.897), "-1.00"),
                                                 ((0.897, 0.899), (0.896, 0.899), "+1.00")])
 def test_the_worst_valley_is_the_least_in_either_order(tmp_path, bench, fine, worst):

@@ -113,7 +113,7 @@ while EN is low, and the power-up bench (EN tied high while VDD ramps from
 | `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
 | `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up, window, held-sample and step figures of the settle bench, from its waveform |
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
-| `make reference` | every period's peak, valley and step of the settle bench and the conventional growth at tt and ss_cold, 0 and 2 ns, against the same decks with a 0.05 ns maximum step, each within a tenth of its row's window, written into doc/ramp_schematic.md (not part of `make test`) |
+| `make reference` | every period's peak, valley, step and charge step of the settle bench and the conventional growth at tt and ss_cold, 0 and 2 ns, against the same decks with a 0.05 ns maximum step, each within a tenth of its row's window, written into doc/ramp_schematic.md (not part of `make test`) |
 
 The guard ring is not a design rule, so neither the kit's DRC deck nor LVS
 can see a missing ring. The ring check reads the GDS with klayout.db. The port

@@ -101,7 +101,7 @@ What the schematic meets and misses, from the CI run of commit 30e7ea7 (whose 0 
 
 ## Bench accuracy
 
-The settle, conventional and power-up decks run at reltol 1e-4 and trtol 1 with a 2 ns maximum step. At 0 ns the comparators drive the latch straight, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1, drives it. With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7, and by 1 to 3 mV at a 0.5 ns step in design runs at tt and ss_cold. Design runs of the crossing and of one of those samples with trtol 1 showed no jump, and the crossing lay within 0.2 mV of a run with a 0.05 ns step. `make reference` runs both decks at tt and ss_cold again with a 0.05 ns maximum step and compares the value of every period. The table below is from its run on commit 7c46501, which took about 61 CPU-minutes on six cores shared with a CI run.
+The settle, conventional and power-up decks run at reltol 1e-4 and trtol 1 with a 2 ns maximum step. At 0 ns the comparators drive the latch straight, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1, drives it. With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7, and by 1 to 3 mV at a 0.5 ns step in design runs at tt and ss_cold. Design runs of the crossing and of one of those samples with trtol 1 showed no jump, and the crossing lay within 0.2 mV of a run with a 0.05 ns step. `make reference` runs both decks at tt and ss_cold again with a 0.05 ns maximum step and compares the value of every period. The table below is from its run on commit 5ec5fc5, the present design but for the sink reference, which had four PBIAS fingers then. It took 77 CPU-minutes, 41 minutes on two cores.
 
 <!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->
 
@@ -109,20 +109,24 @@ Figures from `make reference`, each period's value against the same deck with a 
 
 | Figure | Place | Largest change of a value (mV) | Change of the worst value (mV) | Tolerance (mV) | Within |
 | --- | --- | --- | --- | --- | --- |
-| peak_v | ss_cold_extra_ns_0.0 | 0.01 | -0.01 | 1 | yes |
-| peak_v | ss_cold_extra_ns_2.0 | 0.15 | -0.11 | 1 | yes |
-| peak_v | tt_extra_ns_0.0 | 0.02 | +0.01 | 1 | yes |
-| peak_v | tt_extra_ns_2.0 | 0.18 | +0.05 | 1 | yes |
-| valley_v | ss_cold_extra_ns_0.0 | 0.03 | +0.02 | 1 | yes |
-| valley_v | ss_cold_extra_ns_2.0 | 0.30 | +0.24 | 1 | yes |
-| valley_v | tt_extra_ns_0.0 | 0.02 | +0.01 | 1 | yes |
-| valley_v | tt_extra_ns_2.0 | 0.44 | -0.09 | 1 | yes |
-| growth_mv | ss_cold | 0.00 | -0.00 | 1 | yes |
+| peak_v | ss_cold_extra_ns_0.0 | 0.02 | +0.00 | 1 | yes |
+| peak_v | ss_cold_extra_ns_2.0 | 0.10 | +0.07 | 1 | yes |
+| peak_v | tt_extra_ns_0.0 | 0.16 | -0.14 | 1 | yes |
+| peak_v | tt_extra_ns_2.0 | 0.37 | -0.03 | 1 | yes |
+| valley_v | ss_cold_extra_ns_0.0 | 0.03 | -0.00 | 1 | yes |
+| valley_v | ss_cold_extra_ns_2.0 | 0.27 | +0.06 | 1 | yes |
+| valley_v | tt_extra_ns_0.0 | 0.03 | -0.00 | 1 | yes |
+| valley_v | tt_extra_ns_2.0 | 0.29 | -0.16 | 1 | yes |
+| growth_mv | ss_cold | 0.11 | -0.11 | 1 | yes |
 | growth_mv | tt | 0.04 | +0.04 | 1 | yes |
-| step_mv | ss_cold_extra_ns_0.0 | 0.14 | +0.14 | 0.3 | yes |
-| step_mv | ss_cold_extra_ns_2.0 | 0.00 | +0.00 | 0.3 | yes |
-| step_mv | tt_extra_ns_0.0 | 0.06 | +0.06 | 0.3 | yes |
-| step_mv | tt_extra_ns_2.0 | 0.14 | +0.14 | 0.3 | yes |
+| step_mv | ss_cold_extra_ns_0.0 | 0.02 | -0.02 | 0.3 | yes |
+| step_mv | ss_cold_extra_ns_2.0 | 0.01 | -0.01 | 0.3 | yes |
+| step_mv | tt_extra_ns_0.0 | 0.00 | -0.00 | 0.3 | yes |
+| step_mv | tt_extra_ns_2.0 | 0.00 | +0.00 | 0.3 | yes |
+| charge_step_mv | ss_cold_extra_ns_0.0 | 0.00 | +0.00 | 0.3 | yes |
+| charge_step_mv | ss_cold_extra_ns_2.0 | 0.00 | -0.00 | 0.3 | yes |
+| charge_step_mv | tt_extra_ns_0.0 | 0.00 | -0.00 | 0.3 | yes |
+| charge_step_mv | tt_extra_ns_2.0 | 0.00 | +0.00 | 0.3 | yes |
 
 <!-- END REFERENCE -->
 
