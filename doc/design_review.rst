@@ -330,19 +330,22 @@ changed, or that it is still open.
        steps RAMP by the charge that the capacitor and the bootstrap's
        bottom plate draw. On the schematic the step was about 24 mV after the
        valley and 48 mV after the peak, and with 0.3 pF sampling capacitors
-       it is 58 to 68 mV, so RAMP is not straight near the valley and a PWM
-       comparator cannot resolve control voltages there.
+       it was 58 to 68 mV, so RAMP was not straight near the valley and a PWM
+       comparator could not resolve control voltages there.
      - serious
      - Fixed for the charge phase, open at the reconnections. C_HS now
        lets go at the peak, shares its sample with C_HH from one to three
        taps after it, and rejoins RAMP at the fourth tap, with C_LS, while
        the sink is still on. Both steps then fall in the discharge, whose end
        CMP_L sets, and no switch touches RAMP in the charge phase. The
-       charge phase is straight within 0.17 to 0.2 mV (settle figure
-       charge_step_mv, design runs at tt, ss_cold and ff_hot at 0 and 2 ns),
+       charge phase is straight within 0.16 to 0.36 mV (settle figure
+       charge_step_mv, CI run of commit e166110),
        and the charge source has four units instead of three, since the
-       charge now covers the whole swing. The steps at the reconnections
-       stay at 59 to 64 mV against the 3 mV of the row step, and three
+       charge now covers the whole swing. Both capacitors now slow the
+       discharge, which took the conventional growth at ss_cold to 38.6 mV,
+       under the specification's 40 mV (CI run of commit 27491ef), so the
+       sink's reference has five PBIAS fingers instead of four. The steps at the reconnections
+       stay at 53.5 to 63.9 mV against the 3 mV of the row step, and three
        attempts did not bring them down (design runs on copies of the
        schematic): precharging the capacitors from buffers of VH and VL,
        which loads those inputs with about 0.3 uA; a pair of capacitors that
@@ -379,7 +382,7 @@ changed, or that it is still open.
      - serious
      - The sampling capacitors are 0.3 pF (mim_0p3) instead of 0.1 pF, so
        the same charge moves the sample a third as far. The peak now settles
-       2.5 to 5.7 mV above VH on the schematic. The charge itself is not
+       3.0 to 7.2 mV above VH on the schematic. The charge itself is not
        taken back, and a PMOS peak sampler, which cancels it, made the
        reconnection step grow in a design run on a copy of the schematic.
      - ``ramp:spec:peak`` and ``ramp:spec:mismatch_yield``
@@ -405,7 +408,8 @@ changed, or that it is still open.
        (moscap_2p0) put k near a/4, where the two poles meet. Design runs of
        0.2 pF with 1.5 pF or 2.5 pF and of 0.3 pF with 2 pF at tt and
        ss_cold (2 ns) chose the last: from EN rising, the peak and valley stay
-       within 10 mV after 0.8 to 1.8 us at every corner and delay.
+       within 10 mV after 0.63 to 1.50 us at every corner and delay (CI run
+       of commit e166110).
      - The stretch row startup and every valley from EN rising
    * - N9
      - SPICE names are not case sensitive, so a net en beside the port EN,

@@ -43,61 +43,64 @@ The tables below are written by `make doc` from the spec/values.csv of the `sign
 
 Figures from `signoff run signoff/ramp.toml` on the schematic, judged against `signoff/ramp.limits.toml` and the own rows of `signoff/ramp.toml`. A range runs from the least to the greatest value at that place.
 
-Rows of the limits file with no value in the csv: area, preset.
+Rows of the limits file with no value in the csv: mismatch_yield, area.
 
-Rows with values that no table shows: step, powerup.
+Rows with values that no table shows: preset, powerup.
 
-| Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Rows missed |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 1.203 to 1.204, met | 0.896 to 0.897, met | 24.8, met | 10.2, met | 0.96, met | step |
-| tt | 1 | 1.203 to 1.204, met | 0.896 to 0.901, met | not measured | not measured | not measured | none |
-| tt | 2 | 1.203 to 1.204, met | 0.898 to 0.901, met | not measured | not measured | not measured | none |
-| tt_cold | 0 | 1.203 to 1.203, met | 0.896 to 0.898, met | 23.8, met | not measured | not measured | step |
-| tt_cold | 1 | 1.203 to 1.203, met | 0.897 to 0.899, met | not measured | not measured | not measured | none |
-| tt_cold | 2 | 1.203 to 1.203, met | 0.897 to 0.903, met | not measured | not measured | not measured | none |
-| tt_hot | 0 | 1.204 to 1.206, met | 0.895 to 0.897, met | 27.5, met | not measured | not measured | step |
-| tt_hot | 1 | 1.204 to 1.206, met | 0.896 to 0.900, met | not measured | not measured | not measured | none |
-| tt_hot | 2 | 1.204 to 1.206, met | 0.896 to 0.898, met | not measured | not measured | not measured | none |
-| ss_cold | 0 | 1.203 to 1.204, met | 0.895 to 0.902, met | 19.9, met | 7.9, missed | 1.11, met | step |
-| ss_cold | 1 | 1.202 to 1.203, met | 0.895 to 0.905, met | not measured | not measured | not measured | none |
-| ss_cold | 2 | 1.202 to 1.203, met | 0.896 to 0.907, met | not measured | not measured | not measured | none |
-| ss_hot | 0 | 1.204 to 1.206, met | 0.894 to 0.899, met | 21.7, met | not measured | not measured | step |
-| ss_hot | 1 | 1.204 to 1.205, met | 0.895 to 0.901, met | not measured | not measured | not measured | none |
-| ss_hot | 2 | 1.204 to 1.205, met | 0.895 to 0.900, met | not measured | not measured | not measured | none |
-| ff_cold | 0 | 1.204 to 1.204, met | 0.898 to 0.898, met | 29.8, met | not measured | not measured | step |
-| ff_cold | 1 | 1.204 to 1.204, met | 0.898 to 0.898, met | not measured | not measured | not measured | none |
-| ff_cold | 2 | 1.204 to 1.204, met | 0.894 to 0.899, met | not measured | not measured | not measured | none |
-| ff_hot | 0 | 1.205 to 1.205, met | 0.894 to 0.896, met | 39.6, met | 13.5, missed | 0.91, met | step |
-| ff_hot | 1 | 1.205 to 1.206, met | 0.897 to 0.898, met | not measured | not measured | not measured | none |
-| ff_hot | 2 | 1.205 to 1.206, met | 0.895 to 0.902, met | not measured | not measured | not measured | none |
+| Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Charge step (mV) | Reconnection step (mV) | Rows missed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | not set | not measured | not measured | not measured | not measured | not measured | 0.19, met | not measured | powerup |
+| tt | 0 | 1.204 to 1.204, met | 0.895 to 0.896, met | 26.5, met | 10.9, met | 0.84, met | not measured | 58.7, missed | step |
+| tt | 1 | 1.204 to 1.205, met | 0.895 to 0.896, met | not measured | not measured | not measured | not measured | not measured | none |
+| tt | 2 | 1.205 to 1.205, met | 0.895 to 0.899, met | not measured | not measured | not measured | not measured | not measured | none |
+| tt_cold | not set | not measured | not measured | not measured | not measured | not measured | 0.20, met | not measured | none |
+| tt_cold | 0 | 1.203 to 1.204, met | 0.896 to 0.897, met | 25.6, met | not measured | not measured | not measured | 59.4, missed | step |
+| tt_cold | 1 | 1.203 to 1.204, met | 0.895 to 0.897, met | not measured | not measured | not measured | not measured | not measured | none |
+| tt_cold | 2 | 1.204 to 1.204, met | 0.896 to 0.898, met | not measured | not measured | not measured | not measured | not measured | none |
+| tt_hot | not set | not measured | not measured | not measured | not measured | not measured | 0.20, met | not measured | none |
+| tt_hot | 0 | 1.206 to 1.207, met | 0.894 to 0.895, met | 29.2, met | not measured | not measured | not measured | 57.7, missed | step |
+| tt_hot | 1 | 1.206 to 1.207, met | 0.894 to 0.896, met | not measured | not measured | not measured | not measured | not measured | none |
+| tt_hot | 2 | 1.206 to 1.207, met | 0.895 to 0.898, met | not measured | not measured | not measured | not measured | not measured | none |
+| ss_cold | not set | not measured | not measured | not measured | not measured | not measured | 0.18, met | not measured | powerup |
+| ss_cold | 0 | 1.203 to 1.203, met | 0.894 to 0.897, met | 21.3, met | 8.4, met | 0.98, met | not measured | 55.2, missed | step |
+| ss_cold | 1 | 1.203 to 1.203, met | 0.894 to 0.898, met | not measured | not measured | not measured | not measured | not measured | none |
+| ss_cold | 2 | 1.203 to 1.203, met | 0.894 to 0.904, met | not measured | not measured | not measured | not measured | not measured | none |
+| ss_hot | not set | not measured | not measured | not measured | not measured | not measured | 0.36, met | not measured | none |
+| ss_hot | 0 | 1.206 to 1.207, met | 0.893 to 0.897, met | 23.1, met | not measured | not measured | not measured | 53.6, missed | step |
+| ss_hot | 1 | 1.206 to 1.207, met | 0.893 to 0.900, met | not measured | not measured | not measured | not measured | not measured | none |
+| ss_hot | 2 | 1.206 to 1.207, met | 0.894 to 0.901, met | not measured | not measured | not measured | not measured | not measured | none |
+| ff_cold | not set | not measured | not measured | not measured | not measured | not measured | 0.25, met | not measured | none |
+| ff_cold | 0 | 1.204 to 1.204, met | 0.897 to 0.897, met | 32.0, met | not measured | not measured | not measured | 63.8, missed | step |
+| ff_cold | 1 | 1.204 to 1.204, met | 0.896 to 0.897, met | not measured | not measured | not measured | not measured | not measured | none |
+| ff_cold | 2 | 1.204 to 1.205, met | 0.896 to 0.897, met | not measured | not measured | not measured | not measured | not measured | none |
+| ff_hot | not set | not measured | not measured | not measured | not measured | not measured | 0.17, met | not measured | none |
+| ff_hot | 0 | 1.207 to 1.207, met | 0.895 to 0.895, met | 41.5, met | 14.7, missed | 1.41, met | not measured | 61.3, missed | step |
+| ff_hot | 1 | 1.207 to 1.207, met | 0.895 to 0.895, met | not measured | not measured | not measured | not measured | not measured | none |
+| ff_hot | 2 | 1.207 to 1.207, met | 0.895 to 0.896, met | not measured | not measured | not measured | not measured | not measured | none |
 
 | Corner | growth_mv (mV) | growth_ratio |
 | --- | --- | --- |
-| tt | 63.6, met | 0.967, met |
-| tt_cold | 64.2, met | 0.973, met |
-| tt_hot | 69.3, met | 1.050, met |
-| ss_cold | 48.1, met | 0.961, met |
-| ss_hot | 49.1, met | 0.984, met |
-| ff_cold | 88.2, met | 0.989, met |
-| ff_hot | 90.9, met | 0.971, met |
-
-| Corner | Extra delay (ns) | In window | Yield | Least passing count | P(pass) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 0 | 38 of 40 | 0.950, met | 36 of 40 | 0.952 |
-
-P(pass) is the chance that a design whose true yield equals the measured yield y meets the row's min 0.9 again in a fresh draw of n samples. It is the sum over k from m to n of C(n, k) y^k (1 - y)^(n - k), where m is the least passing count.
+| tt | 63.2, met | 0.975, met |
+| tt_cold | 63.5, met | 0.975, met |
+| tt_hot | 63.4, met | 0.982, met |
+| ss_cold | 47.8, met | 0.971, met |
+| ss_hot | 47.8, met | 0.975, met |
+| ff_cold | 87.2, met | 0.989, met |
+| ff_hot | 87.7, met | 1.033, met |
 
 <!-- END TABLES -->
 
-What the schematic meets and misses, from the CI run of commit 30e7ea7 (whose 0 ns runs used the analog trtol, see bench accuracy):
+What the schematic meets and misses, from the same CI run (commit e166110):
 
-- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 2.5 to 5.7 mV above VH and valleys from 6.3 mV below to 7.1 mV above VL. With 0.3 pF sampling capacitors the bootstrapped samplers' charge (N6) moves the peak a third as far as with 0.1 pF.
-- The supply current is at most 39.6 uA (ff_hot), under the specification's 45 uA.
-- 38 of the 40 Monte Carlo samples at tt held both windows. The two misses were single valley jumps of the analog trtol, and one of them held its window in a design run with trtol 1.
-- From EN rising, peak and valley stay within 10 mV after 0.8 to 1.8 us at every corner and delay, against 1.3 to 1.8 us at 0 ns before (N8).
-- The step of RAMP where a sampling capacitor reconnects is 58 to 68 mV, far from the 3 mV of the project's row step (S1). It grew with the sampling capacitors.
-- The conventional bench grows the swing by 48 mV (ss_cold) to 91 mV (ff_hot) from 0 to 2 ns, with growth ratios of 0.96 to 1.05.
-- The untrimmed frequency spans about 7.9 to 13.5 MHz, so the stretch row frequency is missed at ss and ff, as the design review expected.
+- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 3.0 to 7.2 mV above VH and valleys from 7.2 mV below to 4.1 mV above VL. With 0.3 pF sampling capacitors the bootstrapped samplers' charge (N6) moves the peak a third as far as with 0.1 pF.
+- The supply current is at most 41.9 uA (ff_hot), under the specification's 45 uA.
+- MC_LINE
+- From EN rising, peak and valley stay within 10 mV after 0.63 to 1.50 us at every corner and delay (N8).
+- The charge phase is straight: no change of RAMP over 2 ns departs from the median change by more than 0.36 mV (row charge_step, S1).
+- The steps where C_HS and C_LS rejoin RAMP, four taps after the peak and inside the discharge, are 53.5 to 63.9 mV, far from the 3 mV of the project's row step (S1).
+- CONV_LINE
+- The untrimmed frequency spans 8.4 to 14.7 MHz, so the stretch row frequency is missed at ff, as the design review expected.
+- After a 1 us VDD ramp with EN tied high, the last 10 of the 4 us do not hold the window at tt or ss_cold (row powerup, N10).
 
 ## Bench accuracy
 
@@ -149,7 +152,7 @@ The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C
 
 | Finding | Run | Result |
 | --- | --- | --- |
-| DR1 | settle at every corner, held sample minus the RAMP extreme of its period, read where the hold switch closes | peak -13 to -18 mV, valley -12 to -17 mV at 0 ns; the sign and size of this figure are not explained yet |
-| DR7, DR11, N8 | settle at every corner, every valley from EN rising | start-up 0.8 to 1.8 us at 0 to 2 ns |
-| S1 | settle, step_mv | 58 to 68 mV |
+| DR1 | settle at every corner, held sample minus the RAMP extreme of its period, read where the hold switch closes | peak -9.1 to -5.8 mV, valley -1.5 to +5.6 mV at 0 to 2 ns (CI run of commit e166110); the peak's share is the samplers' charge (N6) |
+| DR7, DR11, N8 | settle at every corner, every valley from EN rising | start-up 0.63 to 1.50 us at 0 to 2 ns |
+| S1 | settle, step_mv and charge_step_mv | 53.5 to 63.9 mV where the capacitors rejoin RAMP in the discharge, 0.16 to 0.36 mV in the charge phase |
 | S2 | settle, preset_error_mv | under 0.001 mV at every corner |
