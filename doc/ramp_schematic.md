@@ -94,11 +94,11 @@ What the schematic meets and misses, from the same CI run (commit e166110):
 
 - Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 3.0 to 7.2 mV above VH and valleys from 7.2 mV below to 4.1 mV above VL. With 0.3 pF sampling capacitors the bootstrapped samplers' charge (N6) moves the peak a third as far as with 0.1 pF.
 - The supply current is at most 41.9 uA (ff_hot), under the specification's 45 uA.
-- MC_LINE
+- 39 of the 40 Monte Carlo samples at tt held both windows; sample 3 gave no value, because its first operating point put R_B's top at -2469 V and the run ran into signoff's time-out.
 - From EN rising, peak and valley stay within 10 mV after 0.63 to 1.50 us at every corner and delay (N8).
 - The charge phase is straight: no change of RAMP over 2 ns departs from the median change by more than 0.36 mV (row charge_step, S1).
 - The steps where C_HS and C_LS rejoin RAMP, four taps after the peak and inside the discharge, are 53.5 to 63.9 mV, far from the 3 mV of the project's row step (S1).
-- CONV_LINE
+- The conventional bench grows the swing by 47.8 mV (ss_hot) to 87.7 mV (ff_hot) from 0 to 2 ns, with growth ratios of 0.97 to 1.03.
 - The untrimmed frequency spans 8.4 to 14.7 MHz, so the stretch row frequency is missed at ff, as the design review expected.
 - After a 1 us VDD ramp with EN tied high, the last 10 of the 4 us do not hold the window at tt or ss_cold (row powerup, N10).
 
