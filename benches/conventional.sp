@@ -58,6 +58,14 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 .csparam max_step={max_step_ns * 1e-9}
 
 .control
+* The first operating point. At tt all 40 Monte Carlo samples fail the first
+* Newton iteration, and ngspice's dynamic gmin stepping then ended sample 3 on
+* a nonphysical point, R_B's top at -2469 V, where the res_xhigh_po voltage
+* coefficient makes the resistance negative. Gmin and source stepping are
+* therefore off and the transient operating point (ngspice's optran, 100 ns
+* steps for up to 10 us with the sources held) finds it; it gave R_B's top
+* within 0.1 mV of a Newton solution at gmin 1e-9 on the nine samples compared.
+optran 1 0 0 100n 10u 0
 foreach delay 0 1 2
   alterparam extra_ns = $delay
   reset

@@ -59,6 +59,14 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 .csparam max_step={max_step_ns * 1e-9}
 
 .control
+* The first operating point. At tt all 40 Monte Carlo samples fail the first
+* Newton iteration, and ngspice's dynamic gmin stepping then ended sample 3 on
+* a nonphysical point, R_B's top at -2469 V, where the res_xhigh_po voltage
+* coefficient makes the resistance negative. Gmin and source stepping are
+* therefore off and the transient operating point (ngspice's optran, 100 ns
+* steps for up to 10 us with the sources held) finds it; it gave R_B's top
+* within 0.1 mV of a Newton solution at gmin 1e-9 on the nine samples compared.
+optran 1 0 0 100n 10u 0
 tran 0.1n 3.05u 0 $&max_step
 wrdata settle.txt v(ramp) v(dch) i(Vsupply) v(x1.chs) v(x1.cls) v(x1.chh) v(x1.clh) v(x1.vhp) v(x1.vlp) v(x1.hs) v(x1.ls) v(en) v(x1.lh) v(x1.hh) v(vl)
 .endc
