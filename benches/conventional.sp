@@ -39,7 +39,7 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 .nodeset v(x1.x1.rb)=0.9 v(x1.x1.zero)=0.9 v(x1.x1.d1)=0.75 v(x1.x1.tail)=0.3 v(x1.pbias)=0.75
 + v(x1.nbias)=0.6 v(x1.nsink)=0.7 v(x1.psource)=0.6 v(x1.pcas)=0.45 v(x1.ncas)=0.85 v(x1.starting)=0
 
-.save v(ramp) v(dch) i(Vsupply)
+.save v(ramp) v(dch) i(Vsupply) v(x1.x1.rb)
 
 * A valley read to 1 mV needs the comparators' trip to 30 ps on a 33 mV/ns
 * discharge, which the default tolerance does not give.
@@ -58,14 +58,20 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 .csparam max_step={max_step_ns * 1e-9}
 
 .control
-* The first operating point. At tt all 40 Monte Carlo samples fail the first
-* Newton iteration, and ngspice's dynamic gmin stepping then ended sample 3 on
-* a nonphysical point, R_B's top at -2469 V, where the res_xhigh_po voltage
-* coefficient makes the resistance negative. Gmin and source stepping are
-* therefore off and the transient operating point (ngspice's optran, 100 ns
-* steps for up to 10 us with the sources held) finds it; it gave R_B's top
-* within 0.1 mV of a Newton solution at gmin 1e-9 on the nine samples compared.
-optran 1 0 0 100n 10u 0
+* The first operating point. Newton fails first in every Monte Carlo sample
+* at tt, and ngspice's dynamic gmin stepping ended sample 3 on a nonphysical
+* point, R_B's top at -2469 V, where the res_xhigh_po voltage coefficient makes the
+* resistance negative. The transient operating point (optran, 100 ns steps
+* for up to 10 us with the sources held) finds that sample's point, R_B's top
+* within 0.1 mV of a Newton solution at gmin 1e-9, but it diverged on two
+* faulted netlists. So the usual way runs first, and where R_B's top is not
+* near VL the run takes the transient operating point instead.
+op
+let rb_top = v(x1.x1.rb)
+if (rb_top < 0.5) or (rb_top > 1.3)
+  echo "the top of R_B at $&rb_top V in the first operating point: the run takes the transient one"
+  optran 1 0 0 100n 10u 0
+end
 foreach delay 0 1 2
   alterparam extra_ns = $delay
   reset
