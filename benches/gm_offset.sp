@@ -8,7 +8,8 @@ Vdiff inn inp 0
 Vout out 0 1.0
 Vvl vl 0 0.9
 Xbias vl pbias nbias psource pcas ncas starting vdd 0 ramp_bias
-X1 inp inn out nbias psource pcas ncas vdd 0 ramp_gm
+* READY tied high: the lift of the mirror gates stays off
+X1 inp inn out nbias psource pcas ncas vdd vdd 0 ramp_gm
 
 * The whole block sits beside the stage, held off by EN, because signoff
 * runs a deck only where it places the configured cell.

@@ -101,7 +101,7 @@ def comparator(sizes):
 def transconductor(sizes):
     """Folded cascode with an NMOS pair, so that the output keeps its gain up to 1.2 V at a low supply."""
     size, unit = sizes["gm"], sizes["bias"]["unit"]
-    block = Block("ramp_gm", ["INP", "INN", "OUT", "NBIAS", "PSOURCE", "PCAS", "NCAS", "VDD", "VSS"])
+    block = Block("ramp_gm", ["INP", "INN", "OUT", "NBIAS", "PSOURCE", "PCAS", "NCAS", "READY", "VDD", "VSS"])
 
     # INPUT PAIR
     block.inst("pair_nfet_quad_gm", "f1", "f2", "INP", "INN", "tail", "VSS")
@@ -119,6 +119,13 @@ def transconductor(sizes):
     block.mos("n", "OUT", "NCAS", "m2", "VSS", size["cascode_n"])
     block.mos("n", "m1", "n1", "VSS", "VSS", size["mirror"])
     block.mos("n", "m2", "n1", "VSS", "VSS", size["mirror"])
+
+    # POWER-ON
+    # The mirror's gates (about 2 pF) charge from 0 V on a quarter of a bias
+    # unit, so after a supply ramp they took about 1.5 us to come up. Until
+    # READY rises a weak PMOS lifts them above their level; once it lets go
+    # the mirror brings them down on its own current.
+    block.mos("p", "n1", "READY", "VDD", "VDD", sizes["power_on"]["mirror_lift"])
     return block
 
 
@@ -292,7 +299,21 @@ def top(sizes):
     # COMPARATORS AND CONTROL
     block.inst("ramp_comparator", "RAMP", "vhp", "CMPH_OUT", "nbias", *rails)
     block.inst("ramp_comparator", "vlp", "RAMP", "CMPL_OUT", "nbias", *rails)
-    block.inst("ramp_inv", "starting", "ready", *rails)
+
+    # POWER-ON
+    # READY needs the bias running (STARTING low) and PSOURCE at its level: a
+    # copy of the PSOURCE diode must carry more than two NBIAS fingers in
+    # series, about half its own current. Until then a boost leg pulls PSOURCE
+    # down, since its long gates (about 1.5 pF) settled only about 0.8 us after
+    # a supply ramp on half a bias unit.
+    power_on, unit = sizes["power_on"], sizes["bias"]["unit"]
+    block.mos("p", "psok", "psource", "VDD", "VDD", sizes["gm"]["diode"])
+    block.mos("n", "psok", "nbias", "psokm", "VSS", unit, 1)
+    block.mos("n", "psokm", "nbias", "VSS", "VSS", unit, 1)
+    block.inst("ramp_inv", "psok", "psokb", *rails)
+    block.mos("n", "psource", "nbias", "boost", "VSS", unit, power_on["boost_fingers"])
+    block.mos("n", "boost", "psokb", "VSS", "VSS", power_on["boost_switch"])
+    block.inst("ramp_nor2", "starting", "psokb", "ready", *rails)
     block.inst("ramp_control", "CMPH_IN", "CMPL_IN", "EN", "ready", "LOOPEN", "DCH", "sink",
                "hs", "hsb", "ls", "lsb", "hh", "hhb", "lh", "lhb",
                "pre", "preb", "prev", "prevb", "prel", "prelb", "conn", "connb", *rails)
@@ -304,7 +325,7 @@ def top(sizes):
     block.inst("switch_tg_hold", "chs", "chh", "hh", "hhb", *rails)
     if loop["hold"]:
         block.inst(loop["hold"], "chh", "VSS", "VSS")
-    block.inst("ramp_gm", "VH", "chh", "gmh", "nbias", "psource", "pcas", "ncas", *rails)
+    block.inst("ramp_gm", "VH", "chh", "gmh", "nbias", "psource", "pcas", "ncas", "ready", *rails)
     block.inst("switch_tg_hold", "gmh", "vhp", "conn", "connb", *rails)
     block.inst(loop["threshold"], "vhp", "VSS")
 
@@ -314,7 +335,7 @@ def top(sizes):
     block.inst("switch_tg_hold", "cls", "clh", "lh", "lhb", *rails)
     if loop["hold"]:
         block.inst(loop["hold"], "clh", "VSS", "VSS")
-    block.inst("ramp_gm", "VL", "clh", "gml", "nbias", "psource", "pcas", "ncas", *rails)
+    block.inst("ramp_gm", "VL", "clh", "gml", "nbias", "psource", "pcas", "ncas", "ready", *rails)
     block.inst("switch_tg_hold", "gml", "vlp", "conn", "connb", *rails)
     block.inst(loop["threshold"], "vlp", "VSS")
 

@@ -292,9 +292,9 @@ changed, or that it is still open.
        C_LH fell to 0.13 to 0.19 V at ss_cold, and the valley came back
        within 10 mV only after about 4 us.
      - serious
-     - The block counts as enabled only when EN is high and the bias's
-       start-up node has fallen (READY), so RUN is held clear until the
-       bias is up.
+     - The block counts as enabled only when EN is high, the bias's
+       start-up node has fallen and PSOURCE is at its level (READY, N10), so
+       RUN is held clear until the bias is up.
      - The row ``powerup`` of signoff/ramp.toml (benches/powerup.sp) at tt
        and ss_cold
    * - DR11
@@ -429,10 +429,20 @@ changed, or that it is still open.
        ramp settled only about 3.3 us after the ramp began; at ss_cold it had
        not settled at 4 us (design runs of the power-up bench, on this design
        and on commit 7c46501).
+       With PSOURCE pulled to its level, each Gm's mirror gates (about 2 pF of
+       long NMOS on a quarter of a bias unit) still took about 1.5 us to
+       come up from 0 V, and the peak overshot by about 70 mV.
      - serious
-     - Open. RUN must also wait for the Gm bias, or PSOURCE must be pulled
-       to its level at start-up.
-     - ``ramp:spec:powerup/schematic`` (listed)
+     - Fixed. READY also waits for PSOURCE: a copy of its diode must carry
+       more than two NBIAS fingers in series. Until then a leg of two bias
+       units pulls PSOURCE down, and a weak PMOS in each Gm, gated by
+       READY, lifts the mirror gates, which then fall to their level on the
+       mirror's own current. In design runs of the power-up bench the last
+       10 periods then lay within 1.2015 to 1.2079 V and 0.8939 to 0.9019 V
+       at ss_cold, and 1.2035 to 1.2044 V and 0.8943 to 0.8955 V at tt; the
+       settle bench at ss_cold moved by at most 0.06 mV and drew 0.25 uA
+       more.
+     - The row ``powerup`` of signoff/ramp.toml at tt and ss_cold
 
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of

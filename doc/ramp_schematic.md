@@ -10,7 +10,8 @@ The delay-compensated ramp is written as SPICE subcircuits of kit devices by `py
 | Charge source | four PBIAS units into RAMP, I_CH = 4 I_REF |
 | Sink | mirror_nfet_sink (1:30, units of 0.42 x 0.5 um) on a reference leg of its own, fed by five PBIAS fingers (1.25 I_REF, so I_DCH = 37.5 I_REF) and decoupled by a 0.8 pF nfet capacitor, switched in series by an nfet |
 | CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters |
-| Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases, gated by RUN; EN counts only once the bias's start-up node has fallen (READY) |
+| Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases, gated by RUN; EN counts only once the bias's start-up node has fallen and PSOURCE is at its level (READY) |
+| Power-on | a copy of the PSOURCE diode against two NBIAS fingers in series tells when PSOURCE is at its level; until then a leg of two bias units pulls PSOURCE down and a weak PMOS in each Gm lifts the mirror gates |
 | Threshold guard | RAMP above V_H' and below V_L' while charging closes the preset switch from VL onto V_L' |
 | Samplers | bootstrapped nfet (switch_nfet_boot, W = 1 um) with half-size dummies on C_HS and C_LS (mim_0p3, 0.3 pF) |
 | Hold switches | switch_tg_hold onto C_HH and C_LH, which are the Gm input gates alone |
