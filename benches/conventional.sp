@@ -60,12 +60,12 @@ Rldirect cmpl_out cmpl_in {extra_ns > 0 ? 1e12 : 1}
 .control
 * The first operating point. Newton fails first in every Monte Carlo sample
 * at tt, and ngspice's dynamic gmin stepping ended sample 3 on a nonphysical
-* point, R_B's top at -2469 V, where the res_xhigh_po voltage coefficient makes the
-* resistance negative. The transient operating point (optran, 100 ns steps
-* for up to 10 us with the sources held) finds that sample's point, R_B's top
-* within 0.1 mV of a Newton solution at gmin 1e-9, but it diverged on two
-* faulted netlists. So the usual way runs first, and where R_B's top is not
-* near VL the run takes the transient operating point instead.
+* point, R_B's top at -2469 V, where the res_xhigh_po voltage coefficient
+* makes the resistance negative. The transient operating point (optran,
+* 100 ns steps for up to 10 us with the sources held) finds that sample's
+* point, R_B's top within 0.1 mV of a Newton solution at gmin 1e-9, but it
+* diverged on two faulted netlists. So the usual way runs first, and where
+* R_B's top is not near VL the run takes the transient operating point.
 op
 let rb_top = v(x1.x1.rb)
 if (rb_top < 0.5) or (rb_top > 1.3)

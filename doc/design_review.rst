@@ -339,7 +339,7 @@ changed, or that it is still open.
        the sink is still on. Both steps then fall in the discharge, whose end
        CMP_L sets, and no switch touches RAMP in the charge phase. The
        charge phase is straight within 0.16 to 0.36 mV (settle figure
-       charge_step_mv, CI run of commit e166110),
+       charge_step_mv, CI runs of commits e166110 and 6faf4d2),
        and the charge source has four units instead of three, since the
        charge now covers the whole swing. Both capacitors now slow the
        discharge, which took the conventional growth at ss_cold to 38.6 mV,
@@ -408,8 +408,8 @@ changed, or that it is still open.
        (moscap_2p0) put k near a/4, where the two poles meet. Design runs of
        0.2 pF with 1.5 pF or 2.5 pF and of 0.3 pF with 2 pF at tt and
        ss_cold (2 ns) chose the last: from EN rising, the peak and valley stay
-       within 10 mV after 0.63 to 1.50 us at every corner and delay (CI run
-       of commit e166110).
+       within 10 mV after 0.63 to 1.50 us at every corner and delay (CI runs
+       of commits e166110 and 6faf4d2).
      - The stretch row startup and every valley from EN rising
    * - N9
      - SPICE names are not case sensitive, so a net en beside the port EN,

@@ -38,74 +38,75 @@ Points that differ from the plan, each because the plan's form failed in simulat
 
 ## Figures at the schematic level
 
-The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none, which the ss_hot runs did, so the peak, valley, supply and conventional figures below are read from each run's own log (post.log) in the same CI run.
+The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the CI run behind the tables below (commit 6faf4d2) every run gave its values.
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
 
 Figures from `signoff run signoff/ramp.toml` on the schematic, judged against `signoff/ramp.limits.toml` and the own rows of `signoff/ramp.toml`. A range runs from the least to the greatest value at that place.
 
-Rows of the limits file with no value in the csv: mismatch_yield, area.
+Rows of the limits file with no value in the csv: area.
 
 Rows with values that no table shows: preset, powerup.
 
 | Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Charge step (mV) | Reconnection step (mV) | Rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | not set | not measured | not measured | not measured | not measured | not measured | 0.19, met | not measured | powerup |
-| tt | 0 | 1.204 to 1.204, met | 0.895 to 0.896, met | 26.5, met | 10.9, met | 0.84, met | not measured | 58.7, missed | step |
-| tt | 1 | 1.204 to 1.205, met | 0.895 to 0.896, met | not measured | not measured | not measured | not measured | not measured | none |
-| tt | 2 | 1.205 to 1.205, met | 0.895 to 0.899, met | not measured | not measured | not measured | not measured | not measured | none |
-| tt_cold | not set | not measured | not measured | not measured | not measured | not measured | 0.20, met | not measured | none |
-| tt_cold | 0 | 1.203 to 1.204, met | 0.896 to 0.897, met | 25.6, met | not measured | not measured | not measured | 59.4, missed | step |
-| tt_cold | 1 | 1.203 to 1.204, met | 0.895 to 0.897, met | not measured | not measured | not measured | not measured | not measured | none |
-| tt_cold | 2 | 1.204 to 1.204, met | 0.896 to 0.898, met | not measured | not measured | not measured | not measured | not measured | none |
-| tt_hot | not set | not measured | not measured | not measured | not measured | not measured | 0.20, met | not measured | none |
-| tt_hot | 0 | 1.206 to 1.207, met | 0.894 to 0.895, met | 29.2, met | not measured | not measured | not measured | 57.7, missed | step |
-| tt_hot | 1 | 1.206 to 1.207, met | 0.894 to 0.896, met | not measured | not measured | not measured | not measured | not measured | none |
-| tt_hot | 2 | 1.206 to 1.207, met | 0.895 to 0.898, met | not measured | not measured | not measured | not measured | not measured | none |
-| ss_cold | not set | not measured | not measured | not measured | not measured | not measured | 0.18, met | not measured | powerup |
-| ss_cold | 0 | 1.203 to 1.203, met | 0.894 to 0.897, met | 21.3, met | 8.4, met | 0.98, met | not measured | 55.2, missed | step |
-| ss_cold | 1 | 1.203 to 1.203, met | 0.894 to 0.898, met | not measured | not measured | not measured | not measured | not measured | none |
-| ss_cold | 2 | 1.203 to 1.203, met | 0.894 to 0.904, met | not measured | not measured | not measured | not measured | not measured | none |
-| ss_hot | not set | not measured | not measured | not measured | not measured | not measured | 0.36, met | not measured | none |
-| ss_hot | 0 | 1.206 to 1.207, met | 0.893 to 0.897, met | 23.1, met | not measured | not measured | not measured | 53.6, missed | step |
-| ss_hot | 1 | 1.206 to 1.207, met | 0.893 to 0.900, met | not measured | not measured | not measured | not measured | not measured | none |
-| ss_hot | 2 | 1.206 to 1.207, met | 0.894 to 0.901, met | not measured | not measured | not measured | not measured | not measured | none |
-| ff_cold | not set | not measured | not measured | not measured | not measured | not measured | 0.25, met | not measured | none |
-| ff_cold | 0 | 1.204 to 1.204, met | 0.897 to 0.897, met | 32.0, met | not measured | not measured | not measured | 63.8, missed | step |
-| ff_cold | 1 | 1.204 to 1.204, met | 0.896 to 0.897, met | not measured | not measured | not measured | not measured | not measured | none |
-| ff_cold | 2 | 1.204 to 1.205, met | 0.896 to 0.897, met | not measured | not measured | not measured | not measured | not measured | none |
-| ff_hot | not set | not measured | not measured | not measured | not measured | not measured | 0.17, met | not measured | none |
-| ff_hot | 0 | 1.207 to 1.207, met | 0.895 to 0.895, met | 41.5, met | 14.7, missed | 1.41, met | not measured | 61.3, missed | step |
-| ff_hot | 1 | 1.207 to 1.207, met | 0.895 to 0.895, met | not measured | not measured | not measured | not measured | not measured | none |
-| ff_hot | 2 | 1.207 to 1.207, met | 0.895 to 0.896, met | not measured | not measured | not measured | not measured | not measured | none |
+| tt | 0 | 1.204 to 1.204, met | 0.895 to 0.896, met | 26.8, met | 10.9, met | 0.84, met | 0.18, met | 58.7, missed | step |
+| tt | 1 | 1.204 to 1.205, met | 0.895 to 0.896, met | not measured | not measured | not measured | 0.18, met | not measured | none |
+| tt | 2 | 1.204 to 1.205, met | 0.895 to 0.899, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| tt_cold | 0 | 1.203 to 1.204, met | 0.896 to 0.897, met | 25.9, met | not measured | not measured | 0.20, met | 59.4, missed | step |
+| tt_cold | 1 | 1.203 to 1.204, met | 0.895 to 0.896, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| tt_cold | 2 | 1.204 to 1.204, met | 0.896 to 0.898, met | not measured | not measured | not measured | 0.22, met | not measured | none |
+| tt_hot | 0 | 1.206 to 1.207, met | 0.894 to 0.895, met | 29.5, met | not measured | not measured | 0.20, met | 57.7, missed | step |
+| tt_hot | 1 | 1.206 to 1.207, met | 0.894 to 0.896, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| tt_hot | 2 | 1.206 to 1.207, met | 0.895 to 0.898, met | not measured | not measured | not measured | 0.18, met | not measured | none |
+| ss_cold | 0 | 1.203 to 1.203, met | 0.894 to 0.897, met | 21.6, met | 8.4, met | 0.98, met | 0.18, met | 55.2, missed | step |
+| ss_cold | 1 | 1.203 to 1.203, met | 0.894 to 0.898, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| ss_cold | 2 | 1.203 to 1.203, met | 0.894 to 0.904, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| ss_hot | 0 | 1.206 to 1.207, met | 0.893 to 0.897, met | 23.4, met | not measured | not measured | 0.36, met | 53.6, missed | step |
+| ss_hot | 1 | 1.206 to 1.207, met | 0.893 to 0.900, met | not measured | not measured | not measured | 0.36, met | not measured | none |
+| ss_hot | 2 | 1.206 to 1.207, met | 0.893 to 0.901, met | not measured | not measured | not measured | 0.35, met | not measured | none |
+| ff_cold | 0 | 1.204 to 1.204, met | 0.897 to 0.897, met | 32.3, met | not measured | not measured | 0.24, met | 63.8, missed | step |
+| ff_cold | 1 | 1.204 to 1.204, met | 0.896 to 0.897, met | not measured | not measured | not measured | 0.24, met | not measured | none |
+| ff_cold | 2 | 1.204 to 1.205, met | 0.896 to 0.897, met | not measured | not measured | not measured | 0.24, met | not measured | none |
+| ff_hot | 0 | 1.207 to 1.207, met | 0.895 to 0.895, met | 42.1, met | 14.7, missed | 1.41, met | 0.17, met | 61.3, missed | step |
+| ff_hot | 1 | 1.207 to 1.207, met | 0.895 to 0.895, met | not measured | not measured | not measured | 0.16, met | not measured | none |
+| ff_hot | 2 | 1.207 to 1.207, met | 0.896 to 0.896, met | not measured | not measured | not measured | 0.16, met | not measured | none |
 
 | Corner | growth_mv (mV) | growth_ratio |
 | --- | --- | --- |
-| tt | 63.2, met | 0.975, met |
-| tt_cold | 63.5, met | 0.975, met |
-| tt_hot | 63.4, met | 0.982, met |
-| ss_cold | 47.8, met | 0.971, met |
+| tt | 63.2, met | 0.974, met |
+| tt_cold | 63.4, met | 0.973, met |
+| tt_hot | 63.5, met | 0.985, met |
+| ss_cold | 47.7, met | 0.968, met |
 | ss_hot | 47.8, met | 0.975, met |
-| ff_cold | 87.2, met | 0.989, met |
-| ff_hot | 87.7, met | 1.033, met |
+| ff_cold | 87.2, met | 0.990, met |
+| ff_hot | 87.8, met | 1.034, met |
+
+| Corner | Extra delay (ns) | In window | Yield | Least passing count | P(pass) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0 | 40 of 40 | 1.000, met | 36 of 40 | 1.000 |
+
+P(pass) is the chance that a design whose true yield equals the measured yield y meets the row's min 0.9 again in a fresh draw of n samples. It is the sum over k from m to n of C(n, k) y^k (1 - y)^(n - k), where m is the least passing count.
 
 <!-- END TABLES -->
 
-What the schematic meets and misses, from the same CI run (commit e166110):
+What the schematic meets and misses, from the same CI run (commit 6faf4d2):
 
-- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 3.0 to 7.2 mV above VH and valleys from 7.2 mV below to 4.1 mV above VL. With 0.3 pF sampling capacitors the bootstrapped samplers' charge (N6) moves the peak a third as far as with 0.1 pF.
-- The supply current is at most 41.9 uA (ff_hot), under the specification's 45 uA.
-- 39 of the 40 Monte Carlo samples at tt held both windows; sample 3 gave no value, because its first operating point put R_B's top at -2469 V and the run ran into signoff's time-out.
+- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 3.0 to 7.3 mV above VH and valleys from 7.3 mV below to 4.2 mV above VL. With 0.3 pF sampling capacitors the bootstrapped samplers' charge (N6) moves the peak a third as far as with 0.1 pF.
+- The supply current is at most 42.1 uA (ff_hot, 0 ns; 42.4 uA in the 2 ns run), under the specification's 45 uA.
+- All 40 Monte Carlo samples at tt held both windows: valleys down to 0.8917 V and peaks up to 1.2087 V.
 - From EN rising, peak and valley stay within 10 mV after 0.63 to 1.50 us at every corner and delay (N8).
 - The charge phase is straight: no change of RAMP over 2 ns departs from the median change by more than 0.36 mV (row charge_step, S1).
 - The steps where C_HS and C_LS rejoin RAMP, four taps after the peak and inside the discharge, are 53.5 to 63.9 mV, far from the 3 mV of the project's row step (S1).
-- The conventional bench grows the swing by 47.8 mV (ss_hot) to 87.7 mV (ff_hot) from 0 to 2 ns, with growth ratios of 0.97 to 1.03.
+- The conventional bench grows the swing by 47.7 mV (ss_cold) to 87.8 mV (ff_hot) from 0 to 2 ns, with growth ratios of 0.97 to 1.03.
 - The untrimmed frequency spans 8.4 to 14.7 MHz, so the stretch row frequency is missed at ff, as the design review expected.
-- After a 1 us VDD ramp with EN tied high, the last 10 of the 4 us do not hold the window at tt or ss_cold (row powerup, N10).
+- After a 1 us VDD ramp with EN tied high, the last 10 periods of the 4 us hold the window at tt (peaks 1.2035 to 1.2044 V, valleys 0.8943 to 0.8955 V) and at ss_cold (1.2015 to 1.2079 V, 0.8940 to 0.9019 V) (row powerup, N10).
 
 ## Bench accuracy
 
 The settle, conventional and power-up decks run at reltol 1e-4 and trtol 1 with a 2 ns maximum step. At 0 ns the comparators drive the latch straight, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1, drives it. With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7, and by 1 to 3 mV at a 0.5 ns step in design runs at tt and ss_cold. Design runs of the crossing and of one of those samples with trtol 1 showed no jump, and the crossing lay within 0.2 mV of a run with a 0.05 ns step. `make reference` runs both decks at tt and ss_cold again with a 0.05 ns maximum step and compares the value of every period. The table below is from its run on commit 5ec5fc5, the present design but for the sink reference, which had four PBIAS fingers then. It took 77 CPU-minutes, 41 minutes on two cores.
+
+The first operating point of the settle and conventional decks is found the usual way (Newton, then ngspice's dynamic gmin stepping), except where the top of R_B does not come out between 0.5 and 1.3 V: such a run takes ngspice's transient operating point instead (optran, with the sources held). In the CI run of commit e166110 gmin stepping put Monte Carlo sample 3's R_B top at -2469 V, where the voltage coefficient of the res_xhigh_po model makes the resistance negative, and the run ran into signoff's 30-minute time-out. The transient operating point gave that sample's R_B top within 0.1 mV of a Newton solution with gmin raised to 1e-9 (design runs of all 40 samples' first nanosecond), but used alone it diverged on the comparator_tail netlist at ss_hot, ff_cold and ff_hot and on the gm_l_open netlist at ff_cold (CI run of commit c455538), hence the fallback. signoff notes that a run used the transient operating point.
 
 <!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->
 
@@ -145,7 +146,7 @@ Figures from `make reference`, each period's value against the same deck with a 
 
 ## Hand comparisons
 
-The static branches of the supply current add up to 17.75 I_REF: R_B, the OTA tail and the NBIAS leg (one each), the sink reference (1.25), the comparator tails (2 x 3), the two Gm stages (one each, from their sources), the PSOURCE, PCAS and NCAS legs (half each) and I_CH (4). With I_REF = 0.9 V / 820 kOhm = 1.098 uA that is 19.5 uA, and an operating point of the same netlist at tt with EN low draws 17.5 uA from VDD. The plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA, and the comparators' second stages add about 0.5 uA, so the hand sum of about 25.1 uA lies within 4% of the 26.1 uA that the settle run at tt gives in CI.
+The static branches of the supply current add up to 18.0 I_REF: R_B, the OTA tail and the NBIAS leg (one each), the sink reference (1.25), the comparator tails (2 x 3), the two Gm stages (one each, from their sources), the PSOURCE, PCAS and NCAS legs (half each), the power-on detector of PSOURCE (two NBIAS fingers in series, about a quarter) and I_CH (4). With I_REF = 0.9 V / 820 kOhm = 1.098 uA that is 19.8 uA, and an operating point of the same netlist at tt with EN low draws 17.8 uA from VDD (design run on commit 6faf4d2). The plan's switching estimate for 300 fF at 1.8 V and 10 MHz is 5.4 uA, and the comparators' second stages add about 0.5 uA, so the hand sum of about 25.7 uA lies within 5% of the 26.8 uA that the settle run at tt gives in CI (commit 6faf4d2).
 
 The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C_HS (301 fF) from the MIM model of doc/primitives.md, and the bench's 100 fF on RAMP, 1.154 pF in all, so I_CH = 4 x 1.098 uA charges RAMP at 3.81 mV/ns. The waveform of the same settle run rises at 3.62 mV/ns over its measured charge phases, 5% less, which is the bootstrap circuits, the comparator inputs and the switches on RAMP. Its period of 93 ns is 84 ns of charge over the 0.308 V swing and 9 ns of discharge.
 
@@ -153,7 +154,7 @@ The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C
 
 | Finding | Run | Result |
 | --- | --- | --- |
-| DR1 | settle at every corner, held sample minus the RAMP extreme of its period, read where the hold switch closes | peak -9.1 to -5.8 mV, valley -1.5 to +5.6 mV at 0 to 2 ns (CI run of commit e166110); the peak's share is the samplers' charge (N6) |
+| DR1 | settle at every corner, held sample minus the RAMP extreme of its period, read where the hold switch closes | peak -9.2 to -5.8 mV, valley -1.5 to +5.6 mV at 0 to 2 ns (CI run of commit 6faf4d2); the peak's share is the samplers' charge (N6) |
 | DR7, DR11, N8 | settle at every corner, every valley from EN rising | start-up 0.63 to 1.50 us at 0 to 2 ns |
 | S1 | settle, step_mv and charge_step_mv | 53.5 to 63.9 mV where the capacitors rejoin RAMP in the discharge, 0.16 to 0.36 mV in the charge phase |
 | S2 | settle, preset_error_mv | under 0.001 mV at every corner |
