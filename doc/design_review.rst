@@ -555,8 +555,15 @@ for the bench budget (DR16, DR17) since.
        event-driven delay path, whose bridges add a time point at every
        crossing.
      - minor
-     - The decks pause at every DCH edge and end 25 ns after the 24th
-       (settle) or 9th (conventional) rising edge. At 0 ns the delay path
+     - The decks pause at every DCH edge and end 25 ns after the 23rd
+       (settle without extra delay), 24th (settle with it) or 9th
+       (conventional) rising edge. The 23 edges follow from the loop
+       settling table: every peak and valley at tt, ss_cold and ff_hot lies
+       within 1 mV of its final value from the 12th period on, and the
+       measured window then runs from the 13th to the 22nd. One settle run
+       at tt then took 43.4 CPU-s against 45.6 with 24 edges, and the
+       deck of commit b7dfd26 took 88.1 beside it (design runs on a quiet
+       machine). At 0 ns the delay path
        sees a grounded input; ngspice's .if could not leave it out, because
        any .if in the deck left parameters of the kit's model files
        undefined. At 0 ns reltol is 2e-4: at 5e-4 single valleys jumped by
