@@ -66,6 +66,7 @@ doc: doc-ramp
 doc-ramp:
 	$(PY) -m clampedramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --own signoff/ramp.toml --command "$(RAMP_COMMAND)"
 	$(PY) -m clampedramp.settling --doc doc/ramp_schematic.md $(foreach corner,tt ss_cold ff_hot,$(SETTLE_RUNS)/$(corner)_extra_ns_0)
+	$(PY) -m clampedramp.openings --doc doc/ramp_schematic.md $(foreach corner,tt ss_cold ff_hot,$(foreach delay,0 2,$(SETTLE_RUNS)/$(corner)_extra_ns_$(delay)))
 	$(PY) -m clampedramp.margins --run $(BUILD)/signoff/ramp --doc doc/ramp_schematic.md
 	$(PY) -m clampedramp.tables $(BUILD)/signoff/ramp_crossings/spec/values.csv --doc doc/ramp_crossings.md \
 		--limits signoff/ramp_crossings.limits.toml --command "signoff run signoff/ramp_crossings.toml"
@@ -126,6 +127,20 @@ projection: setup
 	uptime
 	$(PY) -m clampedramp.projection run $(PROJECTION)
 	uptime
+
+# SUPPLY CURRENT BY SUB-BLOCK
+# Not part of make test: the split run took 290 s against 41 s for the settle
+# run at ff_hot, with seven times the Newton iterations, because every 0 V
+# source adds a branch current that ngspice must converge, some of only a few
+# nA. signoff sim exits non-zero where a row is missed, so only a missing run
+# stops here.
+SUPPLY := $(BUILD)/supply
+SUPPLY_RUN := $(SUPPLY)/spec/settle/ff_hot_extra_ns_0.0
+.PHONY: supply
+supply: gds
+	rm -rf $(SUPPLY)
+	signoff sim signoff/ramp.toml settle --schematic --samples 0 --corner ff_hot --at extra_ns=0 -j 1 --out $(SUPPLY) || test -s $(SUPPLY_RUN)/settle.txt
+	$(PY) -m clampedramp.supply $(SUPPLY_RUN) --out $(SUPPLY)/split --doc doc/ramp_schematic.md
 
 # OWN CHECKS
 check-rings:

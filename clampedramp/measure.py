@@ -22,6 +22,7 @@ STEP_AFTER = 2e-9                  # and its step is searched over this time aft
 CHARGE_MARGIN = 2e-9               # the charge phase is judged from here after DCH falls to here before it rises
 CHARGE_SPAN = 2e-9                 # in changes of RAMP over this time
 CHARGE_GRID = 0.1e-9
+SLOPE_BEFORE = 0.2e-9              # the slope of RAMP at a sampler's opening is taken over this time before it
 SETTLE_COLUMNS = ["ramp", "dch", "isupply", "chs", "cls", "chh", "clh", "vhp", "vlp", "hs", "ls", "en",
                   "lh", "hh", "vl"]
 CONVENTIONAL_COLUMNS = ["ramp", "dch", "isupply"]
@@ -66,12 +67,17 @@ def edges(time, signal, rising, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def extreme(time, signal, start, stop, highest):
-    part = (time >= start) & (time <= stop)
-    if not numpy.any(part):
+def extreme_at(time, signal, start, stop, highest):
+    """(time, value) of the highest or lowest sample between start and stop."""
+    part = numpy.nonzero((time >= start) & (time <= stop))[0]
+    if not len(part):
         raise MeasureError(f"no sample between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    values = signal[part]
-    return float(values.max() if highest else values.min())
+    index = part[numpy.argmax(signal[part]) if highest else numpy.argmin(signal[part])]
+    return float(time[index]), float(signal[index])
+
+
+def extreme(time, signal, start, stop, highest):
+    return extreme_at(time, signal, start, stop, highest)[1]
 
 
 def first_after(moments, moment):
@@ -217,6 +223,23 @@ def settle(wave, vdd):
         held_valley = last_sample(time, wave["cls"], hold_edge(lh_close, opening, ls_close))
         figures["held_peak_error_mv"].append((held_peak - peak) * 1e3)
         figures["held_valley_error_mv"].append((held_valley - valley) * 1e3)
+
+    # SAMPLER OPENINGS
+    # Time from each extreme to the opening of its sampler, positive when the
+    # sampler opens after it, and the slope of RAMP just before the opening.
+    ramp = wave["ramp"]
+    names = ("hs_open_after_peak_ns", "hs_open_slope_mv_per_ns", "ls_open_after_valley_ns", "ls_open_slope_mv_per_ns")
+    for name in names:
+        figures[name] = []
+    for rise, fall, _, _ in measured:
+        peak_until = min(first_after(ls_close, rise), first_after(hs_close, rise))
+        peak_time, _ = extreme_at(time, ramp, rise - BEFORE_PEAK, peak_until, True)
+        valley_time, _ = extreme_at(time, ramp, fall - BEFORE_VALLEY, fall + AFTER_VALLEY, False)
+        openings = (first_after(hs_open, rise - BEFORE_PEAK), first_after(ls_open, fall - BEFORE_VALLEY))
+        for (after, slope), opening, moment in zip((names[:2], names[2:]), openings, (peak_time, valley_time)):
+            figures[after].append((opening - moment) * 1e9)
+            change = numpy.interp(opening, time, ramp) - numpy.interp(opening - SLOPE_BEFORE, time, ramp)
+            figures[slope].append(change / SLOPE_BEFORE * 1e-6)
 
     # STEPS AT THE RECONNECTIONS
     steps = reconnection_steps(wave, [rise for rise, _, _, _ in measured], level)

@@ -35,26 +35,36 @@ class Block:
 
 # LOGIC
 def gates(sizes):
-    n, p = sizes["logic"]["n"], sizes["logic"]["p"]
-    dn, dp = sizes["logic"]["delay_n"], sizes["logic"]["delay_p"]
+    logic = sizes["logic"]
     blocks = []
 
-    inv = Block("ramp_inv", ["A", "Y", "VDD", "VSS"])
-    inv.mos("p", "Y", "A", "VDD", "VDD", p)
-    inv.mos("n", "Y", "A", "VSS", "VSS", n)
-    blocks.append(inv)
+    # The sampler and sink paths keep short channels, because their timing
+    # sets where each sampler opens. Every other gate sits idle most of the
+    # period and takes longer channels against leakage.
+    for suffix, n, p in (("", logic["n"], logic["p"]), ("_fast", logic["fast_n"], logic["fast_p"])):
+        inv = Block(f"ramp_inv{suffix}", ["A", "Y", "VDD", "VSS"])
+        inv.mos("p", "Y", "A", "VDD", "VDD", p)
+        inv.mos("n", "Y", "A", "VSS", "VSS", n)
+        blocks.append(inv)
 
+        nand = Block(f"ramp_nand2{suffix}", ["A", "B", "Y", "VDD", "VSS"])
+        nand.mos("p", "Y", "A", "VDD", "VDD", p)
+        nand.mos("p", "Y", "B", "VDD", "VDD", p)
+        nand.mos("n", "Y", "A", "mid", "VSS", n)
+        nand.mos("n", "mid", "B", "VSS", "VSS", n)
+        blocks.append(nand)
+
+        block = Block(f"ramp_and2{suffix}", ["A", "B", "Y", "VDD", "VSS"])
+        block.inst(f"ramp_nand2{suffix}", "A", "B", "YB", "VDD", "VSS")
+        block.inst(f"ramp_inv{suffix}", "YB", "Y", "VDD", "VSS")
+        blocks.append(block)
+
+    n, p = logic["n"], logic["p"]
+    dn, dp = logic["delay_n"], logic["delay_p"]
     slow = Block("ramp_inv_slow", ["A", "Y", "VDD", "VSS"])
     slow.mos("p", "Y", "A", "VDD", "VDD", dp)
     slow.mos("n", "Y", "A", "VSS", "VSS", dn)
     blocks.append(slow)
-
-    nand = Block("ramp_nand2", ["A", "B", "Y", "VDD", "VSS"])
-    nand.mos("p", "Y", "A", "VDD", "VDD", p)
-    nand.mos("p", "Y", "B", "VDD", "VDD", p)
-    nand.mos("n", "Y", "A", "mid", "VSS", n)
-    nand.mos("n", "mid", "B", "VSS", "VSS", n)
-    blocks.append(nand)
 
     nor = Block("ramp_nor2", ["A", "B", "Y", "VDD", "VSS"])
     nor.mos("p", "mid", "A", "VDD", "VDD", p)
@@ -62,11 +72,6 @@ def gates(sizes):
     nor.mos("n", "Y", "A", "VSS", "VSS", n)
     nor.mos("n", "Y", "B", "VSS", "VSS", n)
     blocks.append(nor)
-
-    block = Block("ramp_and2", ["A", "B", "Y", "VDD", "VSS"])
-    block.inst("ramp_nand2", "A", "B", "YB", "VDD", "VSS")
-    block.inst("ramp_inv", "YB", "Y", "VDD", "VSS")
-    blocks.append(block)
 
     stages = sizes["logic"]["delay_stages"]
     delay = Block("ramp_delay", ["A", "Y", "VDD", "VSS"])
@@ -176,11 +181,11 @@ def bias(sizes):
     return block
 
 
-def bootstrap(sizes):
+def bootstrap(sizes, name, switch, trim=None):
     """Bootstrapped NMOS sampler: its gate is held VDD above IN while PHI is high."""
     size = sizes["bootstrap"]
-    block = Block("ramp_bootstrap", ["IN", "OUT", "PHI", "PHIB", "VDD", "VSS"])
-    block.inst("switch_nfet_boot", "IN", "OUT", "gate", "PHIB", "VSS")
+    block = Block(name, ["IN", "OUT", "PHI", "PHIB", "VDD", "VSS"])
+    block.inst(switch, "IN", "OUT", "gate", "PHIB", "VSS")
 
     # OFF: BOOST CAPACITOR TO VDD, GATE TO VSS
     # The bottom plate is grounded by a weak device, so that the gate falls
@@ -194,14 +199,24 @@ def bootstrap(sizes):
     # The gate is discharged a little after PHIB rises, once x has turned the
     # PMOS from the boost capacitor off; otherwise the capacitor follows the
     # gate down and pulls IN with it.
-    block.inst("ramp_inv", "PHIB", "early", "VDD", "VSS")
-    block.inst("ramp_inv", "early", "late", "VDD", "VSS")
+    block.inst("ramp_inv_fast", "PHIB", "early", "VDD", "VSS")
+    block.inst("ramp_inv_fast", "early", "late", "VDD", "VSS")
 
     # ON: BOOST CAPACITOR BETWEEN IN AND GATE
     block.mos("p", "gate", "x", "top", "top", size["pull"])
     block.mos("n", "x", "PHI", "bot", "VSS", size["kick"], 2)
     block.mos("n", "bot", "gate", "IN", "VSS", size["pull"])
     block.mos("n", "bot", "top", "bot", "VSS", size["boost"])
+
+    # CHARGE RETURN
+    # The switch leaves its channel's electrons on OUT as it opens, and its
+    # dummies, driven from PHIB, form no channel at the peak. A PMOS on OUT,
+    # on while the switch is and off once its gate has fallen, gives the
+    # charge back.
+    if trim:
+        block.inst("ramp_inv", "late", "lateb", "VDD", "VSS")
+        block.inst("ramp_inv", "lateb", "later", "VDD", "VSS")
+        block.mos("p", "OUT", "later", "OUT", "VDD", trim)
     return block
 
 
@@ -239,25 +254,29 @@ def control(sizes):
 
     # DELAY TAPS
     node = "q"
-    for k in range(1, 5):
+    for k in range(1, 6):
         block.inst("ramp_delay", node, f"t{k}", *rails)
         node = f"t{k}"
 
     # ORDERED PHASES
-    # C_HS lets go at the peak, shares its sample with C_HH and rejoins RAMP
-    # four taps after the peak, while the sink is still on, so that neither
-    # sampling capacitor steps RAMP in the charge phase.
-    block.inst("ramp_and2", "q", "t1", "SINK", *rails)
-    block.inst("ramp_and2", "t4", "t1", "ls_raw", *rails)
-    block.inst("ramp_inv", "t1", "t1b", *rails)
-    block.inst("ramp_nor2", "t1b", "t3", "hh_raw", *rails)
+    # The first tap turns the sink on, and S_HS opens through gates that
+    # match the sink's, so that it lets go as RAMP turns down. C_HS shares
+    # its sample with C_HH from the second tap to the fourth and rejoins RAMP
+    # at the fifth, while the sink is still on, so that neither sampling
+    # capacitor steps RAMP in the charge phase. S_LS opens from the latch
+    # output, through one gate more than the sink's turn-off, as RAMP turns up.
+    block.inst("ramp_and2_fast", "q", "t1", "SINK", *rails)
+    block.inst("ramp_and2_fast", "t5", "q", "ls_raw", *rails)
+    block.inst("ramp_inv", "t2", "t2b", *rails)
+    block.inst("ramp_nor2", "t2b", "t4", "hh_raw", *rails)
     block.inst("ramp_nor2", "t2", "t3", "lh_raw", *rails)
-    block.inst("ramp_inv", "t4", "t4b", *rails)
-    block.inst("ramp_nand2", "q", "t4b", "hs_raw", *rails)
+    block.inst("ramp_inv_fast", "t5", "t5b", *rails)
+    block.inst("ramp_nand2_fast", "t1", "t5b", "hs_raw", *rails)
     for name in ("HS", "LS", "HH", "LH"):
         raw = name.lower() + "_raw"
-        block.inst("ramp_nand2", raw, "run", f"{name}B", *rails)
-        block.inst("ramp_inv", f"{name}B", name, *rails)
+        speed = "_fast" if name in ("HS", "LS") else ""
+        block.inst(f"ramp_nand2{speed}", raw, "run", f"{name}B", *rails)
+        block.inst(f"ramp_inv{speed}", f"{name}B", name, *rails)
 
     # PRESETS AND LOOP SWITCHES
     block.inst("ramp_inv", "run", "PRE", *rails)
@@ -320,7 +339,7 @@ def top(sizes):
 
     # PEAK LOOP
     loop = sizes["loop"]
-    block.inst("ramp_bootstrap", "RAMP", "chs", "hs", "hsb", *rails)
+    block.inst("ramp_bootstrap_peak", "RAMP", "chs", "hs", "hsb", *rails)
     block.inst(loop["sample"], "chs", "VSS", "VSS")
     block.inst("switch_tg_hold", "chs", "chh", "hh", "hhb", *rails)
     if loop["hold"]:
@@ -330,7 +349,7 @@ def top(sizes):
     block.inst(loop["threshold"], "vhp", "VSS")
 
     # VALLEY LOOP
-    block.inst("ramp_bootstrap", "RAMP", "cls", "ls", "lsb", *rails)
+    block.inst("ramp_bootstrap_valley", "RAMP", "cls", "ls", "lsb", *rails)
     block.inst(loop["sample"], "cls", "VSS", "VSS")
     block.inst("switch_tg_hold", "cls", "clh", "lh", "lhb", *rails)
     if loop["hold"]:
@@ -391,8 +410,11 @@ def units(sizing=SIZING):
     parts = ["* ramp, written by python3 -m clampedramp.ramp from ramp/sizing.toml", ""]
     cells = sized_cells(sizing)
     parts += [build(name, cells)[1] for name in cells]
-    blocks = gates(sizes) + [comparator(sizes), transconductor(sizes), bias(sizes), bootstrap(sizes),
-                             control(sizes), top(sizes)]
+    loop = sizes["loop"]
+    samplers = [bootstrap(sizes, f"ramp_bootstrap_{edge}", loop[f"{edge}_switch"], loop.get(f"{edge}_trim"))
+                for edge in ("peak", "valley")]
+    blocks = gates(sizes) + [comparator(sizes), transconductor(sizes), bias(sizes)] + samplers + [
+        control(sizes), top(sizes)]
     parts += [block.text() for block in blocks]
     return "\n".join(parts)
 

@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from clampedramp import measure
-from tests.cases.ramp_waves import (CHARGE_STEP_AT, HH_OPEN, HS_CLOSE, LH_OPEN, LS_CLOSE, LS_OPEN, SINK_ON, STEP,
+from tests.cases.ramp_waves import (CHARGE_STEP_AT, HH_OPEN, HS_CLOSE, HS_OPEN, LH_OPEN, LS_CLOSE, LS_OPEN, SINK_ON, STEP,
                                     VDD, conventional_table, discharges, settle_table)
 
 PERIODS = 13
@@ -474,3 +474,38 @@ def test_missing_conventional_run_fails(tmp_path):
 def test_bad_command_line():
     assert measure.main([]) == 2
     assert measure.main(["other"]) == 2
+
+
+# SAMPLER OPENINGS
+def test_openings_against_the_extremes_of_a_clean_ramp():
+    # S_HS opens 0.05 ns after DCH rises, 0.65 ns before the sink turns RAMP
+    # over, and S_LS 0.65 ns after the valley, each on the charge slope.
+    figures = settle_figures()
+    assert figures["hs_open_after_peak_ns"] == pytest.approx([(HS_OPEN - SINK_ON) * 1e9] * 10, abs=1e-3)
+    assert figures["ls_open_after_valley_ns"] == pytest.approx([LS_OPEN * 1e9] * 10, abs=1e-3)
+    assert figures["hs_open_slope_mv_per_ns"] == pytest.approx([CHARGE_SLOPE * 1e-6] * 10, rel=1e-3)
+    assert figures["ls_open_slope_mv_per_ns"] == pytest.approx([CHARGE_SLOPE * 1e-6] * 10, rel=1e-3)
+    assert CHARGE_SLOPE * 1e-6 == pytest.approx(3.27, abs=0.01)
+
+
+@pytest.mark.parametrize("sink_on, after", [(0.3e-9, -0.25), (0.0, 0.05)])
+def test_a_sampler_opening_after_the_peak_reads_positive(sink_on, after):
+    figures = settle_figures(sink_on=sink_on)
+    assert figures["hs_open_after_peak_ns"] == pytest.approx([after] * 10, abs=1e-3)
+
+
+def test_the_slope_is_taken_over_0p2_ns_before_the_opening():
+    # With the sink on as DCH rises, RAMP falls by 1 mV over the next step,
+    # and S_HS opens half way down it. The 0.2 ns before the opening hold
+    # 0.15 ns of the charge and 0.05 ns of that fall.
+    figures = settle_figures(sink_on=0.0)
+    charge = (1.2 - 0.9002) / (91e-9 - STEP)
+    slope = (-0.0005 + charge * 0.15e-9) / 0.2e-9 * 1e-6
+    assert slope == pytest.approx(-0.026, abs=1e-3)
+    assert figures["hs_open_slope_mv_per_ns"] == pytest.approx([slope] * 10, rel=1e-3)
+
+
+def test_the_valley_opening_follows_the_sink_turning_off():
+    # The sink turns off 0.2 ns after DCH falls, so RAMP turns over that much later.
+    figures = settle_figures(sink_off=0.2e-9)
+    assert figures["ls_open_after_valley_ns"] == pytest.approx([(LS_OPEN - 0.2e-9) * 1e9] * 10, abs=1e-3)

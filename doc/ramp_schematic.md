@@ -133,6 +133,40 @@ Figures from `python3 -m clampedramp.settling` on the settle runs in `build/sign
 
 The fitted shares of 0.70 to 0.77 are higher than the plan's 0.5, because the Gm input gates alone hold C_HH and C_LH. Every loop takes longer than the model predicts, 5 to 9 periods from n0 against 2 to 5, and overshoots further. A trial fit of the new design's runs at tt, ss_cold and ff_hot that also took the previous period's held error, as a second term beside the present one, cut the residual from 0.2 to 1.8 mV to about 0.02 mV (a design run, not part of the tool). So the Gm's output keeps moving for about a period after its held input steps, the loop is third order, and the polynomial leaves that lag out. Every peak and valley at these corners stays within 1 mV of its final value from the 12th period on, and the measured window opens at the 14th.
 
+## Sampler openings
+
+Each sampler opens where RAMP turns over, so that the kick of its turn-off lands on the slope that leaves the extreme. S_HS opens from the first delay tap, which also turns the sink on, and S_LS from the first tap after DCH falls. The table gives, at tt, ss_cold and ff_hot with 0 and 2 ns, the time from each extreme to its sampler's opening and the slope of RAMP just before it.
+
+<!-- BEGIN OPENINGS: written by python3 -m clampedramp.openings -->
+<!-- END OPENINGS -->
+
+## Supply current by sub-block
+
+The table splits the supply current of the settle run at ff_hot with 0 ns of extra delay by sub-block. `make supply` copies the run's deck and netlist, feeds every top-level instance and transistor of the ramp from VDD through a 0 V source of its sub-block, and runs the copy again with the same models and ngspice settings. Each sub-block's average over the ten measured periods is given beside its time-weighted median, which for the logic and the bootstraps is their leakage, because they switch for only a small part of the period.
+
+<!-- BEGIN SUPPLY: written by python3 -m clampedramp.supply -->
+
+| Sub-block | Average (uA) | Median (uA) |
+| --- | --- | --- |
+| V/R bias | 6.427 | 6.414 |
+| Charge source | 5.155 | 5.115 |
+| Sink | 1.620 | 1.615 |
+| CMP_H | 7.452 | 4.645 |
+| CMP_L | 7.191 | 4.723 |
+| Power-on | 0.566 | 0.566 |
+| Control logic | 8.808 | 2.710 |
+| Bootstrap H | 0.693 | 0.105 |
+| Bootstrap L | 0.907 | 0.371 |
+| Gm_H | 1.317 | 1.317 |
+| Gm_L | 1.317 | 1.317 |
+| Hold and preset switches | -0.001 | -0.020 |
+| Sum of the sub-blocks | 41.453 |  |
+| Supply, i(Vsupply) | 41.453 | 29.361 |
+
+Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.supply build/supply/spec/settle/ff_hot_extra_ns_0.0 --out build/supply/split --doc doc/ramp_schematic.md` on the settle run in `build/supply/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low), over the last 10 periods of DCH, where the sub-blocks add up to i(Vsupply) within 0.05 uA.
+
+<!-- END SUPPLY -->
+
 ## Bench accuracy
 
 The settle and conventional decks count their runs in periods of DCH: a settle run ends 25 ns after the 23rd rising edge of DCH after EN rises (the 24th with extra delay), and each of the conventional bench's three runs after the 9th, so every corner simulates the same number of periods. The thresholds start from their EN presets, and the measure reads the ten periods before the last. With 1 pF threshold capacitors and a 2 x 4 um Gm mirror the loops stay within 1 mV of their final values from the 12th period on at tt, ss_cold and ff_hot (design review N11, and the loop settling table), so the measured window opens at the 13th period. The decks run with trtol 1 and a 2 ns maximum step. At 0 ns the comparators drive the latch straight and reltol is 2e-4, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1 and see a crossing only at an analog time point, drives the latch and reltol is 1e-4, because at 5e-4 that path moved single valleys by up to 6 mV. At 0 ns, 5e-4 let single valleys jump by up to 5 mV at tt_hot and in one Monte Carlo sample, and 2e-4 held them within 0.2 mV of 1e-4 (design review N12). With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7. `make reference` runs the settle deck at tt, ss_cold and ff_hot with 0 and 2 ns and at the nominal point and the first two Monte Carlo samples of tt, and the conventional deck at tt, ss_cold and ff_hot, each again with a 0.05 ns maximum step at reltol 1e-4, and compares the value of every period. The numbers of the two samples that jumped in that run were not recorded, so `make reference` takes Monte Carlo sample 31 instead, whose valleys jumped by up to 5 mV at reltol 5e-4 in a signoff run of this design, from the deck of the last `signoff run`. The power-up deck keeps a fixed 4.05 us at reltol 1e-4. The table below is from `make reference` on commit 007ad24, with sample 31's deck from the clean-clone CI run of the same commit. Every value lies within its tolerance, and the largest change is 0.66 mV, a valley at ff_hot with 2 ns.
