@@ -81,6 +81,13 @@ option reltol=$&reltol
 * point, R_B's top within 0.1 mV of a Newton solution at gmin 1e-9, but it
 * diverged on two faulted netlists. So the usual way runs first, and where
 * R_B's top is not near VL the run takes the transient operating point.
+* Dynamic gmin stepping takes gmin down by 3 at a step instead of 10: at 10
+* one step of Monte Carlo sample 10 of commit 04aca0f overflowed a kit
+* resistor expression, which ngspice reports as an error although it
+* recovers, and at 3 every settle run of that commit's CI run, its planted
+* faults included, found its point without one (design runs of the
+* operating point alone).
+option gminfactor=3
 op
 let rb_top = v(x1.x1.rb)
 if (rb_top < 0.5) or (rb_top > 1.3)

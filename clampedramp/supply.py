@@ -40,7 +40,8 @@ GROUPS = {
 }
 CELLS = {"ramp_bias": "bias", "mirror_nfet_sink": "sink", "ramp_control": "control", "switch_tg_hold": "switches",
          "ramp_bootstrap_peak": "bootstrap_h", "ramp_bootstrap_valley": "bootstrap_l"}
-PAIRS = {"ramp_comparator": "comparator", "ramp_gm": "gm"}   # H first, then L
+# H first, then L; before commit 04aca0f both samplers were ramp_bootstrap
+PAIRS = {"ramp_comparator": "comparator", "ramp_gm": "gm", "ramp_bootstrap": "bootstrap"}
 SINK_NETS = {"nsink", "sinkd"}
 POWER_ON_NETS = {"psok", "psokm", "boost"}
 READY_GATES = ("ramp_inv", "ramp_nor2")   # from PSOK to READY
@@ -177,6 +178,8 @@ def classify(items):
 
     for group in PAIRS.values():
         names = paired.get(group, [])
+        if not names and all(f"{group}_{edge}" in groups.values() for edge in "hl"):
+            continue
         if len(names) != 2:
             raise InputError(f"{len(names)} instances of the {group} on {RAIL.upper()}, two are expected (H, then L)")
         groups[names[0]], groups[names[1]] = f"{group}_h", f"{group}_l"

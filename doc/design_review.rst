@@ -385,11 +385,11 @@ changed, or that it is still open.
        peak settles that much high.
      - serious
      - The sampling capacitors are 0.3 pF (mim_0p3) instead of 0.1 pF, so
-       the same charge moves the sample a third as far. The peak now settles
-       3.0 to 7.2 mV above VH on the schematic. The charge itself is not
-       taken back, and a PMOS peak sampler, which cancels it, made the
-       reconnection step grow in a design run on a copy of the schematic.
-     - ``ramp:spec:peak`` and ``ramp:spec:mismatch_yield``
+       the same charge moves the sample a third as far, and the peak settled
+       3.0 to 7.2 mV above VH. A PMOS peak sampler, which cancels the
+       charge, made the reconnection step grow in a design run. Since N14 a
+       PMOS on C_HS, which turns off just after S_HS, gives the charge back.
+     - ``ramp:spec:peak``, ``peak_centred`` and ``ramp:spec:mismatch_yield``
    * - N7
      - The folded cascode first had PMOS sources of 2 x 2 um and an NMOS
        mirror of 2 x 4 um, and in a design run its offset sigma came to
@@ -473,11 +473,11 @@ for the bench budget (DR16, DR17) since.
        18 mV low with 1.2 pF on the pin, so Gm_L would put the valley 12 to
        22 mV below VL.
      - serious
-     - No replica chain is built. The edges are to be centred by sampling
-       at the turn-over and by dummies that take the channel charge back
-       (DR14).
-     - ``review:DR13`` until the centred design is built and run at every
-       corner and delay and over the 40 samples
+     - No replica chain is built. The edges are centred by sampling at the
+       turn-over (N13), by a PMOS that gives the channel charge of S_HS back
+       (N14) and by a wider S_LS (N15).
+     - ``peak_centred``, ``valley_centred`` and ``ramp:spec:mismatch_yield``
+       at every corner and delay and over the 40 samples
    * - DR14
      - At tt S_HS opens about 0.03 ns before DCH crosses mid-rail, while RAMP
        still rises. C_HS lags RAMP by about 1.5 mV, the turn-off kicks C_HS
@@ -486,23 +486,26 @@ for the bench budget (DR16, DR17) since.
        DCH falls, when RAMP is already about 8 mV above its minimum. A
        replica cancels none of these timing terms.
      - serious
-     - Each sampler is to open where RAMP turns over, and dummies driven by
-       a bootstrapped complementary gate are to take the channel charge
-       back, for peak and valley within 3 mV at every corner and delay.
-       Not built yet.
-     - ``review:DR14`` (held_peak_error_mv and held_valley_error_mv at tt,
-       ss_cold and ff_hot, and the settle rows)
+     - Each sampler opens where RAMP turns over (N13). The bootstrapped
+       dummies were built and gave back only about half of the step, so a
+       PMOS on C_HS takes the charge back instead (N14), and S_LS is wider
+       (N15). On the schematic the peaks lie within 1.2000 to 1.2027 V and
+       the valleys within 0.8980 to 0.9025 V at every corner and delay.
+     - ``peak_centred``, ``valley_centred`` and the sampler openings table
+       with the held errors at tt, ss_cold and ff_hot
+       (doc/ramp_schematic.md)
    * - DR15
      - The schematic draws 42.4 uA at ff_hot with 2 ns, 2.6 uA under the
        limit. One bootstrap leaks about 0.5 uA at ff_hot, mostly through a
        W 0.84 / L 0.15 PMOS that is off, and each added sampling chain would
        cost about 1.9 uA at 14.7 MHz.
      - serious
-     - Longer channels on devices that are off most of the period, before
-       anything is added, for at most 38 uA at ff_hot on the schematic, and
-       the comparator_tail fault checked again. Not built yet.
-     - ``review:DR15`` (supply_current at ff_hot, 0 and 2 ns, and the fault
-       run)
+     - Longer channels on gates that are idle most of the period and on the
+       comparators' output inverters (N16). The schematic draws 36.9 uA at
+       ff_hot with 0 ns and 37.0 uA with 2 ns, and the comparator_tail fault
+       is still caught.
+     - ``supply_current`` at ff_hot with 0 and 2 ns, the fault margins
+       (doc/ramp_schematic.md) and ``make supply``
    * - DR16
      - A settle run cost 88 CPU-s at tt on one quiet core and CI made about
        92 runs, so the ramp alone needed about 135 CPU-minutes, 67 minutes on
@@ -579,6 +582,82 @@ for the bench budget (DR16, DR17) since.
        with 1 um channels was twice as slow and broke the switch order at
        ff_hot (peak 1.2103 V).
      - ``make reference`` and ``make cost``
+
+Centred edges and current at ff_hot
+-----------------------------------
+
+The changes below build the fixes of DR13 to DR15. Each was found with design
+runs of the settle bench on copies of the schematic at 0 ns, at up to seven
+corners, before the whole configuration was run. The figures of the chosen
+design are those of the CI run named in doc/ramp_schematic.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 32 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N13
+     - Opening S_HS from the sink's tap alone, four taps as before, put the
+       peak at 1.2064 to 1.2069 V at tt, 2.3 mV higher than before: S_HS
+       then lets go while RAMP falls at 150 to 170 mV/ns and its channel
+       charge still steps C_HS down by about 3.5 mV. With the share cut to
+       one tap so that S_HH still closed after S_HS opened, the fitted hold
+       share of the peak loop fell from 0.74 to 0.36 at ss_cold and the peak
+       still rang by 0.8 mV in the measured window.
+     - serious
+     - Five taps. The sink turns on at the first, S_HS opens from the first
+       through gates of the sink's speed, S_HH shares from the second to the
+       fourth tap, and both samplers rejoin RAMP at the fifth. S_LS opens
+       from the latch output one gate after the sink turns off, not from the
+       first tap: with slower idle logic (N16) a tap-timed S_LS at ff_hot saw
+       the fifth tap's reconnection land on the valley (0.8905 V), until the
+       taps were shortened to 0.5 um channels.
+     - The stretch rows ``peak_centred`` and ``valley_centred``, and the
+       sampler openings table (doc/ramp_schematic.md)
+   * - N14
+     - The half-size dummies of S_HS are driven from PHIB and form no
+       channel at 1.2 V. Dummies on a bootstrapped complementary gate of
+       their own (the plan's form) gave back 2.7 mV of the step at tt, but
+       the peaks stayed at 1.2041 to 1.2073 V over seven corners, because
+       the bootstrap's turn-off lifts RAMP by about 1.5 mV within 50 ps
+       before S_HS opens (through its bottom plate) and no sampler follows
+       that, and the second booster drew 1.1 uA more at ff_hot (44.0 uA).
+     - serious
+     - A PMOS on C_HS, on while S_HS is and off two gates after S_HS's gate
+       falls, gives the charge back. With L = 0.5 um the peak moved by
+       -7.6 mV per um2 of gate at tt. W = 1.26 um gave 1.2006 to 1.2040 V
+       and W = 1.68 um 1.1986 to 1.2034 V over tt, ss_cold, ss_hot and
+       ff_hot at 0 and 2 ns, cold peaks highest, and a short wide PMOS
+       (3 x 0.15 um) spread them further (1.1970 to 1.2021 V at 0 ns). W = 1.47 um with the logic of N16
+       is built. The booster for the dummies is not.
+     - ``peak_centred``
+   * - N15
+     - S_LS of 1 um follows the 30 to 50 mV/ns discharge about 12 mV behind,
+       so the held valley lies about 5 mV above the true minimum and the
+       loop put the valley up to 7.3 mV low (ss_hot).
+     - serious
+     - A wider S_LS: four fingers of 0.5 um put the valleys at 0.8979 to
+       0.8994 V and six at 0.8998 to 0.9013 V over four corners, where its
+       larger channel charge cancels part of the lag. Six fingers of
+       0.42 um (switch_nfet_boot_wide, a new primitive cell) are built.
+     - ``valley_centred``
+   * - N16
+     - The supply at ff_hot was 41.6 uA before and 42.9 to 44.3 uA with the
+       changes above. By sub-block (make supply) the control logic leaked
+       2.7 uA and each comparator drew about 2.6 uA above its bias, mostly
+       through its output inverters while the second stage's output slews.
+     - serious
+     - Gates that are idle most of the period have 0.3 um channels, and
+       the gates that time the sink and the samplers keep 0.15 um. The
+       comparators' output inverters have 0.25 um channels. The logic saved
+       1.7 uA, the PMOS of N14 in place of the second booster 1.6 uA, and
+       the inverters 3.6 uA more, for 36.9 uA at 0 ns.
+     - ``supply_current`` at ff_hot, 0 and 2 ns, and ``make supply``
+       (doc/ramp_schematic.md, Supply current by sub-block)
 
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of

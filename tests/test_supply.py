@@ -37,6 +37,18 @@ def test_each_group_has_a_source_of_its_own_and_every_element_on_vdd_moves_to_it
     assert not [line for line in inside if " VDD " in line and not line.startswith(("V", ".subckt"))]
 
 
+def test_the_shared_bootstrap_of_earlier_netlists_splits_into_h_and_l():
+    _, shared = split_of("block_shared_bootstrap.spice")
+    _, separate = split_of("block.spice")
+    assert shared == separate
+
+
+def test_one_shared_bootstrap_beside_the_valley_cell_fails():
+    text = (CASES / "block.spice").read_text().replace("ramp_bootstrap_peak\n", "ramp_bootstrap\n")
+    with pytest.raises(InputError, match="1 instances of the bootstrap"):
+        supply.split_netlist(text)
+
+
 def test_the_rest_of_the_netlist_is_left_as_it_was():
     original = (CASES / "block.spice").read_text().replace("\n+ ", " ")
     text, _ = split_of("block.spice")

@@ -115,6 +115,8 @@ while EN is low, and the power-up bench (EN tied high while VDD ramps from
 | `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
 | `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up, window, held-sample and step figures of the settle bench, from its waveform |
 | `python3 -m clampedramp.settling` | each loop's share and integrator gain fitted from a settle run, the poles of its second-order polynomial, and the periods to settle within 1 mV measured and predicted, written into doc/ramp_schematic.md by `make doc` |
+| `python3 -m clampedramp.openings` | when each sampler opens against the extreme it samples, the slope of RAMP there and the held errors, from the settle runs at tt, ss_cold and ff_hot with 0 and 2 ns, written into doc/ramp_schematic.md by `make doc` |
+| `make supply` | the settle run's supply current at ff_hot split by sub-block, each sub-block's average and time-weighted median, checked against the total, written into doc/ramp_schematic.md (not part of `make test`) |
 | `python3 -m clampedramp.margins` | how far each planted fault's figure lies past the limit of the row that catches it, at each corner of the last `signoff run`, written into doc/ramp_schematic.md by `make doc` |
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
 | `make reference` | every period's peak, valley, step and charge step of the settle bench at tt, ss_cold and ff_hot with 0 and 2 ns and at Monte Carlo samples 1 and 31 of tt (the latter's deck from the last `signoff run`), and the conventional growth at tt, ss_cold and ff_hot, against the same decks with a 0.05 ns maximum step at reltol 1e-4, each within a tenth of its row's window, written into doc/ramp_schematic.md (not part of `make test`) |

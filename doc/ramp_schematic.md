@@ -9,31 +9,31 @@ The delay-compensated ramp is written as SPICE subcircuits of kit devices by `py
 | V/R bias | 5T OTA holding the top of R_B (res_rb, 820 kOhm) at VL through a PMOS pass device whose gate is PBIAS, Miller compensated by 1 pF of MIM with a res_xhigh_po nulling resistor, a start-up leg, and the gate voltages of the Gm's long sources and cascodes |
 | Charge source | four PBIAS units into RAMP, I_CH = 4 I_REF |
 | Sink | mirror_nfet_sink (1:30, units of 0.42 x 0.5 um) on a reference leg of its own, fed by five PBIAS fingers (1.25 I_REF, so I_DCH = 37.5 I_REF) and decoupled by a 0.8 pF nfet capacitor, switched in series by an nfet |
-| CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters |
-| Latch and phases | reset-dominant NOR latch, four delay taps and the ordered phases, gated by RUN; EN counts only once the bias's start-up node has fallen and PSOURCE is at its level (READY) |
+| CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage whose pull-up makes the trip edge, and two inverters with 0.25 um channels |
+| Latch and phases | reset-dominant NOR latch, five delay taps and the ordered phases, gated by RUN; EN counts only once the bias's start-up node has fallen and PSOURCE is at its level (READY). The gates that time the sink and the samplers have 0.15 um channels, every other gate 0.3 um |
 | Power-on | a copy of the PSOURCE diode against two NBIAS fingers in series tells when PSOURCE is at its level; until then a leg of two bias units pulls PSOURCE down and a weak PMOS in each Gm lifts the mirror gates |
 | Threshold guard | RAMP above V_H' and below V_L' while charging closes the preset switch from VL onto V_L' |
-| Samplers | bootstrapped nfet (switch_nfet_boot, W = 1 um) with half-size dummies on C_HS and C_LS (mim_0p3, 0.3 pF) |
+| Samplers | bootstrapped nfet with half-size dummies, S_HS 1 um wide (switch_nfet_boot) and S_LS 2.52 um (switch_nfet_boot_wide), on C_HS and C_LS (mim_0p3, 0.3 pF); a PMOS of 1.47 x 0.5 um on C_HS returns the channel charge of S_HS |
 | Hold switches | switch_tg_hold onto C_HH and C_LH, which are the Gm input gates alone |
 | Gm_H, Gm_L | folded cascode: pair_nfet_quad_gm (32 um2 per side) on half a bias unit, long PMOS sources (2 x 8 um) and a cascoded NMOS mirror (2 x 4 um), into the V' capacitor (moscap_1p0, 1 pF) |
 | Presets | transmission gates from VH and VL onto V_H', V_L' and the four sampling and hold nodes |
 
-The phases follow DCH through four delay taps of the latch output, each one pair of slow inverters with 0.7 um channels. Until commit d896d75 each tap was two pairs with 0.5 um channels, and the single pair gives the same switch order at tt, ss_cold and ff_hot with half the edges (design review N12).
+The phases follow the latch output through five delay taps, each one pair of slow inverters with 0.5 um channels. The sink turns on at the first tap, and S_HS opens from the same tap through gates of the same speed, so that it lets go as the sink turns RAMP down. S_LS opens from the latch output one gate after the sink turns off, as RAMP turns up. The table gives the order; the section on sampler openings gives the times.
 
 | Switch | Closes | Opens |
 | --- | --- | --- |
-| Sink | one tap after DCH rises | as DCH falls |
-| S_HS, C_HS to RAMP | four taps after DCH rises | as DCH rises |
-| S_HH, C_HS to C_HH | one tap after DCH rises | three taps after DCH rises |
-| S_LS, C_LS to RAMP | four taps after DCH rises | one tap after DCH falls |
-| S_LH, C_LS to C_LH | three taps after DCH falls | two taps after DCH rises |
+| Sink | one tap after the latch sets | as the latch resets |
+| S_HS, C_HS to RAMP | five taps after the latch sets | one tap after the latch sets, after the sink turns on |
+| S_HH, C_HS to C_HH | two taps after the latch sets | four taps after the latch sets |
+| S_LS, C_LS to RAMP | five taps after the latch sets | as the latch resets, after the sink turns off |
+| S_LH, C_LS to C_LH | three taps after the latch resets | two taps after the latch sets |
 
 Points that differ from the plan, each because the plan's form failed in simulation:
 
 - The plan's NMOS follower under a PMOS diode cannot hold R_B at 0.9 V. A pfet_01v8 diode at 1.1 uA needs about 1.04 V, which leaves 0.76 V for a source that must sit at 0.9 V. The pass device is therefore a PMOS driven by the OTA, and the PBIAS units mirror it.
 - A series-switched sink leaves its output device in triode while it is off, and its gate charge kicks the reference at every turn-on. The sink has its own reference leg and decoupling, and short units of 0.42 x 0.5 um, a quarter of the earlier gate area. Current steering, which the plan names, was not built, because it would draw I_DCH (about 33 uA at tt) for the whole period.
 - EN low holds DCH high, so the ramp sits near ground. Sampling starts only at the first peak after EN rises (the RUN latch), and until then all four sampling and hold nodes stay on their presets, which also keeps every sampler open while EN is low.
-- The plan reconnects C_HS to RAMP after the valley, which stepped RAMP by tens of millivolts early in the charge phase (S1). C_HS now shares its peak with C_HH between the first and third taps after the peak and rejoins RAMP at the fourth, with C_LS, while the sink is still on. Both reconnection steps then fall in the discharge, which CMP_L ends, and the charge phase has no switching on RAMP. The charge source has four units, because the charge phase now covers the whole swing. Both sampling capacitors now load RAMP in the discharge, which slowed it so far that the conventional bench's growth fell to 38.6 mV at ss_cold, under the specification's 40 mV (CI run of commit 27491ef), so the sink's reference takes five PBIAS fingers instead of four.
+- The plan reconnects C_HS to RAMP after the valley, which stepped RAMP by tens of millivolts early in the charge phase (S1). C_HS now shares its peak with C_HH between the second and fourth taps after the peak and rejoins RAMP at the fifth, with C_LS, while the sink is still on. Both reconnection steps then fall in the discharge, which CMP_L ends, and the charge phase has no switching on RAMP. The charge source has four units, because the charge phase now covers the whole swing. Both sampling capacitors now load RAMP in the discharge, which slowed it so far that the conventional bench's growth fell to 38.6 mV at ss_cold, under the specification's 40 mV (CI run of commit 27491ef), so the sink's reference takes five PBIAS fingers instead of four.
 - The 5T Gm with a PMOS mirror load had a gain near 130 and, with its input at 1.2 V, showed about -27 mV of zero-current offset at ff_hot and 1.62 V. The folded cascode kept its offset within 0.3 mV over V' = 0.9 to 1.2 V at tt, ss_cold and ff_hot and at 1.62 V, and its long sources and mirror keep its mismatch near that of the pair alone (design runs of the Gm offset bench on a copy of the schematic).
 
 ## Figures at the schematic level
@@ -135,35 +135,50 @@ The fitted shares of 0.70 to 0.77 are higher than the plan's 0.5, because the Gm
 
 ## Sampler openings
 
-Each sampler opens where RAMP turns over, so that the kick of its turn-off lands on the slope that leaves the extreme. S_HS opens from the first delay tap, which also turns the sink on, and S_LS from the first tap after DCH falls. The table gives, at tt, ss_cold and ff_hot with 0 and 2 ns, the time from each extreme to its sampler's opening and the slope of RAMP just before it.
+Each sampler opens where RAMP turns over, so that the kick of its turn-off lands on the slope that leaves the extreme. The table gives, at tt, ss_cold and ff_hot with 0 and 2 ns, the time from each extreme to its sampler's opening and the slope of RAMP just before it. S_HS opens a few tens of picoseconds after the peak, on the first steep part of the discharge, and S_LS about 0.6 ns after the valley, on the charge slope.
+
+What is left of each held error comes from three terms. A sampler follows RAMP through its own resistance into 0.3 pF, with a time constant near 0.4 ns for S_HS and 0.15 ns for S_LS, so the held sample misses a sharp extreme by the slope times that constant. Its channel charge leaves electrons on the capacitor as it opens, which at the valley partly cancels the first term and at the peak adds to it. The PMOS on C_HS, which turns off just after S_HS, gives that charge back. At the peak the bootstrap's own turn-off also lifts RAMP by about 1.5 mV within 50 ps before the switch opens, through its bottom plate, and no sampler follows that.
 
 <!-- BEGIN OPENINGS: written by python3 -m clampedramp.openings -->
 <!-- END OPENINGS -->
+
+Before these changes (commit a9c06cb) S_HS opened with the latch, about 0.7 ns before the sink turned RAMP over, and S_LS one tap after the latch reset. The same figures for that design follow, from `python3 -m clampedramp.openings` on design runs of `signoff sim signoff/ramp.toml settle --schematic --samples 0` at those corners and delays on that commit, measured again by the present `clampedramp.measure`. The held peak error is larger there than the 4 to 7 mV by which the peak then sat above VH, because C_HS was still being stepped down as the sink turned on when its share began.
+
+| Corner | Extra delay (ns) | S_HS opens after the peak (ns) | RAMP slope there (mV/ns) | Held peak error (mV) | S_LS opens after the valley (ns) | RAMP slope there (mV/ns) | Held valley error (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | -0.69 | +6.0 to +6.1 | -7.3 to -7.2 | +0.63 to +0.64 | +7.9 to +8.0 | +0.8 to +1.4 |
+| tt | 2 | -0.69 | +6.0 | -7.2 to -7.0 | +0.63 | +7.9 | +1.1 to +1.2 |
+| ss_cold | 0 | +0.02 | +4.1 | -6.4 to -5.9 | +0.67 to +0.68 | +5.7 to +5.8 | +0.6 to +1.2 |
+| ss_cold | 2 | +0.02 to +0.03 | +4.1 | -6.2 to -5.9 | +0.67 to +0.68 | +5.8 | +0.9 to +1.0 |
+| ff_hot | 0 | -0.65 | +8.2 | -8.6 to -8.5 | +0.60 to +0.62 | +10.6 to +10.7 | +2.8 to +2.9 |
+| ff_hot | 2 | -0.65 | +8.1 | -8.9 to -8.6 | +0.60 to +0.61 | +10.5 | +3.1 to +3.2 |
 
 ## Supply current by sub-block
 
 The table splits the supply current of the settle run at ff_hot with 0 ns of extra delay by sub-block. `make supply` copies the run's deck and netlist, feeds every top-level instance and transistor of the ramp from VDD through a 0 V source of its sub-block, and runs the copy again with the same models and ngspice settings. Each sub-block's average over the ten measured periods is given beside its time-weighted median, which for the logic and the bootstraps is their leakage, because they switch for only a small part of the period.
 
+The table sets the design of commit a9c06cb beside that of commit 04aca0f, which has the same circuit as the one signed off here. The idle logic's longer channels took its leakage from 2.7 to 0.5 uA, and the comparators' output inverters with 0.25 um channels took about 1.5 uA off each comparator, which had drawn it while its second stage's output slewed through their threshold (design review N16). The two runs were made with `signoff sim signoff/ramp.toml settle --schematic --samples 0 --corner ff_hot --at extra_ns=0` on each commit, and `make supply` gives the present design alone.
+
 <!-- BEGIN SUPPLY: written by python3 -m clampedramp.supply -->
 
-| Sub-block | Average (uA) | Median (uA) |
-| --- | --- | --- |
-| V/R bias | 6.427 | 6.414 |
-| Charge source | 5.155 | 5.115 |
-| Sink | 1.620 | 1.615 |
-| CMP_H | 7.452 | 4.645 |
-| CMP_L | 7.191 | 4.723 |
-| Power-on | 0.566 | 0.566 |
-| Control logic | 8.808 | 2.710 |
-| Bootstrap H | 0.693 | 0.105 |
-| Bootstrap L | 0.907 | 0.371 |
-| Gm_H | 1.317 | 1.317 |
-| Gm_L | 1.317 | 1.317 |
-| Hold and preset switches | -0.001 | -0.020 |
-| Sum of the sub-blocks | 41.453 |  |
-| Supply, i(Vsupply) | 41.453 | 29.361 |
+| Sub-block | Average (uA), a9c06cb | Median (uA), a9c06cb | Average (uA), 04aca0f | Median (uA), 04aca0f |
+| --- | --- | --- | --- | --- |
+| V/R bias | 6.427 | 6.414 | 6.427 | 6.415 |
+| Charge source | 5.155 | 5.115 | 5.155 | 5.118 |
+| Sink | 1.620 | 1.615 | 1.620 | 1.616 |
+| CMP_H | 7.452 | 4.645 | 5.913 | 4.558 |
+| CMP_L | 7.191 | 4.723 | 5.756 | 4.692 |
+| Power-on | 0.566 | 0.566 | 0.334 | 0.334 |
+| Control logic | 8.808 | 2.710 | 7.104 | 0.509 |
+| Bootstrap H | 0.693 | 0.105 | 0.961 | 0.103 |
+| Bootstrap L | 0.907 | 0.371 | 0.999 | 0.371 |
+| Gm_H | 1.317 | 1.317 | 1.317 | 1.317 |
+| Gm_L | 1.317 | 1.317 | 1.317 | 1.317 |
+| Hold and preset switches | -0.001 | -0.020 | 0.000 | -0.020 |
+| Sum of the sub-blocks | 41.453 |  | 36.904 |  |
+| Supply, i(Vsupply) | 41.453 | 29.361 | 36.904 | 26.630 |
 
-Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.supply build/supply/spec/settle/ff_hot_extra_ns_0.0 --out build/supply/split --doc doc/ramp_schematic.md` on the settle run in `build/supply/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low), over the last 10 periods of DCH, where the sub-blocks add up to i(Vsupply) within 0.05 uA.
+Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.supply /tmp/supply_base/spec/settle/ff_hot_extra_ns_0.0:a9c06cb /tmp/supply_after/spec/settle/ff_hot_extra_ns_0.0:04aca0f --out /tmp/supply_both --doc doc/ramp_schematic.md` on the settle runs in a9c06cb from `/tmp/supply_base/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low); 04aca0f from `/tmp/supply_after/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low), over the last 10 periods of DCH, where the sub-blocks add up to i(Vsupply) within 0.05 uA.
 
 <!-- END SUPPLY -->
 
