@@ -2,10 +2,8 @@
 
 .param extra_ns=0
 .param max_step_ns=2
-* DCH rising edges after EN, of which the measure reads the ten before the last.
-* Without extra delay every peak and valley at tt, ss_cold and ff_hot lies
-* within 1 mV of its final value from the 12th period on, so 23 edges put the
-* window from the 13th to the 22nd; the delayed runs keep one period more.
+* DCH rising edges after EN, of which the measure reads the ten before the last,
+* from the 13th period on (the 14th with extra delay).
 .param periods={extra_ns > 0 ? 24 : 23}
 
 Vsupply vdd 0 {vdd}

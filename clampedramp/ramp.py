@@ -264,7 +264,7 @@ def control(sizes):
     # its sample with C_HH from the second tap to the fourth and rejoins RAMP
     # at the fifth, while the sink is still on, so that neither sampling
     # capacitor steps RAMP in the charge phase. S_LS opens from the latch
-    # output, through one gate more than the sink's turn-off, as RAMP turns up.
+    # output, through one gate more than the sink's turn-off, as RAMP turns over.
     block.inst("ramp_and2_fast", "q", "t1", "SINK", *rails)
     block.inst("ramp_and2_fast", "t5", "q", "ls_raw", *rails)
     block.inst("ramp_inv", "t2", "t2b", *rails)

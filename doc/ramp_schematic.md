@@ -46,45 +46,45 @@ Figures from `signoff run signoff/ramp.toml` on the schematic, judged against `s
 
 Rows of the limits file with no value in the csv: area.
 
-Rows with values that no table shows: preset, powerup.
+Rows with values that no table shows: preset, powerup, peak_centred, valley_centred.
 
 | Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Charge step (mV) | Reconnection step (mV) | Rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 1.204 to 1.204, met | 0.896 to 0.896, met | 26.3, met | 11.0, met | 0.55, met | 0.18, met | 59.4, missed | step |
-| tt | 1 | 1.204 to 1.205, met | 0.895 to 0.896, met | not measured | not measured | not measured | 0.18, met | not measured | none |
-| tt | 2 | 1.205 to 1.205, met | 0.895 to 0.896, met | not measured | not measured | not measured | 0.18, met | not measured | none |
-| tt_cold | 0 | 1.203 to 1.204, met | 0.896 to 0.897, met | 25.3, met | not measured | not measured | 0.19, met | 60.2, missed | step |
-| tt_cold | 1 | 1.204 to 1.204, met | 0.896 to 0.897, met | not measured | not measured | not measured | 0.21, met | not measured | none |
-| tt_cold | 2 | 1.204 to 1.204, met | 0.896 to 0.897, met | not measured | not measured | not measured | 0.21, met | not measured | none |
-| tt_hot | 0 | 1.206 to 1.206, met | 0.894 to 0.894, met | 29.0, met | not measured | not measured | 0.20, met | 58.3, missed | step |
-| tt_hot | 1 | 1.206 to 1.206, met | 0.893 to 0.895, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| tt_hot | 2 | 1.206 to 1.206, met | 0.894 to 0.895, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| ss_cold | 0 | 1.203 to 1.203, met | 0.896 to 0.896, met | 21.2, met | 8.4, met | 0.83, met | 0.18, met | 56.7, missed | step |
-| ss_cold | 1 | 1.203 to 1.203, met | 0.896 to 0.896, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| ss_cold | 2 | 1.203 to 1.203, met | 0.896 to 0.897, met | not measured | not measured | not measured | 0.20, met | not measured | none |
-| ss_hot | 0 | 1.205 to 1.206, met | 0.893 to 0.893, met | 22.9, met | not measured | not measured | 0.36, met | 54.4, missed | step |
-| ss_hot | 1 | 1.206 to 1.206, met | 0.893 to 0.893, met | not measured | not measured | not measured | 0.36, met | not measured | none |
-| ss_hot | 2 | 1.206 to 1.206, met | 0.893 to 0.893, met | not measured | not measured | not measured | 0.36, met | not measured | none |
-| ff_cold | 0 | 1.204 to 1.204, met | 0.897 to 0.897, met | 31.6, met | not measured | not measured | 0.24, met | 64.5, missed | step |
-| ff_cold | 1 | 1.204 to 1.204, met | 0.896 to 0.897, met | not measured | not measured | not measured | 0.24, met | not measured | none |
-| ff_cold | 2 | 1.204 to 1.205, met | 0.896 to 0.897, met | not measured | not measured | not measured | 0.24, met | not measured | none |
-| ff_hot | 0 | 1.206 to 1.207, met | 0.894 to 0.895, met | 41.6, met | 14.7, missed | 0.86, met | 0.16, met | 61.8, missed | step |
-| ff_hot | 1 | 1.207 to 1.208, met | 0.894 to 0.896, met | not measured | not measured | not measured | 0.15, met | not measured | none |
-| ff_hot | 2 | 1.207 to 1.208, met | 0.895 to 0.896, met | not measured | not measured | not measured | 0.16, met | not measured | none |
+| tt | 0 | 1.200 to 1.201, met | 0.900 to 0.901, met | 26.7, met | 11.4, met | 0.81, met | 0.17, met | 69.1, missed | step |
+| tt | 1 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.17, met | not measured | none |
+| tt | 2 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.18, met | not measured | none |
+| tt_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.901, met | 26.1, met | not measured | not measured | 0.20, met | 70.0, missed | step |
+| tt_cold | 1 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.20, met | not measured | none |
+| tt_cold | 2 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.20, met | not measured | none |
+| tt_hot | 0 | 1.200 to 1.201, met | 0.899 to 0.900, met | 28.2, met | not measured | not measured | 0.21, met | 67.6, missed | step |
+| tt_hot | 1 | 1.201 to 1.201, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.20, met | not measured | none |
+| tt_hot | 2 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.20, met | not measured | none |
+| ss_cold | 0 | 1.200 to 1.202, met | 0.899 to 0.900, met | 21.9, met | 8.7, met | 0.94, met | 0.17, met | 68.6, missed | step |
+| ss_cold | 1 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.18, met | not measured | none |
+| ss_cold | 2 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| ss_hot | 0 | 1.201 to 1.202, met | 0.898 to 0.898, met | 23.1, met | not measured | not measured | 0.48, met | 66.1, missed | step |
+| ss_hot | 1 | 1.201 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.48, met | not measured | none |
+| ss_hot | 2 | 1.201 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.47, met | not measured | none |
+| ff_cold | 0 | 1.201 to 1.202, met | 0.901 to 0.902, met | 32.0, met | not measured | not measured | 0.25, met | 71.0, missed | step |
+| ff_cold | 1 | 1.202 to 1.203, met | 0.902 to 0.902, met | not measured | not measured | not measured | 0.24, met | not measured | none |
+| ff_cold | 2 | 1.202 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.23, met | not measured | none |
+| ff_hot | 0 | 1.200 to 1.201, met | 0.901 to 0.902, met | 36.9, met | 15.5, missed | 0.46, met | 0.16, met | 68.7, missed | step |
+| ff_hot | 1 | 1.200 to 1.201, met | 0.901 to 0.902, met | not measured | not measured | not measured | 0.15, met | not measured | none |
+| ff_hot | 2 | 1.200 to 1.201, met | 0.902 to 0.902, met | not measured | not measured | not measured | 0.17, met | not measured | none |
 
 | Corner | growth_mv (mV) | growth_ratio |
 | --- | --- | --- |
-| tt | 63.3, met | 0.976, met |
-| tt_cold | 63.5, met | 0.974, met |
-| tt_hot | 63.4, met | 0.981, met |
-| ss_cold | 47.7, met | 0.967, met |
-| ss_hot | 48.0, met | 0.980, met |
-| ff_cold | 87.1, met | 0.988, met |
-| ff_hot | 87.4, met | 1.018, met |
+| tt | 61.1, met | 0.952, met |
+| tt_cold | 61.2, met | 0.952, met |
+| tt_hot | 60.4, met | 0.946, met |
+| ss_cold | 46.0, met | 0.946, met |
+| ss_hot | 46.0, met | 0.949, met |
+| ff_cold | 84.0, met | 0.962, met |
+| ff_hot | 82.3, met | 0.958, met |
 
 | Corner | Extra delay (ns) | In window | Yield | Least passing count | P(pass) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 39 of 40 | 0.975, met | 36 of 40 | 0.997 |
+| tt | 0 | 40 of 40 | 1.000, met | 36 of 40 | 1.000 |
 
 P(pass) is the chance that a design whose true yield equals the measured yield y meets the row's min 0.9 again in a fresh draw of n samples. It is the sum over k from m to n of C(n, k) y^k (1 - y)^(n - k), where m is the least passing count.
 
@@ -113,21 +113,21 @@ Figures from `python3 -m clampedramp.settling` on the settle runs in `build/sign
 
 | Corner | Extra delay (ns) | Loop | h | k | k residual (mV) | Pole radius | Pole angle (deg) | Periods to 1 mV, measured | Periods to 1 mV, predicted |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 0.767 | 0.561 | 0.61 | 0.483 | 34 | 7 | 3 |
-| tt | 0 | valley | 0.723 | 0.713 | 1.30 | 0.526 | 44 | 9 | 5 |
-| ss_cold | 0 | peak | 0.739 | 0.838 | 0.28 | 0.511 | 51 | 5 | 2 |
-| ss_cold | 0 | valley | 0.749 | 0.870 | 1.90 | 0.501 | 53 | 7 | 4 |
-| ff_hot | 0 | peak | 0.711 | 0.558 | 0.71 | 0.537 | 34 | 7 | 5 |
-| ff_hot | 0 | valley | 0.702 | 0.527 | 0.61 | 0.546 | 32 | 7 | 5 |
+| tt | 0 | peak | 0.734 | 0.711 | 0.21 | 0.515 | 44 | 7 | 3 |
+| tt | 0 | valley | 0.727 | 0.658 | 1.64 | 0.522 | 41 | 9 | 4 |
+| ss_cold | 0 | peak | 0.575 | 0.757 | 0.31 | 0.652 | 41 | 14 | 3 |
+| ss_cold | 0 | valley | 0.744 | 0.856 | 2.30 | 0.506 | 52 | 10 | 4 |
+| ff_hot | 0 | peak | 0.536 | 0.409 | 0.55 | 0.681 | 24 | 8 | 8 |
+| ff_hot | 0 | valley | 0.700 | 0.510 | 0.82 | 0.547 | 31 | 8 | 6 |
 
 | Corner | Extra delay (ns) | Loop | n0 | At n0 | n0+1 | n0+2 | n0+3 | n0+4 | n0+5 | n0+6 | n0+7 | n0+8 | n0+9 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 1 | -16.8/-16.8 | -10.5/-9.3 | -3.3/-3.5 | 1.4/-0.7 | 3.4/0.3 | 3.0/0.4 | 1.6/0.2 | 0.3/0.1 | -0.4/0.0 | -0.7/0.0 |
-| tt | 0 | valley | 2 | -17.6/-17.6 | 1.4/0.1 | 10.3/4.9 | 10.4/3.7 | 6.3/1.5 | 1.7/0.1 | -1.2/-0.3 | -2.0/-0.3 | -1.5/-0.1 | -0.7/0.0 |
-| ss_cold | 0 | peak | 1 | -6.8/-6.8 | -2.1/-2.2 | 1.3/0.4 | 2.4/0.8 | 1.7/0.4 | 0.4/0.1 | -0.5/-0.1 | -0.7/-0.1 | -0.4/0.0 | 0.0/0.0 |
-| ss_cold | 0 | valley | 2 | -2.2/-2.2 | 14.2/7.2 | 13.8/4.9 | 5.4/1.1 | -1.7/-0.6 | -3.9/-0.6 | -2.5/-0.2 | -0.3/0.0 | 0.9/0.1 | 0.9/0.0 |
-| ff_hot | 0 | peak | 4 | -12.2/-12.2 | -3.1/-3.2 | 2.6/0.7 | 4.9/1.5 | 4.8/1.2 | 3.4/0.6 | 1.9/0.2 | 0.6/0.0 | -0.2/-0.1 | -0.6/0.0 |
-| ff_hot | 0 | valley | 3 | -13.1/-13.1 | -3.3/-3.8 | 2.8/0.4 | 5.2/1.5 | 5.1/1.3 | 3.6/0.7 | 1.9/0.3 | 0.5/0.1 | -0.3/0.0 | -0.7/0.0 |
+| tt | 0 | peak | 1 | -7.9/-7.9 | -2.5/-4.5 | 1.4/-1.2 | 3.2/0.3 | 3.3/0.5 | 2.3/0.3 | 1.1/0.1 | -0.1/0.0 | -0.7/0.0 | -0.8/0.0 |
+| tt | 0 | valley | 3 | -0.7/-0.7 | 11.1/5.6 | 12.7/4.7 | 8.6/2.2 | 3.4/0.5 | -0.4/-0.2 | -1.9/-0.3 | -1.9/-0.2 | -1.1/-0.1 | -0.3/0.0 |
+| ss_cold | 0 | peak | 1 | 0.5/0.5 | 3.7/-1.2 | 4.8/-1.4 | 4.4/-0.8 | 2.5/-0.3 | 0.7/0.1 | -1.0/0.2 | -1.7/0.2 | -1.7/0.1 | -1.0/0.0 |
+| ss_cold | 0 | valley | 2 | -5.4/-5.4 | 15.4/7.9 | 17.1/6.3 | 8.0/1.9 | -0.9/-0.5 | -4.4/-0.8 | -3.4/-0.4 | -0.9/0.0 | 0.8/0.1 | 1.1/0.1 |
+| ff_hot | 0 | peak | 3 | -15.8/-15.8 | -7.0/-7.4 | -0.4/-1.9 | 3.4/1.1 | 4.9/2.2 | 4.6/2.3 | 3.4/1.8 | 1.7/1.2 | 0.6/0.6 | -0.2/0.2 |
+| ff_hot | 0 | valley | 3 | -19.8/-19.8 | -6.5/-6.5 | 2.0/-0.1 | 6.0/1.8 | 6.5/1.7 | 5.1/1.1 | 3.1/0.5 | 1.4/0.2 | 0.1/0.0 | -0.5/-0.1 |
 
 <!-- END SETTLING -->
 
@@ -135,11 +135,23 @@ The fitted shares of 0.70 to 0.77 are higher than the plan's 0.5, because the Gm
 
 ## Sampler openings
 
-Each sampler opens where RAMP turns over, so that the kick of its turn-off lands on the slope that leaves the extreme. The table gives, at tt, ss_cold and ff_hot with 0 and 2 ns, the time from each extreme to its sampler's opening and the slope of RAMP just before it. S_HS opens a few tens of picoseconds after the peak, on the first steep part of the discharge, and S_LS about 0.6 ns after the valley, on the charge slope.
+Each sampler opens where RAMP turns over, so that the kick of its turn-off lands on the slope that leaves the extreme. The table gives, at tt, ss_cold and ff_hot with 0 and 2 ns, the time from each extreme to its sampler's opening and the slope of RAMP just before it. S_HS opens 0.03 to 0.05 ns after the peak, on the first steep part of the discharge. S_LS opens 0.07 to 0.10 ns before the lowest point of RAMP, while the sink's current is still dying away and RAMP falls at 9 to 30 mV/ns. C_LS lags RAMP there by a few millivolts, its channel charge then steps it down by about as much, and the valleys settle within 2.5 mV of VL at every corner and delay.
 
-What is left of each held error comes from three terms. A sampler follows RAMP through its own resistance into 0.3 pF, with a time constant near 0.4 ns for S_HS and 0.15 ns for S_LS, so the held sample misses a sharp extreme by the slope times that constant. Its channel charge leaves electrons on the capacitor as it opens, which at the valley partly cancels the first term and at the peak adds to it. The PMOS on C_HS, which turns off just after S_HS, gives that charge back. At the peak the bootstrap's own turn-off also lifts RAMP by about 1.5 mV within 50 ps before the switch opens, through its bottom plate, and no sampler follows that.
+What is left of each held error comes from three terms. A sampler follows RAMP through its own resistance into 0.3 pF, with a time constant near 0.4 ns for S_HS and, being 2.5 times as wide, about 0.16 ns for S_LS, so the held sample misses a sharp extreme by the slope times that constant. Its channel charge leaves electrons on the capacitor as it opens, which at the valley cancels much of the first term and at the peak adds to it. The PMOS on C_HS, which turns off just after S_HS, gives that charge back. At the peak the bootstrap's own turn-off also lifts RAMP by about 1.5 mV within 50 ps before the switch opens, through its bottom plate, and no sampler follows that.
 
 <!-- BEGIN OPENINGS: written by python3 -m clampedramp.openings -->
+
+Figures from `python3 -m clampedramp.openings` on the settle runs in `build/signoff/ramp/spec/settle/tt_extra_ns_0`, `build/signoff/ramp/spec/settle/tt_extra_ns_2`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_0`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_2`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_0`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_2`, each the range over the measured periods. An opening is the moment its control crosses half the supply, and the slope is taken over the 0.2 ns before it. A held error is the sampling capacitor's voltage where its share begins, less the extreme of RAMP.
+
+| Corner | Extra delay (ns) | S_HS opens after the peak (ns) | RAMP slope there (mV/ns) | Held peak error (mV) | S_LS opens after the valley (ns) | RAMP slope there (mV/ns) | Held valley error (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | +0.04 | -26.9 to -25.6 | -5.9 to -5.7 | -0.08 | -18.0 to -17.7 | -3.3 to -2.6 |
+| tt | 2 | +0.03 to +0.04 | -26.6 to -26.4 | -5.6 to -5.5 | -0.09 to -0.08 | -18.0 to -17.9 | -3.0 to -2.8 |
+| ss_cold | 0 | +0.03 to +0.04 | -18.0 to -17.2 | -6.8 to -6.3 | -0.10 | -9.4 to -9.1 | -1.9 to -1.8 |
+| ss_cold | 2 | +0.03 to +0.04 | -18.0 to -17.7 | -6.5 to -6.4 | -0.10 | -9.4 | -1.8 |
+| ff_hot | 0 | +0.04 to +0.05 | -41.6 to -41.4 | -4.8 to -3.7 | -0.08 | -29.8 to -29.7 | -4.1 to -3.9 |
+| ff_hot | 2 | +0.03 to +0.04 | -41.7 to -41.6 | -4.5 to -4.2 | -0.08 to -0.07 | -29.9 | -3.7 to -3.5 |
+
 <!-- END OPENINGS -->
 
 Before these changes (commit a9c06cb) S_HS opened with the latch, about 0.7 ns before the sink turned RAMP over, and S_LS one tap after the latch reset. The same figures for that design follow, from `python3 -m clampedramp.openings` on design runs of `signoff sim signoff/ramp.toml settle --schematic --samples 0` at those corners and delays on that commit, measured again by the present `clampedramp.measure`. The held peak error is larger there than the 4 to 7 mV by which the peak then sat above VH, because C_HS was still being stepped down as the sink turned on when its share began.
@@ -251,20 +263,20 @@ The table below gives, for each fault and corner, the faulted figure's worst val
 
 | Fault | Row | Place | Worst value | Limit | Past the limit | Caught |
 | --- | --- | --- | --- | --- | --- | --- |
-| comparator_tail | supply_current | ff_cold_extra_ns_0 | 53.73 uA | max 45 | +8.731 uA | yes |
-| comparator_tail | supply_current | ff_hot_extra_ns_0 | 65.41 uA | max 45 | +20.41 uA | yes |
-| comparator_tail | supply_current | ss_cold_extra_ns_0 | 37.39 uA | max 45 | -7.609 uA | no |
-| comparator_tail | supply_current | ss_hot_extra_ns_0 | 39.81 uA | max 45 | -5.194 uA | no |
-| comparator_tail | supply_current | tt_cold_extra_ns_0 | 44.09 uA | max 45 | -0.9056 uA | no |
-| comparator_tail | supply_current | tt_extra_ns_0 | 45.31 uA | max 45 | +0.3097 uA | yes |
-| comparator_tail | supply_current | tt_hot_extra_ns_0 | 48.56 uA | max 45 | +3.56 uA | yes |
-| gm_l_open | valley | ff_cold_extra_ns_0 | 0.8375 V | min 0.89 and max 0.91 | +0.05247 V | yes |
-| gm_l_open | valley | ff_hot_extra_ns_0 | 0.8552 V | min 0.89 and max 0.91 | +0.0348 V | yes |
-| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8386 V | min 0.89 and max 0.91 | +0.05141 V | yes |
-| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8404 V | min 0.89 and max 0.91 | +0.04964 V | yes |
-| gm_l_open | valley | tt_cold_extra_ns_0 | 0.8377 V | min 0.89 and max 0.91 | +0.05229 V | yes |
-| gm_l_open | valley | tt_extra_ns_0 | 0.8379 V | min 0.89 and max 0.91 | +0.05209 V | yes |
-| gm_l_open | valley | tt_hot_extra_ns_0 | 0.8439 V | min 0.89 and max 0.91 | +0.04606 V | yes |
+| comparator_tail | supply_current | ff_cold_extra_ns_0 | 54.28 uA | max 45 | +9.281 uA | yes |
+| comparator_tail | supply_current | ff_hot_extra_ns_0 | 60.46 uA | max 45 | +15.46 uA | yes |
+| comparator_tail | supply_current | ss_cold_extra_ns_0 | 38.07 uA | max 45 | -6.934 uA | no |
+| comparator_tail | supply_current | ss_hot_extra_ns_0 | 39.97 uA | max 45 | -5.027 uA | no |
+| comparator_tail | supply_current | tt_cold_extra_ns_0 | 44.84 uA | max 45 | -0.1585 uA | no |
+| comparator_tail | supply_current | tt_extra_ns_0 | 45.78 uA | max 45 | +0.7782 uA | yes |
+| comparator_tail | supply_current | tt_hot_extra_ns_0 | 47.76 uA | max 45 | +2.758 uA | yes |
+| gm_l_open | valley | ff_cold_extra_ns_0 | 0.8251 V | min 0.89 and max 0.91 | +0.06491 V | yes |
+| gm_l_open | valley | ff_hot_extra_ns_0 | 0.8417 V | min 0.89 and max 0.91 | +0.04826 V | yes |
+| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8297 V | min 0.89 and max 0.91 | +0.06029 V | yes |
+| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8306 V | min 0.89 and max 0.91 | +0.05938 V | yes |
+| gm_l_open | valley | tt_cold_extra_ns_0 | 0.827 V | min 0.89 and max 0.91 | +0.06301 V | yes |
+| gm_l_open | valley | tt_extra_ns_0 | 0.8269 V | min 0.89 and max 0.91 | +0.06306 V | yes |
+| gm_l_open | valley | tt_hot_extra_ns_0 | 0.8322 V | min 0.89 and max 0.91 | +0.05784 V | yes |
 
 Written by `python3 -m clampedramp.margins` from the planted faults' runs of the last `signoff run`. A positive margin is how far the faulted figure lies past the limit at that place, a negative one how far inside.
 
