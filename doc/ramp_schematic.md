@@ -196,7 +196,7 @@ Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.suppl
 
 ## Bench accuracy
 
-The settle and conventional decks count their runs in periods of DCH: a settle run ends 25 ns after the 23rd rising edge of DCH after EN rises (the 24th with extra delay), and each of the conventional bench's three runs after the 9th, so every corner simulates the same number of periods. The thresholds start from their EN presets, and the measure reads the ten periods before the last. With 1 pF threshold capacitors and a 2 x 4 um Gm mirror the loops stay within 1 mV of their final values from the 12th period on at tt, ss_cold and ff_hot (design review N11, and the loop settling table), so the measured window opens at the 13th period. The decks run with trtol 1 and a 2 ns maximum step. At 0 ns the comparators drive the latch straight and reltol is 2e-4, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1 and see a crossing only at an analog time point, drives the latch and reltol is 1e-4, because at 5e-4 that path moved single valleys by up to 6 mV. At 0 ns, 5e-4 let single valleys jump by up to 5 mV at tt_hot and in one Monte Carlo sample, and 2e-4 held them within 0.2 mV of 1e-4 (design review N12). With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7. `make reference` runs the settle deck at tt, ss_cold and ff_hot with 0 and 2 ns and at the nominal point and the first two Monte Carlo samples of tt, and the conventional deck at tt, ss_cold and ff_hot, each again with a 0.05 ns maximum step at reltol 1e-4, and compares the value of every period. The numbers of the two samples that jumped in that run were not recorded, so `make reference` takes Monte Carlo sample 31 instead, whose valleys jumped by up to 5 mV at reltol 5e-4 in a signoff run of this design, from the deck of the last `signoff run`. The power-up deck keeps a fixed 4.05 us at reltol 1e-4. The table below is from `make reference` on commit 007ad24, with sample 31's deck from the clean-clone CI run of the same commit. Every value lies within its tolerance, and the largest change is 0.66 mV, a valley at ff_hot with 2 ns.
+The settle and conventional decks count their runs in periods of DCH: a settle run ends 25 ns after the 23rd rising edge of DCH after EN rises (the 24th with extra delay), and each of the conventional bench's three runs after the 9th, so every corner simulates the same number of periods. The thresholds start from their EN presets, and the measure reads the ten periods before the last. With 1 pF threshold capacitors and a 2 x 4 um Gm mirror the loops stay within 1 mV of their final values from the 12th period on at tt, ss_cold and ff_hot (design review N11, and the loop settling table), so the measured window opens at the 13th period. The decks run with trtol 1 and a 2 ns maximum step. At 0 ns the comparators drive the latch straight and reltol is 2e-4, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1 and see a crossing only at an analog time point, drives the latch and reltol is 1e-4, because at 5e-4 that path moved single valleys by up to 6 mV. At 0 ns, 5e-4 let single valleys jump by up to 5 mV at tt_hot and in one Monte Carlo sample, and 2e-4 held them within 0.2 mV of 1e-4 (design review N12). With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7. `make reference` runs the settle deck at tt, ss_cold and ff_hot with 0 and 2 ns and at the nominal point and the first two Monte Carlo samples of tt, and the conventional deck at tt, ss_cold and ff_hot, each again with a 0.05 ns maximum step at reltol 1e-4, and compares the value of every period. The numbers of the two samples that jumped in that run were not recorded, so `make reference` takes Monte Carlo sample 31 instead, whose valleys jumped by up to 5 mV at reltol 5e-4 in a signoff run of this design, from the deck of the last `signoff run`. The power-up deck keeps a fixed 4.05 us at reltol 1e-4. The table below is from `make reference` on commit 3062430, with sample 31's deck from the `make test` run of commit 5399005, whose circuit and decks are the same. Every value lies within its tolerance, and the largest change is 0.36 mV, a peak at ff_hot with 2 ns.
 
 The first operating point of the settle and conventional decks is found the usual way (Newton, then ngspice's dynamic gmin stepping), except where the top of R_B does not come out between 0.5 and 1.3 V: such a run takes ngspice's transient operating point instead (optran, with the sources held). In the CI run of commit e166110 gmin stepping put Monte Carlo sample 3's R_B top at -2469 V, where the voltage coefficient of the res_xhigh_po model makes the resistance negative, and the run ran into signoff's 30-minute time-out. The transient operating point gave that sample's R_B top within 0.1 mV of a Newton solution with gmin raised to 1e-9 (design runs of all 40 samples' first nanosecond), but used alone it diverged on the comparator_tail netlist at ss_hot, ff_cold and ff_hot and on the gm_l_open netlist at ff_cold (CI run of commit c455538), hence the fallback. signoff notes that a run used the transient operating point.
 
@@ -300,6 +300,8 @@ The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C
 ## Cost of the benches
 
 CI must end within 45 minutes on a two-core machine. `make cost` times one schematic run of the settle, conventional and power-up benches at tt, ss_cold and ff_hot, and multiplies the mean by the number of runs that CI makes of each bench. That number is counted from the configurations: the distinct corners and conditions of the rows that read the bench's figures, each Monte Carlo sample of a row with samples, and for each planted fault the places of its row alone. The planted faults and the crossings run the settle deck. The table leaves out the primitives' configuration and the builds of the planted faults.
+
+After the centred edges (commit 04aca0f and later) one settle run at tt took 50.7 CPU-s beside 91.7 CPU-s for the deck of commit b7dfd26, on an otherwise quiet machine, which is about 48.7 CPU-s on the review's scale against the 45 CPU-s target. The table below was not made again for that design. With reltol 3e-4 at 0 ns the run took 48.4 CPU-s under load, and the peaks at tt moved by up to 0.42 mV against 2e-4, so 2e-4 stays (design runs).
 
 The machine ran every deck about 2.8 times slower during this run than when the design review measured 88 CPU-s for one settle run at tt on one quiet core. The settle deck of commit b7dfd26 on its own netlist took 252 CPU-s at tt beside the cost run (and 228 CPU-s alone, an hour earlier), so the table's seconds are best read against that run. On that scale one settle run at tt costs 149.5 / 252 = 0.59 of the old one, about 52 CPU-s on the review's machine against the 45 CPU-s target, and the ramp's simulations come to about 79 CPU-minutes, 39 minutes on two cores. The uncommitted changes named in the stamp below are documents and the pending list, not decks or sizes.
 
