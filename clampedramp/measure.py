@@ -181,7 +181,10 @@ def settle(wave, vdd):
              if numpy.any(ls_close > rise) and numpy.any(hs_close > rise)]
     if len(pairs) < MEASURED + 1:
         raise MeasureError(f"only {len(pairs)} periods after EN, at least {MEASURED + 1} are needed")
-    found = extremes(wave, pairs, lambda rise: min(first_after(ls_close, rise), first_after(hs_close, rise)))
+    def peak_until(rise):
+        return min(first_after(ls_close, rise), first_after(hs_close, rise))
+
+    found = extremes(wave, pairs, peak_until)
 
     # LAST PERIODS
     measured = found[-MEASURED - 1:-1]
@@ -232,8 +235,7 @@ def settle(wave, vdd):
     for name in names:
         figures[name] = []
     for rise, fall, _, _ in measured:
-        peak_until = min(first_after(ls_close, rise), first_after(hs_close, rise))
-        peak_time, _ = extreme_at(time, ramp, rise - BEFORE_PEAK, peak_until, True)
+        peak_time, _ = extreme_at(time, ramp, rise - BEFORE_PEAK, peak_until(rise), True)
         valley_time, _ = extreme_at(time, ramp, fall - BEFORE_VALLEY, fall + AFTER_VALLEY, False)
         openings = (first_after(hs_open, rise - BEFORE_PEAK), first_after(ls_open, fall - BEFORE_VALLEY))
         for (after, slope), opening, moment in zip((names[:2], names[2:]), openings, (peak_time, valley_time)):
