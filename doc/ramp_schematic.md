@@ -301,24 +301,24 @@ The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C
 
 CI must end within 45 minutes on a two-core machine. `make cost` times one schematic run of the settle, conventional and power-up benches at tt, ss_cold and ff_hot, and multiplies the mean by the number of runs that CI makes of each bench. That number is counted from the configurations: the distinct corners and conditions of the rows that read the bench's figures, each Monte Carlo sample of a row with samples, and for each planted fault the places of its row alone. The planted faults and the crossings run the settle deck. The table leaves out the primitives' configuration and the builds of the planted faults.
 
-After the centred edges (commit 04aca0f and later) one settle run at tt took 50.7 CPU-s beside 91.7 CPU-s for the deck of commit b7dfd26, on an otherwise quiet machine, which is about 48.7 CPU-s on the review's scale against the 45 CPU-s target. The table below was not made again for that design. With reltol 3e-4 at 0 ns the run took 48.4 CPU-s under load, and the peaks at tt moved by up to 0.42 mV against 2e-4, so 2e-4 stays (design runs).
+The table below was made on commit cb1e5c8, with the centred edges, on a quiet machine: two runs at once on eight cores and nothing else busy. One settle run at tt took 42.4 CPU-s, under the 45 CPU-s target. The same machine ran the settle deck of commit b7dfd26 at tt in 82.6 CPU-s just before, against the design review's 88 CPU-s, so it was about 6% faster than the review's. On the review's scale the run costs 42.4 x 88 / 83.1 = 44.9 CPU-s with signoff and its measure (the old deck's run was `signoff sim` with its children, 82.6 CPU-s of user time and 0.5 of system time, in the worktree of b7dfd26), and the simulator alone took 41.1 CPU-s.
 
-The machine ran every deck about 2.8 times slower during this run than when the design review measured 88 CPU-s for one settle run at tt on one quiet core. The settle deck of commit b7dfd26 on its own netlist took 252 CPU-s at tt beside the cost run (and 228 CPU-s alone, an hour earlier), so the table's seconds are best read against that run. On that scale one settle run at tt costs 149.5 / 252 = 0.59 of the old one, about 52 CPU-s on the review's machine against the 45 CPU-s target, and the ramp's simulations come to about 79 CPU-minutes, 39 minutes on two cores. The uncommitted changes named in the stamp below are documents and the pending list, not decks or sizes.
+Step controls tried on the same deck at tt with 0 ns (design runs, the simulator alone, five at once on eight cores): reltol 3e-4 took 36.7 CPU-s against 41.1 and moved the peaks by up to 0.41 mV, so 2e-4 stays until the reference comparison is run with it; Gear integration took 53.8 CPU-s, with 14,141 time points against 14,353 but 75,561 Newton iterations against 58,608; itl4 = 30 left every count the same, and abstol 1e-10 took 41.2 CPU-s. A third of the time points are rejected (4,276 of 14,353), and three quarters of the time goes into loading the device models.
 
 <!-- BEGIN COST: written by python3 -m clampedramp.cost -->
 
 | Bench | CPU-s at tt | CPU-s at ss_cold | CPU-s at ff_hot | Runs in CI | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| settle | 149.5 | 149.4 | 131.1 | 47 | 112.3 |
-| settle, delayed | 166.6 | 179.9 | 156.4 | 14 | 39.1 |
-| conventional | 178.3 | 191.0 | 172.5 | 7 | 21.1 |
-| powerup | 233.1 | 186.4 | 280.0 | 2 | 7.8 |
-| settle, planted faults | 149.5 | 149.4 | 131.1 | 14 | 33.4 |
-| settle, crossings | 149.5 | 149.4 | 131.1 | 5 | 11.9 |
-| Total | | | | 89 | 225.6 |
+| settle | 42.4 | 44.0 | 41.5 | 47 | 33.4 |
+| settle, delayed | 61.2 | 65.2 | 53.7 | 14 | 14.0 |
+| conventional | 64.4 | 67.0 | 56.9 | 7 | 7.3 |
+| powerup | 73.5 | 58.6 | 95.9 | 2 | 2.5 |
+| settle, planted faults | 42.4 | 44.0 | 41.5 | 14 | 9.9 |
+| settle, crossings | 42.4 | 44.0 | 41.5 | 5 | 3.6 |
+| Total | | | | 89 | 70.8 |
 
-The ramp's simulations in CI come to 225.6 CPU-minutes, or 112.8 minutes on 2 cores, against the 45 minutes in which the whole of CI must end.
+The ramp's simulations in CI come to 70.8 CPU-minutes, or 35.4 minutes on 2 cores, against the 45 minutes in which the whole of CI must end.
 
-Made by `python3 -m clampedramp.cost --jobs 4` on commit 007ad24 with uncommitted changes, 2026-12-23. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
+Made by `python3 -m clampedramp.cost --jobs 2` on commit cb1e5c8, 2026-12-23. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
 
 <!-- END COST -->
