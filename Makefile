@@ -128,6 +128,24 @@ projection: setup
 	$(PY) -m clampedramp.projection run $(PROJECTION)
 	uptime
 
+# SIZING STUDY
+# Not part of make test. Optuna asks for trials until the journal in
+# $(STUDY) holds the count of ramp/study.toml (another worker joins by running
+# the same command on the same folder), writes the best feasible point into
+# ramp/sizing.toml, and signoff simulates that point again at every place of
+# the settle and conventional rows. signoff sim exits non-zero where a row is
+# missed, so only a missing table stops here.
+STUDY := $(BUILD)/study
+.PHONY: size
+size: gds
+	$(PY) -m clampedramp.study run --out $(STUDY)
+	$(PY) -m clampedramp.study choose --out $(STUDY)
+	$(PY) -m clampedramp.ramp $(BUILD)/spice/ramp.spice
+	rm -rf $(STUDY)/signoff_settle $(STUDY)/signoff_conventional
+	signoff sim signoff/ramp.toml settle --schematic --out $(STUDY)/signoff_settle || test -s $(STUDY)/signoff_settle/spec/values.csv
+	signoff sim signoff/ramp.toml conventional --schematic --out $(STUDY)/signoff_conventional || test -s $(STUDY)/signoff_conventional/spec/values.csv
+	$(PY) -m clampedramp.study doc --out $(STUDY) --values $(STUDY)/signoff_settle/spec/values.csv --values $(STUDY)/signoff_conventional/spec/values.csv
+
 # SUPPLY CURRENT BY SUB-BLOCK
 # Not part of make test: the split run took 290 s against 41 s for the settle
 # run at ff_hot, with seven times the Newton iterations, because every 0 V

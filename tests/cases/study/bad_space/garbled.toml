@@ -1,0 +1,3 @@
+[study]
+name = "case"
+trials = [

@@ -121,6 +121,7 @@ while EN is low, and the power-up bench (EN tied high while VDD ramps from
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
 | `make reference` | every period's peak, valley, step and charge step of the settle bench at tt, ss_cold and ff_hot with 0 and 2 ns and at Monte Carlo samples 1 and 31 of tt (the latter's deck from the last `signoff run`), and the conventional growth at tt, ss_cold and ff_hot, against the same decks with a 0.05 ns maximum step at reltol 1e-4, each within a tenth of its row's window, written into doc/ramp_schematic.md (not part of `make test`) |
 | `make projection` | one settle run at tt with every primitive of the ramp replaced by its RC extraction, timed beside the schematic's run, written up in doc/projection.md (not part of `make test`) |
+| `make size` | the sizing study: Optuna drives batch ngspice over the choices of ramp/study.toml at tt, ss_cold and ff_hot with 0 and 2 ns to the least worst supply current that holds the amplitude, growth and charge-step targets, writes the point into ramp/sizing.toml, has signoff simulate it again, and writes doc/sizing.md and doc/sizing.svg (not part of `make test`; Optuna is installed by `make`) |
 | `make cost` | the CPU seconds of one schematic run of the settle, conventional and power-up benches at tt, ss_cold and ff_hot, times the runs that CI makes of each as counted from the configurations, written into "Cost of the benches" in Ramp schematic (not part of `make test`) |
 
 The guard ring is not a design rule, so neither the kit's DRC deck nor LVS
