@@ -514,13 +514,13 @@ for the bench budget (DR16, DR17) since.
      - serious
      - Loops that settle in fewer periods at every corner (N11), runs counted
        in periods and step controls chosen by the reference comparison (N12).
-     - ``make cost`` (doc/ramp_schematic.md, Cost of the benches): against
-       the deck of commit b7dfd26 timed beside it, one settle run at tt now
-       costs 0.59 of the old one, about 52 CPU-s on the review's machine
-       against the 45 CPU-s target, and the ramp's simulations about 79
-       CPU-minutes. A ``taskset -c 0,1`` CI was not timed, because the
-       machine ran 2.8 times slower than at the review and the run would
-       have outlasted the session; ``review:DR16`` and ``review:DR5``
+     - ``make cost`` (doc/ramp_schematic.md, Cost of the benches): on
+       commit cb1e5c8 one settle run at tt took 42.4 CPU-s on a quiet core,
+       44.9 CPU-s on the review's scale against the 45 CPU-s target, and the
+       ramp's simulations come to 70.8 CPU-minutes. ``CI=true taskset -c 0,1
+       bash .ci/run`` on a clean clone of commit 30343b6 exited 0 in 38.2
+       minutes and 74.5 CPU-minutes. The extracted block's budget stays open
+       under ``review:DR5``
    * - DR17
      - Valleys jumped by about 14 mV at ff_hot with high passives and in two
        Monte Carlo samples, but the reference comparison ran only tt and

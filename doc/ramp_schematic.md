@@ -303,6 +303,8 @@ CI must end within 45 minutes on a two-core machine. `make cost` times one schem
 
 The table below was made on commit cb1e5c8, with the centred edges, on a quiet machine: two runs at once on eight cores and nothing else busy. One settle run at tt took 42.4 CPU-s, under the 45 CPU-s target. The same machine ran the settle deck of commit b7dfd26 at tt in 82.6 CPU-s just before, against the design review's 88 CPU-s, so it was about 6% faster than the review's. On the review's scale the run costs 42.4 x 88 / 83.1 = 44.9 CPU-s with signoff and its measure (the old deck's run was `signoff sim` with its children, 82.6 CPU-s of user time and 0.5 of system time, in the worktree of b7dfd26), and the simulator alone took 41.1 CPU-s.
 
+`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 30343b6, with nothing else running on the machine, exited 0 in 2294 s (38.2 minutes) of wall time and 4471 CPU-s (74.5 CPU-minutes, user and system time of the run and its children). Of that, signoff's run of the ramp took 1766 s for its rows, 319 s for its planted faults and 129 s for the crossings, 36.9 minutes against the 35.4 minutes that the table below predicts for the ramp's simulations on two cores. That leaves about 7 minutes of the 45 for the extracted block.
+
 Step controls tried on the same deck at tt with 0 ns (design runs, the simulator alone, five at once on eight cores): reltol 3e-4 took 36.7 CPU-s against 41.1 and moved the peaks by up to 0.41 mV, so 2e-4 stays until the reference comparison is run with it; Gear integration took 53.8 CPU-s, with 14,141 time points against 14,353 but 75,561 Newton iterations against 58,608; itl4 = 30 left every count the same, and abstol 1e-10 took 41.2 CPU-s. A third of the time points are rejected (4,276 of 14,353), and three quarters of the time goes into loading the device models.
 
 <!-- BEGIN COST: written by python3 -m clampedramp.cost -->
