@@ -34,12 +34,13 @@ from .tables import InputError, write_doc
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = {"settle": ROOT / "benches" / "settle.sp", "conventional": ROOT / "benches" / "conventional.sp"}
 STUDY_KEYS = {"name", "trials", "seed", "storage", "corners", "delays_ns", "growth_corner", "limits"}
-TARGET_KEYS = {"amplitude_mv", "growth_mv", "charge_step_mv", "growth_ratio", "startup_us", "supply_ua"}
+TARGET_KEYS = {"amplitude_mv", "centred_mv", "growth_mv", "charge_step_mv", "growth_ratio", "startup_us", "supply_ua"}
 PARAMETER_KEYS = {"key", "choices", "low", "high", "step", "about"}
 # Constraints, each feasible where its value is at most 0, in the units of its target. The
 # frequency is printed but not held: its row is a stretch row that the hand-sized design
 # misses at ff_hot.
-CONSTRAINTS = ("peak_mv", "valley_mv", "growth_mv", "charge_step_mv", "growth_ratio", "startup_us", "supply_ua")
+CONSTRAINTS = ("peak_mv", "valley_mv", "centred_mv", "growth_mv", "charge_step_mv", "growth_ratio", "startup_us",
+               "supply_ua")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 MODELS = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
@@ -366,6 +367,7 @@ def judge(results, study):
     constraints = {
         "peak_mv": summary["peak_mv"][1] - targets["amplitude_mv"],
         "valley_mv": summary["valley_mv"][1] - targets["amplitude_mv"],
+        "centred_mv": max(summary["peak_mv"][1], summary["valley_mv"][1]) - targets["centred_mv"],
         "growth_mv": targets["growth_mv"] - growth,
         "charge_step_mv": summary["charge_step_mv"][1] - targets["charge_step_mv"],
         "growth_ratio": max(ratio_low - ratio, ratio - ratio_high),
@@ -469,7 +471,9 @@ def run(study, sizing, out, jobs):
                 for parameter in study.parameters:
                     value = trial.suggest_categorical(parameter.key, list(parameter.choices))
                     text = set_sizing(text, parameter.key, value)
-                flying.append((trial, evaluate(out / f"trial_{trial.number:04d}", study, text, jobs, pool)))
+                if repeat(store, trial):
+                    continue
+                flying.append((trial, evaluate(out / study.name / f"trial_{trial.number:04d}", study, text, jobs, pool)))
                 continue
             if not flying:
                 break
@@ -486,6 +490,22 @@ def run(study, sizing, out, jobs):
                         reasons.append(reason)
                 tell(store, trial, study, results, reasons)
     return store
+
+
+def repeat(store, trial):
+    """Tell a trial whose point a finished trial already holds with that trial's figures, and say so."""
+    same = [t for t in finished(store) if t.params == trial.params and "constraints" in t.user_attrs]
+    if not same:
+        return False
+    earlier = min(same, key=lambda t: t.number)
+    for key in ("reason", "places", "summary"):
+        if key in earlier.user_attrs:
+            trial.set_user_attr(key, earlier.user_attrs[key])
+    trial.set_user_attr("same_as", earlier.number)
+    set_constraints(trial, constraints_of(earlier))
+    store.tell(trial, earlier.value)
+    print(f"trial {trial.number}: the point of trial {earlier.number}, not simulated again")
+    return True
 
 
 def tell(store, trial, study, results, reasons):
@@ -647,7 +667,8 @@ def document(study, store, values_path, command):
     delays = ", ".join(f"{d:g}" for d in study.delays_ns)
     lines += ["", f"Each trial runs the settle deck at {corners} with {delays} ns of extra delay, and the "
               f"conventional deck at {study.growth_corner}. Targets: peak and valley within "
-              f"{study.targets['amplitude_mv']} mV of VH and VL in every measured period, growth_mv at least "
+              f"{study.targets['amplitude_mv']} mV of VH and VL in every measured period, and within "
+              f"{study.targets['centred_mv']} mV as the rows peak_centred and valley_centred hold, growth_mv at least "
               f"{study.targets['growth_mv']} mV, charge_step_mv at most {study.targets['charge_step_mv']} mV, "
               f"growth_ratio {study.targets['growth_ratio'][0]} to {study.targets['growth_ratio'][1]}, startup at most "
               f"{study.targets['startup_us']} us and supply at most {study.targets['supply_ua']} uA. Trial 0 is the "
@@ -665,6 +686,8 @@ def document(study, store, values_path, command):
             continue
         bad = [name for name, value in zip(CONSTRAINTS, constraints_of(trial)) if value > 0]
         verdict = "chosen" if trial is chosen else ("feasible" if not bad else "misses " + ", ".join(bad))
+        if "same_as" in trial.user_attrs:
+            verdict += f" (the point of trial {trial.user_attrs['same_as']}, not run again)"
         lines.append(f"| {trial.number} | {params} | {trial.value:.2f} | {summary['peak_mv'][1]:.2f} | "
                      f"{summary['valley_mv'][1]:.2f} | {summary['growth_mv'][1]:.1f} | "
                      f"{summary['charge_step_mv'][1]:.2f} | {summary['frequency_low_mhz'][1]:.2f} to "

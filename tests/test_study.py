@@ -100,6 +100,8 @@ def test_a_trial_inside_every_target_is_feasible():
     ("peak_mv", {"peak": 1.1933 + 1e-6}, {"peak": 1.1933 - 1e-6}),
     ("valley_mv", {"valley": 0.8933 + 1e-6}, {"valley": 0.8933 - 1e-6}),
     ("valley_mv", {"valley": 0.9067 - 1e-6}, {"valley": 0.9067 + 1e-6}),
+    ("centred_mv", {"peak": 1.203 - 1e-6}, {"peak": 1.203 + 1e-6}),
+    ("centred_mv", {"valley": 0.897 + 1e-6}, {"valley": 0.897 - 1e-6}),
     ("charge_step_mv", {"step": 2.999}, {"step": 3.001}),
     ("startup_us", {"startup": 19.99, "delay": 0}, {"startup": 20.01, "delay": 0}),
     ("supply_ua", {"supply": 44.99}, {"supply": 45.01}),
@@ -254,9 +256,17 @@ def test_the_study_runs_its_count_from_the_hand_sized_design_and_resumes(tmp_pat
     trials = study.finished(store)
     assert [t.number for t in trials] == [0, 1, 2]
     assert trials[0].params == {"comparator.tail_units": 3} and trials[0].value == 23.0
-    assert len(runs) == 3 * 5 and {r[0] for r in runs} == {"trial_0000", "trial_0001", "trial_0002"}
+    # A point that a finished trial holds is not run again; one still running may be.
+    simulated = [t for t in trials if "same_as" not in t.user_attrs]
+    assert len(runs) == 5 * len(simulated) == 5 * len({r[0] for r in runs})
     again = study.dataclasses.replace(case, trials=4)
     store = study.run(again, SIZING, tmp_path, 2)
-    assert [t.number for t in study.finished(store)] == [0, 1, 2, 3] and len(runs) == 4 * 5
+    trials = study.finished(store)
+    assert [t.number for t in trials] == [0, 1, 2, 3]
+    assert len(runs) == 5 * len([t for t in trials if "same_as" not in t.user_attrs])
+    for trial in trials:
+        if "same_as" in trial.user_attrs:
+            earlier = trials[trial.user_attrs["same_as"]]
+            assert earlier.params == trial.params and earlier.value == trial.value
     best = study.best(study.finished(store))
     assert best.value == min(t.value for t in study.finished(store))

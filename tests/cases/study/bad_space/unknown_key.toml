@@ -11,6 +11,7 @@ budget_s = 600
 
 [targets]
 amplitude_mv = 6.7
+centred_mv = 3.0
 growth_mv = 45
 charge_step_mv = 3
 growth_ratio = [0.8, 1.2]
