@@ -131,20 +131,19 @@ projection: setup
 # SIZING STUDY
 # Not part of make test. Optuna asks for trials until the journal in
 # $(STUDY) holds the count of ramp/study.toml (another worker joins by running
-# the same command on the same folder), writes the best feasible point into
-# ramp/sizing.toml, and signoff simulates that point again at every place of
-# the settle and conventional rows. signoff sim exits non-zero where a row is
-# missed, so only a missing table stops here.
+# the same command on the same folder), and the best feasible point is written
+# into ramp/sizing.toml. signoff then runs the ramp's configuration whole on
+# that point: every row at its corners, delays and Monte Carlo samples, and
+# the planted faults. It exits non-zero while rows are open, so only a
+# missing table stops here.
 STUDY := $(BUILD)/study
 .PHONY: size
 size: gds
 	$(PY) -m clampedramp.study run --out $(STUDY)
 	$(PY) -m clampedramp.study choose --out $(STUDY)
 	$(PY) -m clampedramp.ramp $(BUILD)/spice/ramp.spice
-	rm -rf $(STUDY)/signoff_settle $(STUDY)/signoff_conventional
-	signoff sim signoff/ramp.toml settle --schematic --out $(STUDY)/signoff_settle || test -s $(STUDY)/signoff_settle/spec/values.csv
-	signoff sim signoff/ramp.toml conventional --schematic --out $(STUDY)/signoff_conventional || test -s $(STUDY)/signoff_conventional/spec/values.csv
-	$(PY) -m clampedramp.study doc --out $(STUDY) --values $(STUDY)/signoff_settle/spec/values.csv --values $(STUDY)/signoff_conventional/spec/values.csv
+	$(RAMP_COMMAND) || test -s $(RAMP_VALUES)
+	$(PY) -m clampedramp.study doc --out $(STUDY) --values $(RAMP_VALUES)
 
 # SUPPLY CURRENT BY SUB-BLOCK
 # Not part of make test: the split run took 290 s against 41 s for the settle

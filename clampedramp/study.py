@@ -34,6 +34,7 @@ from .tables import InputError, write_doc
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = {"settle": ROOT / "benches" / "settle.sp", "conventional": ROOT / "benches" / "conventional.sp"}
 STUDY_KEYS = {"name", "trials", "seed", "storage", "corners", "delays_ns", "growth_corner", "limits"}
+OPTIONAL_STUDY_KEYS = {"start_from"}
 TARGET_KEYS = {"amplitude_mv", "centred_mv", "growth_mv", "charge_step_mv", "growth_ratio", "startup_us", "supply_ua"}
 PARAMETER_KEYS = {"key", "choices", "low", "high", "step", "about"}
 # Constraints, each feasible where its value is at most 0, in the units of its target. The
@@ -74,6 +75,7 @@ class Study:
     growth_corner: str
     targets: dict
     parameters: tuple
+    start_from: tuple = ()    # earlier studies in the same journal whose feasible points are tried first
 
     def runs(self):
         """(bench, corner, delay) of every run of a trial; the conventional bench runs its own delays."""
@@ -157,7 +159,7 @@ def read_study(path, sizing, root=ROOT):
     targets = config.get("targets")
     if study is None or targets is None or not config.get("parameter"):
         raise StudyError(f"{path}: needs [study], [targets] and at least one [[parameter]]")
-    _unknown(study, STUDY_KEYS, f"{path} [study]")
+    _unknown(study, STUDY_KEYS | OPTIONAL_STUDY_KEYS, f"{path} [study]")
     _unknown(targets, TARGET_KEYS, f"{path} [targets]")
     missing = sorted((STUDY_KEYS - set(study)) | (TARGET_KEYS - set(targets)))
     if missing:
@@ -191,7 +193,7 @@ def read_study(path, sizing, root=ROOT):
         parameters.append(Parameter(entry["key"], choices))
     return Study(study["name"], study["trials"], study["seed"], study["storage"],
                  tuple(known[c] for c in study["corners"]), tuple(study["delays_ns"]), study["growth_corner"],
-                 dict(targets), tuple(parameters))
+                 dict(targets), tuple(parameters), tuple(study.get("start_from", ())))
 
 
 # THE SIZING FILE
@@ -454,6 +456,8 @@ def run(study, sizing, out, jobs):
     if not store.get_trials(deepcopy=False):
         # The hand-sized design is the first trial, so the study is judged against it.
         store.enqueue_trial({p.key: sizing_value(current, p.key) for p in study.parameters}, skip_if_exists=True)
+        for point in earlier_points(study, out):
+            store.enqueue_trial(point, skip_if_exists=True)
     counted = (optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.RUNNING,
                optuna.trial.TrialState.WAITING)
     flying = []               # (trial, {place: future}) of this worker's trials not yet told
@@ -490,6 +494,19 @@ def run(study, sizing, out, jobs):
                         reasons.append(reason)
                 tell(store, trial, study, results, reasons)
     return store
+
+
+def earlier_points(study, out):
+    """The feasible points of the studies named in start_from, least supply first, on this study's grid."""
+    points = []
+    for name in study.start_from:
+        earlier = load(dataclasses.replace(study, name=name), out, create=False)
+        for trial in sorted(finished(earlier), key=lambda t: (t.value, t.number)):
+            point = {p.key: trial.params.get(p.key) for p in study.parameters}
+            if feasible(constraints_of(trial)) and all(point[p.key] in p.choices for p in study.parameters) \
+                    and point not in points:
+                points.append(point)
+    return points
 
 
 def repeat(store, trial):

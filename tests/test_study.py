@@ -39,7 +39,7 @@ def constraint(name, runs, case=None):
 # THE STUDY FILE
 def test_the_study_file_of_the_ramp_reads_and_holds_the_hand_sized_values():
     read = study.read_study(ROOT / "ramp" / "study.toml", SIZING)
-    assert [c[0] for c in read.corners] == ["tt", "ss_cold", "ff_hot"]
+    assert [c[0] for c in read.corners] == ["tt", "ss_cold", "ff_hot", "ff_cold"]
     assert read.parameters[2].choices == (0.5, 0.75, 1.0)
     sizes = study.tomllib.loads(SIZING.read_text())
     for parameter in read.parameters:
@@ -270,3 +270,22 @@ def test_the_study_runs_its_count_from_the_hand_sized_design_and_resumes(tmp_pat
             assert earlier.params == trial.params and earlier.value == trial.value
     best = study.best(study.finished(store))
     assert best.value == min(t.value for t in study.finished(store))
+
+
+def test_a_study_starts_from_the_feasible_points_of_an_earlier_one(tmp_path, monkeypatch):
+    pytest.importorskip("optuna")
+
+    def fake(folder, bench, corner, delay, netlist):
+        units = study.tomllib.loads((folder.parent / "sizing.toml").read_text())["comparator"]["tail_units"]
+        if bench == "conventional":
+            return {"growth_mv": [50.0], "growth_ratio": [1.0]}, ""
+        # two tail units miss the peak, three meet it
+        return settle(supply=20.0 + units, peak=1.2 + (0.01 if units == 2 else 0.0)), ""
+
+    monkeypatch.setattr(study, "simulate", fake)
+    first = study.dataclasses.replace(case_study(), trials=4)
+    study.run(first, SIZING, tmp_path, 2)
+    points = study.earlier_points(study.dataclasses.replace(first, name="second", start_from=(first.name,)), tmp_path)
+    assert points == [{"comparator.tail_units": 3}]
+    with pytest.raises(study.StudyError, match="holds no study"):
+        study.earlier_points(study.dataclasses.replace(first, start_from=("none",)), tmp_path)

@@ -15,9 +15,10 @@ on the schematic:
    need, makes its trial infeasible with the reason in the table below.
 2. `python3 -m clampedramp.study choose` writes the feasible trial of least
    worst supply current into ramp/sizing.toml.
-3. `signoff sim signoff/ramp.toml settle --schematic` and `conventional
-   --schematic` simulate that point again at every place of their rows: the
-   seven corners, 0, 1 and 2 ns, and the 40 Monte Carlo samples.
+3. `signoff run signoff/ramp.toml` simulates that point again with
+   signoff's own decks at every place of the ramp's rows (the seven corners,
+   0, 1 and 2 ns, the 40 Monte Carlo samples and the power-up bench) and runs
+   its planted faults.
 4. `python3 -m clampedramp.study doc` writes the block below and sizing.svg.
 
 Another worker, on this machine or on one that shares the folder, joins the
