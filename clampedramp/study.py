@@ -740,7 +740,8 @@ def predicted_beside_signoff(study, chosen, values_path):
                 other = other[0] if other else None
             difference = "" if other is None else f"{value - other:+.3f}"
             lines.append(f"| {place} | {figure} | {value:.3f} | {_cell(other, 3)} | {difference} |")
-    return lines + [""]
+    return lines + ["", "A blank in the Signoff column is a figure that no row of signoff's configuration "
+                    "reads at that place.", ""]
 
 
 # COMMAND LINE

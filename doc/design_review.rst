@@ -659,6 +659,56 @@ design are those of the CI run named in doc/ramp_schematic.md.
      - ``supply_current`` at ff_hot, 0 and 2 ns, and ``make supply``
        (doc/ramp_schematic.md, Supply current by sub-block)
 
+Sizing study
+------------
+
+``make size`` (doc/sizing.md) searched the comparators' sizes for the least
+supply current at tt, ss_cold and ff_hot with 0 and 2 ns. Its trials are design
+runs on the schematic; the chosen point's figures are those of the signoff run
+named in doc/sizing.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 32 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N17
+     - A first study of 24 trials held the plan's design target alone, peak
+       and valley within 6.7 mV of VH and VL. Its best point, two tail units
+       and a second stage of two fingers, drew 33.92 uA against 37.00 uA,
+       but put the valley 3.72 mV below VL at ff_hot with 2 ns, outside the
+       stretch row valley_centred that the hand-sized design meets (3 mV),
+       and so gave up the room that the centred edges had won for the
+       layout. One tail unit missed the peak by 27 to 49 mV in every trial.
+     - serious
+     - The study holds the centring of peak_centred and valley_centred as a
+       target of its own (centred_mv = 3.0 in ramp/study.toml), the tail
+       keeps two or three units, and the output inverters' channel lengths
+       join the search.
+     - ``make size``, ``peak_centred`` and ``valley_centred``
+   * - N18
+     - The second study, 28 trials at tt, ss_cold and ff_hot with the
+       centring target, chose trial 25: the second stage's PMOS of one
+       finger and the output inverters' NMOS of 0.5 um, 35.83 uA against
+       37.00 uA. signoff's run of that point at all seven corners put the
+       peak at 1.2032 V and the valley at 0.9047 V at ff_cold with 2 ns,
+       outside peak_centred and valley_centred, a corner the study did not
+       run. In that study each of the ten trials with a second-stage sink of
+       one finger missed the peak by 9.0 to 27.0 mV.
+     - serious
+     - ff_cold joins the study's corners, and the third study (20 trials)
+       first tries the five feasible points of the second, every one of
+       which missed the centring at ff_cold with 2 ns (valley 3.19 to
+       4.69 mV from VL). It chose trial 16: the second stage's sink of
+       0.75 um instead of 0.5 um and the output inverters' NMOS of 0.35 um
+       instead of 0.25 um, 36.74 uA at its worst place against 37.00 uA.
+     - ``supply_current``, ``peak_centred``, ``valley_centred``,
+       doc/sizing.md
+
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of
 signoff/pending. Each of the ramp's rows stays open under its own pending row

@@ -38,7 +38,7 @@ Points that differ from the plan, each because the plan's form failed in simulat
 
 ## Figures at the schematic level
 
-The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the CI run behind the tables below (a clean clone of commit 007ad24) every run gave its values.
+The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the run behind the tables below (`make test` on the commit that writes trial 16 of the sizing study into ramp/sizing.toml, doc/sizing.md) every run gave its values.
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
 
@@ -50,37 +50,37 @@ Rows with values that no table shows: preset, powerup, peak_centred, valley_cent
 
 | Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Charge step (mV) | Reconnection step (mV) | Rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 1.200 to 1.201, met | 0.900 to 0.901, met | 26.7, met | 11.4, met | 0.81, met | 0.17, met | 69.1, missed | step |
-| tt | 1 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.17, met | not measured | none |
-| tt | 2 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.18, met | not measured | none |
-| tt_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.901, met | 26.1, met | not measured | not measured | 0.20, met | 70.0, missed | step |
-| tt_cold | 1 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.20, met | not measured | none |
-| tt_cold | 2 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.20, met | not measured | none |
-| tt_hot | 0 | 1.200 to 1.201, met | 0.899 to 0.900, met | 28.2, met | not measured | not measured | 0.21, met | 67.6, missed | step |
-| tt_hot | 1 | 1.201 to 1.201, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.20, met | not measured | none |
+| tt | 0 | 1.200 to 1.201, met | 0.900 to 0.901, met | 26.7, met | 11.4, met | 0.81, met | 0.18, met | 69.1, missed | step |
+| tt | 1 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.18, met | not measured | none |
+| tt | 2 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| tt_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.901, met | 26.1, met | not measured | not measured | 0.21, met | 70.0, missed | step |
+| tt_cold | 1 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| tt_cold | 2 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| tt_hot | 0 | 1.200 to 1.201, met | 0.899 to 0.900, met | 28.1, met | not measured | not measured | 0.21, met | 67.6, missed | step |
+| tt_hot | 1 | 1.201 to 1.201, met | 0.899 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
 | tt_hot | 2 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.20, met | not measured | none |
-| ss_cold | 0 | 1.200 to 1.202, met | 0.899 to 0.900, met | 21.9, met | 8.7, met | 0.94, met | 0.17, met | 68.6, missed | step |
-| ss_cold | 1 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.18, met | not measured | none |
-| ss_cold | 2 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| ss_hot | 0 | 1.201 to 1.202, met | 0.898 to 0.898, met | 23.1, met | not measured | not measured | 0.48, met | 66.1, missed | step |
+| ss_cold | 0 | 1.200 to 1.202, met | 0.899 to 0.900, met | 21.9, met | 8.7, met | 0.94, met | 0.18, met | 68.6, missed | step |
+| ss_cold | 1 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| ss_cold | 2 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.20, met | not measured | none |
+| ss_hot | 0 | 1.201 to 1.202, met | 0.898 to 0.898, met | 23.1, met | not measured | not measured | 0.49, met | 66.1, missed | step |
 | ss_hot | 1 | 1.201 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.48, met | not measured | none |
-| ss_hot | 2 | 1.201 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.47, met | not measured | none |
-| ff_cold | 0 | 1.201 to 1.202, met | 0.901 to 0.902, met | 32.0, met | not measured | not measured | 0.25, met | 71.0, missed | step |
-| ff_cold | 1 | 1.202 to 1.203, met | 0.902 to 0.902, met | not measured | not measured | not measured | 0.24, met | not measured | none |
-| ff_cold | 2 | 1.202 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.23, met | not measured | none |
-| ff_hot | 0 | 1.200 to 1.201, met | 0.901 to 0.902, met | 36.9, met | 15.5, missed | 0.46, met | 0.16, met | 68.7, missed | step |
+| ss_hot | 2 | 1.202 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.48, met | not measured | none |
+| ff_cold | 0 | 1.201 to 1.202, met | 0.901 to 0.902, met | 32.1, met | not measured | not measured | 0.26, met | 71.1, missed | step |
+| ff_cold | 1 | 1.202 to 1.203, met | 0.901 to 0.902, met | not measured | not measured | not measured | 0.25, met | not measured | none |
+| ff_cold | 2 | 1.202 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.24, met | not measured | none |
+| ff_hot | 0 | 1.200 to 1.201, met | 0.901 to 0.902, met | 36.6, met | 15.5, missed | 0.47, met | 0.16, met | 68.7, missed | step |
 | ff_hot | 1 | 1.200 to 1.201, met | 0.901 to 0.902, met | not measured | not measured | not measured | 0.15, met | not measured | none |
-| ff_hot | 2 | 1.200 to 1.201, met | 0.902 to 0.902, met | not measured | not measured | not measured | 0.17, met | not measured | none |
+| ff_hot | 2 | 1.200 to 1.201, met | 0.901 to 0.903, met | not measured | not measured | not measured | 0.18, met | not measured | none |
 
 | Corner | growth_mv (mV) | growth_ratio |
 | --- | --- | --- |
-| tt | 61.1, met | 0.952, met |
-| tt_cold | 61.2, met | 0.952, met |
-| tt_hot | 60.4, met | 0.946, met |
-| ss_cold | 46.0, met | 0.946, met |
-| ss_hot | 46.0, met | 0.949, met |
-| ff_cold | 84.0, met | 0.962, met |
-| ff_hot | 82.3, met | 0.958, met |
+| tt | 60.9, met | 0.949, met |
+| tt_cold | 61.2, met | 0.951, met |
+| tt_hot | 60.5, met | 0.948, met |
+| ss_cold | 45.9, met | 0.942, met |
+| ss_hot | 45.8, met | 0.945, met |
+| ff_cold | 83.7, met | 0.959, met |
+| ff_hot | 81.9, met | 0.952, met |
 
 | Corner | Extra delay (ns) | In window | Yield | Least passing count | P(pass) |
 | --- | --- | --- | --- | --- | --- |
@@ -90,18 +90,18 @@ P(pass) is the chance that a design whose true yield equals the measured yield y
 
 <!-- END TABLES -->
 
-What the schematic meets and misses, from the same CI run (a clean clone of commit 007ad24):
+What the schematic meets and misses, from the same run:
 
-- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 3.0 to 7.5 mV above VH and valleys from 7.2 mV below to 2.5 mV below VL. With 0.3 pF sampling capacitors the bootstrapped samplers' charge (N6) moves the peak a third as far as with 0.1 pF.
-- The supply current is at most 41.8 uA (ff_hot, 2 ns), under the specification's 45 uA, and 0.3 to 0.6 uA less than with two inverter pairs in each phase tap.
-- 39 of the 40 Monte Carlo samples at tt held both windows, against the row's 36. Sample 13 peaked at 1.2101 V. Over the samples, valleys reach down to 0.8914 V and peaks up to 1.2101 V, and their spread is 1.9 mV (one sigma) on each edge, against 1.6 and 1.8 mV with the 2 x 16 um Gm mirror (N11).
-- From EN rising, peak and valley stay within 10 mV after 0.41 to 1.09 us at every corner and delay (N8, N11).
-- The charge phase is straight: no change of RAMP over 2 ns departs from the median change by more than 0.36 mV (row charge_step, S1).
-- The steps where C_HS and C_LS rejoin RAMP, four taps after the peak and inside the discharge, are 54.4 to 64.5 mV, far from the 3 mV of the project's row step (S1).
-- The conventional bench grows the swing by 47.7 mV (ss_cold) to 87.4 mV (ff_hot) from 0 to 2 ns, with growth ratios of 0.97 to 1.02.
-- The untrimmed frequency spans 8.3 to 14.8 MHz, so the stretch row frequency is missed at ff, as the design review expected.
-- After a 1 us VDD ramp with EN tied high, the last 10 periods of the 4 us hold the window at tt (peaks 1.2044 to 1.2045 V, valleys 0.8956 V) and at ss_cold (1.2031 to 1.2036 V, 0.8956 to 0.8963 V) (row powerup, N10).
-- The crossings hold their rows: the peak reaches 1.2081 V, the valley 0.8921 V and the supply 36.9 uA, all at ff_hot with 1.62 V (doc/ramp_crossings.md).
+- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 0.2 to 2.7 mV above VH and valleys from 1.9 mV below to 2.8 mV above VL, so the stretch rows peak_centred and valley_centred (3 mV) hold everywhere.
+- The supply current is at most 36.60 uA at 0 ns (ff_hot), under the specification's 45 uA; the sizing study's run of the same point gives 36.74 uA at ff_hot with 2 ns (doc/sizing.md).
+- All 40 Monte Carlo samples at tt hold both windows, against the row's 36, and 39 of 40 hold 6 mV. Sample 36 peaked at 1.2069 V. Over the samples, peaks span 1.1953 to 1.2069 V and valleys 0.8951 to 0.9041 V; the mean errors are +0.4 mV and +0.1 mV, and the spread 2.0 and 1.9 mV (one sigma).
+- From EN rising, peak and valley stay within 10 mV after 0.47 to 0.94 us at every corner and delay (N8, N11).
+- The charge phase is straight: no change of RAMP over 2 ns departs from the median change by more than 0.49 mV (row charge_step, S1).
+- The steps where C_HS and C_LS rejoin RAMP, at the fifth tap after the peak and inside the discharge, are 66.1 to 71.1 mV, far from the 3 mV of the project's row step (S1).
+- The conventional bench grows the swing by 45.8 mV (ss_cold) to 83.7 mV from 0 to 2 ns, with growth ratios of 0.94 to 0.96.
+- The untrimmed frequency spans 8.66 to 15.52 MHz, so the stretch row frequency is missed at ff_hot, as the design review expected.
+- After a 1 us VDD ramp with EN tied high, the last 10 periods of the 4 us hold the window at tt (peaks 1.2007 to 1.2008 V, valleys 0.9004 V) and at ss_cold (1.2004 to 1.2017 V, 0.8989 to 0.8993 V) (row powerup, N10).
+- The crossings hold their rows: peaks 1.1996 to 1.2043 V, valleys from 0.8969 V (ss_cold at 1.62 V) and a supply of at most 34.0 uA (ff_hot at 1.62 V) (doc/ramp_crossings.md).
 
 ## Loop settling
 
@@ -113,21 +113,21 @@ Figures from `python3 -m clampedramp.settling` on the settle runs in `build/sign
 
 | Corner | Extra delay (ns) | Loop | h | k | k residual (mV) | Pole radius | Pole angle (deg) | Periods to 1 mV, measured | Periods to 1 mV, predicted |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 0.734 | 0.711 | 0.21 | 0.515 | 44 | 7 | 3 |
-| tt | 0 | valley | 0.727 | 0.658 | 1.64 | 0.522 | 41 | 9 | 4 |
-| ss_cold | 0 | peak | 0.575 | 0.757 | 0.31 | 0.652 | 41 | 14 | 3 |
-| ss_cold | 0 | valley | 0.744 | 0.856 | 2.30 | 0.506 | 52 | 10 | 4 |
-| ff_hot | 0 | peak | 0.536 | 0.409 | 0.55 | 0.681 | 24 | 8 | 8 |
-| ff_hot | 0 | valley | 0.700 | 0.510 | 0.82 | 0.547 | 31 | 8 | 6 |
+| tt | 0 | peak | 0.748 | 0.607 | 0.33 | 0.502 | 37 | 6 | 3 |
+| tt | 0 | valley | 0.729 | 0.662 | 1.68 | 0.520 | 41 | 9 | 4 |
+| ss_cold | 0 | peak | 0.561 | 0.639 | 0.28 | 0.662 | 35 | 14 | 4 |
+| ss_cold | 0 | valley | 0.746 | 0.861 | 2.34 | 0.504 | 53 | 10 | 4 |
+| ff_hot | 0 | peak | 0.478 | 0.379 | 0.44 | 0.722 | 22 | 8 | 9 |
+| ff_hot | 0 | valley | 0.704 | 0.557 | 0.88 | 0.544 | 34 | 7 | 5 |
 
 | Corner | Extra delay (ns) | Loop | n0 | At n0 | n0+1 | n0+2 | n0+3 | n0+4 | n0+5 | n0+6 | n0+7 | n0+8 | n0+9 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 1 | -7.9/-7.9 | -2.5/-4.5 | 1.4/-1.2 | 3.2/0.3 | 3.3/0.5 | 2.3/0.3 | 1.1/0.1 | -0.1/0.0 | -0.7/0.0 | -0.8/0.0 |
-| tt | 0 | valley | 3 | -0.7/-0.7 | 11.1/5.6 | 12.7/4.7 | 8.6/2.2 | 3.4/0.5 | -0.4/-0.2 | -1.9/-0.3 | -1.9/-0.2 | -1.1/-0.1 | -0.3/0.0 |
-| ss_cold | 0 | peak | 1 | 0.5/0.5 | 3.7/-1.2 | 4.8/-1.4 | 4.4/-0.8 | 2.5/-0.3 | 0.7/0.1 | -1.0/0.2 | -1.7/0.2 | -1.7/0.1 | -1.0/0.0 |
-| ss_cold | 0 | valley | 2 | -5.4/-5.4 | 15.4/7.9 | 17.1/6.3 | 8.0/1.9 | -0.9/-0.5 | -4.4/-0.8 | -3.4/-0.4 | -0.9/0.0 | 0.8/0.1 | 1.1/0.1 |
-| ff_hot | 0 | peak | 3 | -15.8/-15.8 | -7.0/-7.4 | -0.4/-1.9 | 3.4/1.1 | 4.9/2.2 | 4.6/2.3 | 3.4/1.8 | 1.7/1.2 | 0.6/0.6 | -0.2/0.2 |
-| ff_hot | 0 | valley | 3 | -19.8/-19.8 | -6.5/-6.5 | 2.0/-0.1 | 6.0/1.8 | 6.5/1.7 | 5.1/1.1 | 3.1/0.5 | 1.4/0.2 | 0.1/0.0 | -0.5/-0.1 |
+| tt | 0 | peak | 1 | -6.5/-6.5 | -1.4/-4.2 | 1.9/-1.7 | 3.2/-0.3 | 3.0/0.2 | 2.0/0.2 | 0.8/0.1 | -0.2/0.0 | -0.7/0.0 | -0.8/0.0 |
+| tt | 0 | valley | 3 | -0.8/-0.8 | 11.2/5.7 | 12.9/4.7 | 8.9/2.2 | 3.6/0.4 | -0.2/-0.2 | -2.0/-0.3 | -1.9/-0.2 | -1.2/-0.1 | -0.4/0.0 |
+| ss_cold | 0 | peak | 1 | 1.2/1.2 | 4.3/-0.6 | 5.2/-1.2 | 4.3/-1.0 | 2.4/-0.6 | 0.3/-0.2 | -1.2/0.1 | -1.9/0.1 | -1.6/0.1 | -0.9/0.1 |
+| ss_cold | 0 | valley | 2 | -5.5/-5.5 | 15.6/8.1 | 17.3/6.3 | 8.1/1.8 | -0.8/-0.5 | -4.4/-0.8 | -3.5/-0.3 | -0.9/0.0 | 0.7/0.1 | 1.1/0.1 |
+| ff_hot | 0 | peak | 3 | -13.6/-13.6 | -5.5/-6.4 | 0.2/-1.4 | 3.4/1.4 | 4.4/2.6 | 4.0/2.8 | 2.8/2.4 | 1.6/1.7 | 0.3/1.1 | -0.3/0.5 |
+| ff_hot | 0 | valley | 4 | -6.6/-6.6 | 2.3/0.6 | 6.3/2.5 | 6.9/2.1 | 5.5/1.1 | 3.4/0.4 | 1.6/0.0 | 0.2/-0.1 | -0.5/-0.1 | -0.8/-0.1 |
 
 <!-- END SETTLING -->
 
@@ -145,12 +145,12 @@ Figures from `python3 -m clampedramp.openings` on the settle runs in `build/sign
 
 | Corner | Extra delay (ns) | S_HS opens after the peak (ns) | RAMP slope there (mV/ns) | Held peak error (mV) | S_LS opens after the valley (ns) | RAMP slope there (mV/ns) | Held valley error (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | +0.04 | -26.9 to -25.6 | -5.9 to -5.7 | -0.08 | -18.0 to -17.7 | -3.3 to -2.6 |
-| tt | 2 | +0.03 to +0.04 | -26.6 to -26.4 | -5.6 to -5.5 | -0.09 to -0.08 | -18.0 to -17.9 | -3.0 to -2.8 |
-| ss_cold | 0 | +0.03 to +0.04 | -18.0 to -17.2 | -6.8 to -6.3 | -0.10 | -9.4 to -9.1 | -1.9 to -1.8 |
-| ss_cold | 2 | +0.03 to +0.04 | -18.0 to -17.7 | -6.5 to -6.4 | -0.10 | -9.4 | -1.8 |
-| ff_hot | 0 | +0.04 to +0.05 | -41.6 to -41.4 | -4.8 to -3.7 | -0.08 | -29.8 to -29.7 | -4.1 to -3.9 |
-| ff_hot | 2 | +0.03 to +0.04 | -41.7 to -41.6 | -4.5 to -4.2 | -0.08 to -0.07 | -29.9 | -3.7 to -3.5 |
+| tt | 0 | +0.04 | -26.9 to -26.4 | -5.9 to -5.7 | -0.09 to -0.08 | -17.9 to -17.7 | -3.3 to -2.6 |
+| tt | 2 | +0.03 | -26.6 to -26.5 | -5.6 to -5.5 | -0.08 | -18.0 to -17.9 | -2.9 to -2.8 |
+| ss_cold | 0 | +0.03 to +0.04 | -17.9 to -17.3 | -6.7 to -6.3 | -0.10 | -9.3 to -9.0 | -1.9 to -1.8 |
+| ss_cold | 2 | +0.03 to +0.04 | -18.0 to -17.8 | -6.5 to -6.4 | -0.10 | -9.4 | -1.8 |
+| ff_hot | 0 | +0.04 | -41.8 to -41.4 | -4.9 to -3.7 | -0.08 to -0.07 | -29.8 to -29.7 | -4.1 to -3.9 |
+| ff_hot | 2 | +0.04 | -41.7 to -41.6 | -4.5 to -4.4 | -0.08 to -0.07 | -30.0 to -29.8 | -3.9 to -3.5 |
 
 <!-- END OPENINGS -->
 
@@ -169,7 +169,7 @@ Before these changes (commit a9c06cb) S_HS opened with the latch, about 0.7 ns b
 
 The table splits the supply current of the settle run at ff_hot with 0 ns of extra delay by sub-block. `make supply` copies the run's deck and netlist, feeds every top-level instance and transistor of the ramp from VDD through a 0 V source of its sub-block, and runs the copy again with the same models and ngspice settings. Each sub-block's average over the ten measured periods is given beside its time-weighted median, which for the logic and the bootstraps is their leakage, because they switch for only a small part of the period.
 
-The table sets the design of commit a9c06cb beside that of commit 04aca0f, which has the same circuit as the one signed off here. The idle logic's longer channels took its leakage from 2.7 to 0.5 uA, and the comparators' output inverters with 0.25 um channels took about 1.5 uA off each comparator, which had drawn it while its second stage's output slewed through their threshold (design review N16). The two runs were made with `signoff sim signoff/ramp.toml settle --schematic --samples 0 --corner ff_hot --at extra_ns=0` on each commit, and `make supply` gives the present design alone.
+The table sets the design of commit a9c06cb beside that of commit 04aca0f, whose comparators had the sizes from before the sizing study (doc/sizing.md: the second stage's sink and the output inverters' NMOS are now longer). The idle logic's longer channels took its leakage from 2.7 to 0.5 uA, and the comparators' output inverters with 0.25 um channels took about 1.5 uA off each comparator, which had drawn it while its second stage's output slewed through their threshold (design review N16). The two runs were made with `signoff sim signoff/ramp.toml settle --schematic --samples 0 --corner ff_hot --at extra_ns=0` on each commit, and `make supply` gives the present design alone.
 
 <!-- BEGIN SUPPLY: written by python3 -m clampedramp.supply -->
 
@@ -263,20 +263,20 @@ The table below gives, for each fault and corner, the faulted figure's worst val
 
 | Fault | Row | Place | Worst value | Limit | Past the limit | Caught |
 | --- | --- | --- | --- | --- | --- | --- |
-| comparator_tail | supply_current | ff_cold_extra_ns_0 | 54.28 uA | max 45 | +9.281 uA | yes |
-| comparator_tail | supply_current | ff_hot_extra_ns_0 | 60.46 uA | max 45 | +15.46 uA | yes |
-| comparator_tail | supply_current | ss_cold_extra_ns_0 | 38.07 uA | max 45 | -6.934 uA | no |
-| comparator_tail | supply_current | ss_hot_extra_ns_0 | 39.97 uA | max 45 | -5.027 uA | no |
-| comparator_tail | supply_current | tt_cold_extra_ns_0 | 44.84 uA | max 45 | -0.1585 uA | no |
-| comparator_tail | supply_current | tt_extra_ns_0 | 45.78 uA | max 45 | +0.7782 uA | yes |
-| comparator_tail | supply_current | tt_hot_extra_ns_0 | 47.76 uA | max 45 | +2.758 uA | yes |
-| gm_l_open | valley | ff_cold_extra_ns_0 | 0.8251 V | min 0.89 and max 0.91 | +0.06491 V | yes |
-| gm_l_open | valley | ff_hot_extra_ns_0 | 0.8417 V | min 0.89 and max 0.91 | +0.04826 V | yes |
-| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8297 V | min 0.89 and max 0.91 | +0.06029 V | yes |
-| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8306 V | min 0.89 and max 0.91 | +0.05938 V | yes |
-| gm_l_open | valley | tt_cold_extra_ns_0 | 0.827 V | min 0.89 and max 0.91 | +0.06301 V | yes |
-| gm_l_open | valley | tt_extra_ns_0 | 0.8269 V | min 0.89 and max 0.91 | +0.06306 V | yes |
-| gm_l_open | valley | tt_hot_extra_ns_0 | 0.8322 V | min 0.89 and max 0.91 | +0.05784 V | yes |
+| comparator_tail | supply_current | ff_cold_extra_ns_0 | 54.3 uA | max 45 | +9.301 uA | yes |
+| comparator_tail | supply_current | ff_hot_extra_ns_0 | 60.01 uA | max 45 | +15.01 uA | yes |
+| comparator_tail | supply_current | ss_cold_extra_ns_0 | 38.1 uA | max 45 | -6.898 uA | no |
+| comparator_tail | supply_current | ss_hot_extra_ns_0 | 39.94 uA | max 45 | -5.064 uA | no |
+| comparator_tail | supply_current | tt_cold_extra_ns_0 | 44.88 uA | max 45 | -0.1168 uA | no |
+| comparator_tail | supply_current | tt_extra_ns_0 | 45.77 uA | max 45 | +0.7743 uA | yes |
+| comparator_tail | supply_current | tt_hot_extra_ns_0 | 47.66 uA | max 45 | +2.663 uA | yes |
+| gm_l_open | valley | ff_cold_extra_ns_0 | 0.823 V | min 0.89 and max 0.91 | +0.06699 V | yes |
+| gm_l_open | valley | ff_hot_extra_ns_0 | 0.837 V | min 0.89 and max 0.91 | +0.05298 V | yes |
+| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06151 V | yes |
+| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8283 V | min 0.89 and max 0.91 | +0.06168 V | yes |
+| gm_l_open | valley | tt_cold_extra_ns_0 | 0.8254 V | min 0.89 and max 0.91 | +0.0646 V | yes |
+| gm_l_open | valley | tt_extra_ns_0 | 0.8249 V | min 0.89 and max 0.91 | +0.06514 V | yes |
+| gm_l_open | valley | tt_hot_extra_ns_0 | 0.8292 V | min 0.89 and max 0.91 | +0.06083 V | yes |
 
 Written by `python3 -m clampedramp.margins` from the planted faults' runs of the last `signoff run`. A positive margin is how far the faulted figure lies past the limit at that place, a negative one how far inside.
 
