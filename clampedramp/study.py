@@ -500,7 +500,13 @@ def earlier_points(study, out):
     """The feasible points of the studies named in start_from, least supply first, on this study's grid."""
     points = []
     for name in study.start_from:
-        earlier = load(dataclasses.replace(study, name=name), out, create=False)
+        try:
+            earlier = load(dataclasses.replace(study, name=name), out, create=False)
+        except StudyError:
+            # A clean clone has no journal yet: the study then starts from the
+            # hand-sized design alone, and says so.
+            print(f"start_from: {out / study.storage} holds no study {name}, so its points are not tried first")
+            continue
         for trial in sorted(finished(earlier), key=lambda t: (t.value, t.number)):
             point = {p.key: trial.params.get(p.key) for p in study.parameters}
             if feasible(constraints_of(trial)) and all(point[p.key] in p.choices for p in study.parameters) \

@@ -272,7 +272,7 @@ def test_the_study_runs_its_count_from_the_hand_sized_design_and_resumes(tmp_pat
     assert best.value == min(t.value for t in study.finished(store))
 
 
-def test_a_study_starts_from_the_feasible_points_of_an_earlier_one(tmp_path, monkeypatch):
+def test_a_study_starts_from_the_feasible_points_of_an_earlier_one(tmp_path, monkeypatch, capsys):
     pytest.importorskip("optuna")
 
     def fake(folder, bench, corner, delay, netlist):
@@ -287,5 +287,6 @@ def test_a_study_starts_from_the_feasible_points_of_an_earlier_one(tmp_path, mon
     study.run(first, SIZING, tmp_path, 2)
     points = study.earlier_points(study.dataclasses.replace(first, name="second", start_from=(first.name,)), tmp_path)
     assert points == [{"comparator.tail_units": 3}]
-    with pytest.raises(study.StudyError, match="holds no study"):
-        study.earlier_points(study.dataclasses.replace(first, start_from=("none",)), tmp_path)
+    # as on a clean clone, whose journal holds no earlier study
+    assert study.earlier_points(study.dataclasses.replace(first, start_from=("none",)), tmp_path) == []
+    assert "holds no study none, so its points are not tried first" in capsys.readouterr().out
