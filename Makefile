@@ -141,7 +141,7 @@ STUDY := $(BUILD)/study
 size: gds
 	$(PY) -m clampedramp.study run --out $(STUDY)
 	$(PY) -m clampedramp.study choose --out $(STUDY)
-	$(PY) -m clampedramp.ramp $(BUILD)/spice/ramp.spice
+	$(MAKE) --no-print-directory gds
 	$(RAMP_COMMAND) || test -s $(RAMP_VALUES)
 	$(PY) -m clampedramp.study doc --out $(STUDY) --values $(RAMP_VALUES)
 

@@ -239,19 +239,22 @@ def test_a_missing_or_garbled_values_file_is_refused(tmp_path, text, words):
 
 
 # THE LOOP OF TRIALS
-def test_the_study_runs_its_count_from_the_hand_sized_design_and_resumes(tmp_path, monkeypatch):
-    pytest.importorskip("optuna")
-    case = study.dataclasses.replace(case_study(), trials=3)
-    runs = []
-
+def fake_simulate(runs, settle_of):
+    """A stand-in for study.simulate: settle figures from the trial's tail units, and a conventional run inside."""
     def fake(folder, bench, corner, delay, netlist):
         units = study.tomllib.loads((folder.parent / "sizing.toml").read_text())["comparator"]["tail_units"]
         runs.append((folder.parent.name, bench, corner[0], delay))
         if bench == "conventional":
             return {"growth_mv": [50.0], "growth_ratio": [1.0]}, ""
-        return settle(supply=20.0 + units), ""
+        return settle_of(units), ""
+    return fake
 
-    monkeypatch.setattr(study, "simulate", fake)
+
+def test_the_study_runs_its_count_from_the_hand_sized_design_and_resumes(tmp_path, monkeypatch):
+    pytest.importorskip("optuna")
+    case = study.dataclasses.replace(case_study(), trials=3)
+    runs = []
+    monkeypatch.setattr(study, "simulate", fake_simulate(runs, lambda units: settle(supply=20.0 + units)))
     store = study.run(case, SIZING, tmp_path, 2)
     trials = study.finished(store)
     assert [t.number for t in trials] == [0, 1, 2]
@@ -274,15 +277,9 @@ def test_the_study_runs_its_count_from_the_hand_sized_design_and_resumes(tmp_pat
 
 def test_a_study_starts_from_the_feasible_points_of_an_earlier_one(tmp_path, monkeypatch, capsys):
     pytest.importorskip("optuna")
-
-    def fake(folder, bench, corner, delay, netlist):
-        units = study.tomllib.loads((folder.parent / "sizing.toml").read_text())["comparator"]["tail_units"]
-        if bench == "conventional":
-            return {"growth_mv": [50.0], "growth_ratio": [1.0]}, ""
-        # two tail units miss the peak, three meet it
-        return settle(supply=20.0 + units, peak=1.2 + (0.01 if units == 2 else 0.0)), ""
-
-    monkeypatch.setattr(study, "simulate", fake)
+    # two tail units miss the peak, three meet it
+    monkeypatch.setattr(study, "simulate", fake_simulate(
+        [], lambda units: settle(supply=20.0 + units, peak=1.2 + (0.01 if units == 2 else 0.0))))
     first = study.dataclasses.replace(case_study(), trials=4)
     study.run(first, SIZING, tmp_path, 2)
     points = study.earlier_points(study.dataclasses.replace(first, name="second", start_from=(first.name,)), tmp_path)
