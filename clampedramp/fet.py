@@ -55,5 +55,5 @@ def fet(name, device="nfet_01v8", w=1.0, l=0.15, fingers=1, ring=True):
     cell = wrap(core, RING_OF[device], "B", name) if ring else core
     netlist = Subckt(name, ["D", "G", "S", "B"])
     for finger in range(fingers):
-        netlist.mos("M", device, "D", "G", "S", "B", w, l)
+        netlist.mos("M", device, "D", "G", "S", "B", w, l, [row])
     return cell, netlist

@@ -71,7 +71,7 @@ def mirror(name, device="nfet_01v8", w=1.0, l=1.0, ratios=(1, 1), ring=True):
     netlist = Subckt(name, drains + ["S", "B"])
     for drain, count in zip(drains, counts):
         for _ in range(count * UNIT_FINGERS):
-            netlist.mos(drain, device, drain, "REF", "S", "B", w, l)
+            netlist.mos(drain, device, drain, "REF", "S", "B", w, l, [row])
     for _ in range(2):
-        netlist.mos("DUM", device, "B", "B", "S", "B", w, l)
+        netlist.mos("DUM", device, "B", "B", "S", "B", w, l, [row])
     return cell, netlist

@@ -60,5 +60,5 @@ def moscap(name, w=4.0, l=4.0, columns=4, rows=3, ring=True):
 
     netlist = Subckt(name, PORTS)
     for _ in range(rows * columns):
-        netlist.mos("M", DEVICE, "VSS", "G", "VSS", "VSS", w, l)
+        netlist.mos("M", DEVICE, "VSS", "G", "VSS", "VSS", w, l, array)
     return cell, netlist

@@ -66,9 +66,9 @@ def pair(name, device="nfet_01v8", w=1.0, l=0.5, fingers=4, style="abba", ring=T
     for letter in "AB":
         gate, drain = HALF[letter]
         for _ in range(fingers):
-            netlist.mos(f"M{letter}", device, drain, gate, "S", "B", w, l)
+            netlist.mos(f"M{letter}", device, drain, gate, "S", "B", w, l, rows)
     for _ in range(2 * len(rows)):
-        netlist.mos("DUM", device, "B", "B", "S", "B", w, l)
+        netlist.mos("DUM", device, "B", "B", "S", "B", w, l, rows)
     return cell, netlist
 
 

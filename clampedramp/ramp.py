@@ -5,9 +5,11 @@ import sys
 import tomllib
 
 from .library import SIZING, build, sized_cells
-from .netlist import fmt
+from .netlist import fmt, junction_words
+from .row import diffusion
 
 PORTS = ["VDD", "VSS", "VH", "VL", "EN", "LOOPEN", "RAMP", "DCH", "CMPH_OUT", "CMPH_IN", "CMPL_OUT", "CMPL_IN"]
+DEVICE = {"n": "nfet_01v8", "p": "pfet_01v8"}
 MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 
@@ -21,9 +23,13 @@ class Block:
         self.count = 0
 
     def mos(self, kind, d, g, s, b, size, fingers=None):
-        for _ in range(fingers or size.get("fingers", 1)):
+        """The fingers of one device, with the junctions of a row of their own."""
+        count = fingers or size.get("fingers", 1)
+        junctions = junction_words(diffusion(DEVICE[kind], size["w"], size["l"], count))
+        for _ in range(count):
             self.count += 1
-            self.lines.append(f"XM{self.count} {d} {g} {s} {b} {MODEL[kind]} L={fmt(size['l'])} W={fmt(size['w'])} nf=1")
+            self.lines.append(f"XM{self.count} {d} {g} {s} {b} {MODEL[kind]} "
+                              f"L={fmt(size['l'])} W={fmt(size['w'])} nf=1 {junctions}")
 
     def inst(self, cell, *nets):
         self.count += 1

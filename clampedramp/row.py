@@ -36,6 +36,7 @@ class Row:
     tie: str = None            # ring net, for dummies and end strips
     height: float = None       # diff top used for the top side, to line up rows of unequal W
     order: dict = None         # track order per side, shared by rows whose buses must line up
+    strip: float = STRIP       # diffusion between two gates and beyond the end gates
     buses: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -45,22 +46,43 @@ class Row:
             self.height = self.w
         if self.height < self.w:
             raise ValueError("a row's height cannot be less than its W")
+        if self.strip < STRIP:
+            raise ValueError(f"strip = {self.strip} um is under the {STRIP} um that a licon column needs")
         self.dx = 0.0
 
     # X POSITIONS
     @property
     def pitch(self):
-        return snap(self.l + STRIP)
+        return snap(self.l + self.strip)
 
     def strip_x(self, index):
-        return snap(self.dx + index * self.pitch + STRIP / 2)
+        return snap(self.dx + index * self.pitch + self.strip / 2)
 
     def gate_x(self, index):
-        return snap(self.dx + index * self.pitch + STRIP + self.l / 2)
+        return snap(self.dx + index * self.pitch + self.strip + self.l / 2)
 
     @property
     def length(self):
-        return snap(len(self.gates) * self.pitch + STRIP)
+        return snap(len(self.gates) * self.pitch + self.strip)
+
+    # JUNCTIONS
+    def junctions(self):
+        """(net, area, perimeter) of each gate's left and right diffusion, in um2 and um.
+
+        A strip between two gates is split between them. Each perimeter takes
+        in the gate edge, which the kit's models (permod = 1) subtract.
+        """
+        last = len(self.strips) - 1
+        sides = []
+        for index in range(len(self.gates)):
+            pair = []
+            for k in (index, index + 1):
+                end = k in (0, last)
+                share = 1.0 if end else 0.5
+                perimeter = share * 2 * self.strip + self.w * (2 if end else 1)
+                pair.append((self.strips[k], share * self.strip * self.w, perimeter))
+            sides.append(tuple(pair))
+        return sides
 
     def side_y(self, offset, side):
         return snap(self.height + offset) if side == "top" else snap(-offset)
@@ -256,6 +278,45 @@ class Row:
             reach = half_via + R["m2.5"]
             box = canvas.box("met2", min(xs) - reach, y - BUS_HALF, max(xs) + reach, y + BUS_HALF)
             self.buses.setdefault(net, []).append(box)
+
+
+def finger_junctions(rows, device, d, g, s):
+    """AD, AS, PD and PS of one finger of a device as drawn in rows, with the number of its fingers.
+
+    Every finger gets the mean over the device's fingers, so that its
+    fingers stay alike and can be merged.
+    """
+    drain = source = 0.0
+    drain_edge = source_edge = 0.0
+    count = 0
+    for row in rows:
+        if row.device != device:
+            continue
+        for gate, (left, right) in zip(row.gates, row.junctions()):
+            if gate.net != g:
+                continue
+            if (left[0], right[0]) == (d, s):
+                near, far = left, right
+            elif (left[0], right[0]) == (s, d):
+                near, far = right, left
+            else:
+                continue
+            drain += near[1]
+            drain_edge += near[2]
+            source += far[1]
+            source_edge += far[2]
+            count += 1
+    if not count:
+        raise ValueError(f"no {device} finger with D {d}, G {g} and S {s} is drawn")
+    sizes = {"ad": drain / count, "as": source / count, "pd": drain_edge / count, "ps": source_edge / count}
+    return sizes, count
+
+
+def diffusion(device, w, l, fingers=1, strip=STRIP):
+    """AD, AS, PD and PS of one finger of a device drawn as a row of its own, sources at both ends."""
+    strips = ["D" if k % 2 else "S" for k in range(fingers + 1)]
+    row = Row(device, w, l, [Gate("G") for _ in range(fingers)], strips, {"S": "bottom", "D": "top"}, strip=strip)
+    return finger_junctions([row], device, "D", "G", "S")[0]
 
 
 def stack(canvas, rows, gap):

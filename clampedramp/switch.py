@@ -50,10 +50,10 @@ def switch(name, kind="nfet", w=1.0, l=0.15, fingers=2, w_p=None, ring=True):
     netlist = Subckt(name, PORTS[kind])
     if kind != "tg":
         core = Canvas(f"{name}_core" if ring else name)
-        buses = draw_half(core, kind, w, l, fingers, w)
+        buses, rows = draw_half(core, kind, w, l, fingers, w)
         for net in SIGNALS:
             core.pin("met2", net, buses[net])
-        add_half(netlist, kind, w, l, fingers)
+        add_half(netlist, kind, w, l, fingers, rows)
         _, _, _, ring_kind, ring_net, _ = HALVES[kind]
         cell = wrap(core, ring_kind, ring_net, name) if ring else core
         return cell, netlist
@@ -62,8 +62,8 @@ def switch(name, kind="nfet", w=1.0, l=0.15, fingers=2, w_p=None, ring=True):
     height = max(w, w_p)
     n_core = Canvas(f"{name}_n_core")
     p_core = Canvas(f"{name}_p_core", n_core.layout)
-    n_buses = draw_half(n_core, "nfet", w, l, fingers, height)
-    p_buses = draw_half(p_core, "pfet", w_p, l, fingers, height)
+    n_buses, n_rows = draw_half(n_core, "nfet", w, l, fingers, height)
+    p_buses, p_rows = draw_half(p_core, "pfet", w_p, l, fingers, height)
     if ring:
         n_cell = wrap(n_core, "ptap", "VSS", f"{name}_n")
         p_cell = wrap(p_core, "ntap", "VDD", f"{name}_p")
@@ -79,13 +79,13 @@ def switch(name, kind="nfet", w=1.0, l=0.15, fingers=2, w_p=None, ring=True):
         x1 = p_buses[net][2] + shift
         cell.pin("met2", net, cell.box("met2", x0, y0, x1, y1))
 
-    add_half(netlist, "nfet", w, l, fingers)
-    add_half(netlist, "pfet", w_p, l, fingers)
+    add_half(netlist, "nfet", w, l, fingers, n_rows)
+    add_half(netlist, "pfet", w_p, l, fingers, p_rows)
     return cell, netlist
 
 
 def draw_half(canvas, half, w, l, fingers, height):
-    """Draw the IN dummy, the switch and the OUT dummy as three islands; return one met2 box per net."""
+    """Draw the IN dummy, the switch and the OUT dummy as three islands; return one met2 box per net, and the rows."""
     device, gate, dummy_gate, _, _, _ = HALVES[half]
     # ISLANDS
     dummies = fingers // 2
@@ -119,16 +119,16 @@ def draw_half(canvas, half, w, l, fingers, height):
         x0 = min(box[0] for box in boxes)
         x1 = max(box[2] for box in boxes)
         buses[net] = canvas.box("met2", x0, boxes[0][1], x1, boxes[0][3])
-    return buses
+    return buses, rows
 
 
-def add_half(netlist, half, w, l, fingers):
+def add_half(netlist, half, w, l, fingers, rows):
     device, gate, dummy_gate, _, body, letter = HALVES[half]
     for _ in range(fingers):
-        netlist.mos(f"S{letter}", device, "OUT", gate, "IN", body, w, l)
+        netlist.mos(f"S{letter}", device, "OUT", gate, "IN", body, w, l, rows)
     for net in ("IN", "OUT"):
         for _ in range(fingers // 2):
-            netlist.mos(f"D{letter}", device, net, dummy_gate, net, body, w, l)
+            netlist.mos(f"D{letter}", device, net, dummy_gate, net, body, w, l, rows)
 
 
 # HAND CALCULATION

@@ -38,6 +38,29 @@ def test_every_instance_is_defined_or_a_kit_device():
                 assert len(words) - 2 == len(cells[target]["ports"]), f"{name}: {line}"
 
 
+def test_every_transistor_has_its_junctions():
+    cells = subcircuits(schematic())
+    fets = 0
+    for name, cell in cells.items():
+        for line in cell["lines"]:
+            if re.search(r" sky130_fd_pr__[np]fet_01v8 ", line):
+                fets += 1
+                for key in ("ad", "as", "pd", "ps"):
+                    assert re.search(rf" {key}=[0-9.]*[1-9]", line), f"{name}: {line}"
+    assert fets > 100
+
+
+def test_a_two_finger_device_shares_its_drain():
+    # comparator load, W 1 um, one finger: both strips at the ends
+    # comparator pair, W 2 um, two fingers: S D S, so the drain strip is shared
+    lines = subcircuits(units())["ramp_comparator"]["lines"]
+    pair = [line for line in lines if " o1 INP tail VSS " in line]
+    load = [line for line in lines if " d1 d1 VDD VDD " in line]
+    assert len(pair) == 2 and len(load) == 1
+    assert all(line.endswith(" ad=0.28 as=0.56 pd=2.28 ps=4.56") for line in pair)
+    assert load[0].endswith(" ad=0.28 as=0.28 pd=2.56 ps=2.56")
+
+
 def test_no_multiplier_on_own_subcircuits():
     cells = subcircuits(schematic())
     for cell in cells.values():

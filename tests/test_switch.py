@@ -49,7 +49,7 @@ def test_netlist_has_switch_and_half_size_dummies(kind, halves):
     assert text.splitlines()[0] == f".subckt s {' '.join(PORTS[kind])}"
     lines = [line for line in text.splitlines() if line.startswith("X")]
     assert len(lines) == 12 * len(halves)
-    assert all(line.endswith(" L=0.5 W=2 nf=1") for line in lines)
+    assert all(" L=0.5 W=2 nf=1 ad=" in line for line in lines)
     for device, gate, dummy_gate, body in halves:
         model = f"sky130_fd_pr__{device}_01v8"
         assert text.count(f" OUT {gate} IN {body} {model} ") == 6
