@@ -245,7 +245,11 @@ def control(sizes):
     # EN low forces the set side and blocks reset, so DCH stays high.
     block.inst("ramp_inv", "S", "sn", *rails)
     block.inst("ramp_nand2", "sn", "enabled", "set", *rails)
-    block.inst("ramp_and2", "R", "enabled", "reset", *rails)
+    # The reset path takes fast gates. With 2 ns of extra delay at the ff
+    # corners V_L' sits about 0.23 V above VL, and CMP_L lets go of R some
+    # 15 ns after RAMP rises through it. Each 0.1 ns on this path lifts V_L'
+    # by about 7 mV, and once R outlasts S the latch holds the discharge off.
+    block.inst("ramp_and2_fast", "R", "enabled", "reset", *rails)
     block.inst("ramp_nor2", "reset", "qb", "q", *rails)
     block.inst("ramp_nor2", "set", "q", "qb", *rails)
     block.inst("ramp_inv", "q", "qi", *rails)
