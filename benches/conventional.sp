@@ -87,7 +87,16 @@ option reltol=$&reltol
 * recovers, and at 3 every settle run of that commit's CI run, its planted
 * faults included, found its point without one (design runs of the
 * operating point alone).
+* Newton may also take up to 5000 iterations before gmin stepping starts.
+* At the default 100, dynamic gmin stepping overflowed a kit resistor
+* expression in Monte Carlo sample 39 once the devices carried their
+* junctions. At 5000 that sample converges by Newton alone, and none of the
+* 120 samples of the fixed seeds and of seeds 20261223 and 20261224 at tt
+* printed an error or needed the transient operating point, with R_B's top
+* within 9 uV of the points found before (design runs of the operating point
+* alone).
 option gminfactor=3
+option itl1=5000
 op
 let rb_top = v(x1.x1.rb)
 if (rb_top < 0.5) or (rb_top > 1.3)
