@@ -101,6 +101,15 @@ option gminfactor=3
 option itl1=5000
 op
 let rb_top = v(x1.x1.rb)
+
+* At tt_cold with extra delay the 5000 iterations end on R_B's top near
+* -2.3 kV, and the default 100 from a fresh start find the point.
+if (rb_top < 0.5) or (rb_top > 1.3)
+  reset
+  option itl1=100
+  op
+  let rb_top = v(x1.x1.rb)
+end
 if (rb_top < 0.5) or (rb_top > 1.3)
   echo "the top of R_B at $&rb_top V in the first operating point: the run takes the transient one"
   optran 1 0 0 100n 10u 0

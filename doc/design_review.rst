@@ -709,6 +709,129 @@ named in doc/sizing.md.
      - ``supply_current``, ``peak_centred``, ``valley_centred``,
        doc/sizing.md
 
+Fourth round: the layout and the extracted budget
+-------------------------------------------------
+
+One reviewer read the requirements, the plan with the first form of its fourth
+revision, the projection of the extracted primitives and the project's
+configuration. DR18 to DR23 are that round's findings. DR22 and DR23 are
+answered on the schematic, and the others by the layout steps of the plan's
+fourth revision. N19 and N20 are what closing the schematic again with
+junctions found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 32 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - CI on two quiet cores took 44.5 minutes on the closed schematic, 42.9
+       of them in the ramp's 89 runs, and the delayed, conventional and
+       power-up runs already cost 1.4 to 2.3 times the settle run at tt. A
+       gate on one extracted run cannot hold the whole suite within 60
+       minutes once the block's DRC, LVS and extraction are added.
+     - serious
+     - Open. The gate is the whole CI on two quiet cores, predicted by
+       ``make cost`` on the extracted block and then timed. Each spec fault
+       is to read a row of our own at the corner where it fails, which takes
+       the ramp from 89 runs to 77.
+     - Layout step 5 (``make cost`` on the projection) and step 7 (timed
+       CI); until then the two-core timing in each closing note
+   * - DR19
+     - A reduction that shorts the VDD, VSS and ring meshes hides about
+       100 Ohm in series with the sink's sources. That raises I_DCH by about
+       7% and moves growth_mv at ss_cold by about 3 mV, while the loops keep
+       the edges in place, so a comparison of peak, valley and supply alone
+       passes it. A doubled CMP_L delay would pass as well.
+     - serious
+     - Open. Nodes of R and C alone are eliminated with their conductances
+       redistributed, never shorted, and the comparison with the full
+       netlist covers edges, thresholds, slopes, frequency, supply and the
+       conventional swings.
+     - Layout step 5, with a doubled CMP_L load and a 10% wider sink as
+       cases that must fail the comparison
+   * - DR20
+     - A fault's build is ``make gds``, while the reduction runs after the
+       extraction, so the spec faults would simulate a stale reduced netlist
+       and escape.
+     - serious
+     - Open. The reduced netlist is a make target that depends on the GDS
+       and is the build of every fault that reaches a spec row.
+     - Layout step 5
+   * - DR21
+     - Fewer, wider sink fingers put the output in another bin of the model
+       than the 0.42 um reference, and a 5 mV threshold difference moves
+       I_DCH by about 8%, with both loops off in the conventional bench.
+     - serious
+     - The sink's output units are identical to its reference
+       (mirror_nfet_sink, 0.42 x 0.5 um on both sides), and the layout
+       keeps them so.
+     - ``delay_mechanism`` and ``delay_sensitivity``, the cell
+       mirror_nfet_sink; layout step 4
+   * - DR22
+     - Both netlist writers gave W, L and nf alone, so the kit took every
+       junction as zero. Extraction would then add junction capacitance that
+       no layout mend can take away, also in the gates that time S_HS and
+       S_LS against the sink.
+     - serious
+     - Fixed. Every finger carries AD, AS, PD and PS from the strips that
+       draw it (a primitive's from its rows, every other device from a row
+       of its own), and the ramp was closed again on that schematic (N19,
+       N20).
+     - tests/test_junctions.py, test_every_transistor_has_its_junctions,
+       and every row of signoff/ramp.toml
+   * - DR23
+     - With seed 20261224, sample 612240007 at tt printed an overflow error
+       of a res_xhigh_po expression during dynamic gmin stepping. Seed
+       20261223 did the same in one sample, so the fixed seeds passed by
+       chance. On the schematic with junctions fixed-seed sample 39 did it
+       too (``make test`` on commit f1215fc).
+     - serious
+     - Fixed. The settle and conventional decks let Newton take up to 5000
+       iterations before gmin stepping starts. Sample 39 then converges by
+       Newton alone, and in design runs of the first operating point none of
+       the 120 samples of the three seeds printed an error or took the
+       transient operating point.
+     - ``mismatch_yield`` with the fixed seeds, and the draws with seeds
+       20261223 and 20261224 in doc/ramp_schematic.md
+   * - N19
+     - With junctions, and the sizing study's comparator (a second stage of
+       four fingers), ff_hot and ff_cold with 2 ns no longer settled: peaks
+       1.1881 to 1.2177 V in the measured periods (design runs of the settle
+       bench on commit 045bb84). At 2 ns V_L' sits about 0.23 V
+       above VL there, and CMP_L let go of R about 15 ns after RAMP rose
+       through V_L', by when CMP_H had already tripped. The reset-dominant
+       latch then held the discharge off until R fell, and the peak ran
+       25 to 40 mV above V_H'.
+     - serious
+     - CMP_L's release is the edge that the second stage's sink drives
+       against its PMOS, so the PMOS has two fingers instead of four, and
+       the latch's reset gate has 0.15 um channels, which lowers V_L' by
+       about 7 mV for each 0.1 ns it saves. The hand-sized second-stage sink
+       (0.5 um) alone, or a sink of four fingers, did not settle ff_hot with
+       2 ns; a tail of four units did, at 3 uA more (design runs).
+     - ``peak_delayed``, ``valley_delayed``, ``peak_centred``
+   * - N20
+     - The junctions moved S_HS's opening onto a steeper part of the
+       discharge (46 against 27 mV/ns at tt) and deepened the held peak
+       error by 0.8 to 1 mV at tt, ss_cold and ff_hot, so the peak sat up to
+       3.7 mV above VH at ff_cold.
+     - minor
+     - The PMOS that gives back S_HS's channel charge is 1.89 um wide
+       instead of 1.47 um, which lowered the peaks at tt and ff_cold by 0.9 to
+       1.1 mV. The
+       valley at ff_hot with 2 ns still overshoots to 5.6 mV above VL in
+       the measured periods and is 1.3 mV above it at the end of the run.
+       Its other levers, each tried in design runs at ff_hot and ff_cold
+       with 2 ns, did no better: the reset gate at 0.3 um (7.2 mV), a second
+       stage of three fingers (6.8 mV), a second-stage sink of three
+       fingers (5.7 mV) and 1.5 pF threshold capacitors (12.2 mV below VL).
+     - ``valley_centred``, a stretch row, listed in the closing note
+
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of
 signoff/pending. Each of the ramp's rows stays open under its own pending row
