@@ -40,7 +40,7 @@ Points that differ from the plan, each because the plan's form failed in simulat
 
 ## Figures at the schematic level
 
-The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the run behind the tables below (`make test` on the commit that writes trial 16 of the sizing study into ramp/sizing.toml, doc/sizing.md) every run gave its values.
+The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the run behind the tables below (`make test` on commit 3737f5a, the schematic with junctions) every run gave its values.
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
 
@@ -52,37 +52,37 @@ Rows with values that no table shows: preset, powerup, peak_centred, valley_cent
 
 | Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Charge step (mV) | Reconnection step (mV) | Rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 1.200 to 1.201, met | 0.900 to 0.901, met | 26.7, met | 11.4, met | 0.81, met | 0.18, met | 69.1, missed | step |
-| tt | 1 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.18, met | not measured | none |
-| tt | 2 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| tt_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.901, met | 26.1, met | not measured | not measured | 0.21, met | 70.0, missed | step |
-| tt_cold | 1 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
-| tt_cold | 2 | 1.201 to 1.202, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
-| tt_hot | 0 | 1.200 to 1.201, met | 0.899 to 0.900, met | 28.1, met | not measured | not measured | 0.21, met | 67.6, missed | step |
-| tt_hot | 1 | 1.201 to 1.201, met | 0.899 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
-| tt_hot | 2 | 1.201 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.20, met | not measured | none |
-| ss_cold | 0 | 1.200 to 1.202, met | 0.899 to 0.900, met | 21.9, met | 8.7, met | 0.94, met | 0.18, met | 68.6, missed | step |
-| ss_cold | 1 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| ss_cold | 2 | 1.200 to 1.202, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.20, met | not measured | none |
-| ss_hot | 0 | 1.201 to 1.202, met | 0.898 to 0.898, met | 23.1, met | not measured | not measured | 0.49, met | 66.1, missed | step |
-| ss_hot | 1 | 1.201 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.48, met | not measured | none |
-| ss_hot | 2 | 1.202 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.48, met | not measured | none |
-| ff_cold | 0 | 1.201 to 1.202, met | 0.901 to 0.902, met | 32.1, met | not measured | not measured | 0.26, met | 71.1, missed | step |
+| tt | 0 | 1.200 to 1.200, met | 0.900 to 0.901, met | 27.1, met | 11.3, met | 0.82, met | 0.20, met | 76.4, missed | step |
+| tt | 1 | 1.200 to 1.201, met | 0.900 to 0.900, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| tt | 2 | 1.200 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.19, met | not measured | none |
+| tt_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.901, met | 26.5, met | not measured | not measured | 0.21, met | 77.3, missed | step |
+| tt_cold | 1 | 1.200 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| tt_cold | 2 | 1.200 to 1.203, met | 0.899 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| tt_hot | 0 | 1.199 to 1.200, met | 0.899 to 0.900, met | 28.5, met | not measured | not measured | 0.30, met | 74.8, missed | step |
+| tt_hot | 1 | 1.200 to 1.200, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.29, met | not measured | none |
+| tt_hot | 2 | 1.200 to 1.200, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.30, met | not measured | none |
+| ss_cold | 0 | 1.200 to 1.202, met | 0.899 to 0.900, met | 22.3, met | 8.5, met | 0.95, met | 0.20, met | 75.5, missed | step |
+| ss_cold | 1 | 1.201 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.22, met | not measured | none |
+| ss_cold | 2 | 1.200 to 1.202, met | 0.898 to 0.900, met | not measured | not measured | not measured | 0.22, met | not measured | none |
+| ss_hot | 0 | 1.200 to 1.200, met | 0.898 to 0.898, met | 23.5, met | not measured | not measured | 0.80, met | 73.2, missed | step |
+| ss_hot | 1 | 1.200 to 1.201, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.81, met | not measured | none |
+| ss_hot | 2 | 1.201 to 1.201, met | 0.898 to 0.898, met | not measured | not measured | not measured | 0.80, met | not measured | none |
+| ff_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.902, met | 32.6, met | not measured | not measured | 0.26, met | 78.6, missed | step |
 | ff_cold | 1 | 1.202 to 1.203, met | 0.901 to 0.902, met | not measured | not measured | not measured | 0.25, met | not measured | none |
-| ff_cold | 2 | 1.202 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.24, met | not measured | none |
-| ff_hot | 0 | 1.200 to 1.201, met | 0.901 to 0.902, met | 36.6, met | 15.5, missed | 0.47, met | 0.16, met | 68.7, missed | step |
-| ff_hot | 1 | 1.200 to 1.201, met | 0.901 to 0.902, met | not measured | not measured | not measured | 0.15, met | not measured | none |
-| ff_hot | 2 | 1.200 to 1.201, met | 0.901 to 0.903, met | not measured | not measured | not measured | 0.18, met | not measured | none |
+| ff_cold | 2 | 1.202 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.23, met | not measured | none |
+| ff_hot | 0 | 1.199 to 1.199, met | 0.901 to 0.902, met | 36.9, met | 15.4, missed | 0.48, met | 0.18, met | 75.6, missed | step |
+| ff_hot | 1 | 1.199 to 1.199, met | 0.902 to 0.902, met | not measured | not measured | not measured | 0.17, met | not measured | none |
+| ff_hot | 2 | 1.198 to 1.199, met | 0.901 to 0.906, met | not measured | not measured | not measured | 0.18, met | not measured | none |
 
 | Corner | growth_mv (mV) | growth_ratio |
 | --- | --- | --- |
-| tt | 60.9, met | 0.949, met |
-| tt_cold | 61.2, met | 0.951, met |
-| tt_hot | 60.5, met | 0.948, met |
-| ss_cold | 45.9, met | 0.942, met |
-| ss_hot | 45.8, met | 0.945, met |
-| ff_cold | 83.7, met | 0.959, met |
-| ff_hot | 81.9, met | 0.952, met |
+| tt | 59.9, met | 0.955, met |
+| tt_cold | 60.5, met | 0.958, met |
+| tt_hot | 59.5, met | 0.960, met |
+| ss_cold | 45.3, met | 0.947, met |
+| ss_hot | 44.9, met | 0.955, met |
+| ff_cold | 82.8, met | 0.969, met |
+| ff_hot | 80.4, met | 0.969, met |
 
 | Corner | Extra delay (ns) | In window | Yield | Least passing count | P(pass) |
 | --- | --- | --- | --- | --- | --- |
@@ -94,16 +94,16 @@ P(pass) is the chance that a design whose true yield equals the measured yield y
 
 What the schematic meets and misses, from the same run:
 
-- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie 0.2 to 2.7 mV above VH and valleys from 1.9 mV below to 2.8 mV above VL, so the stretch rows peak_centred and valley_centred (3 mV) hold everywhere.
-- The supply current is at most 36.60 uA at 0 ns (ff_hot), under the specification's 45 uA; the sizing study's run of the same point gives 36.74 uA at ff_hot with 2 ns (doc/sizing.md).
-- All 40 Monte Carlo samples at tt hold both windows, against the row's 36, and 39 of 40 hold 6 mV. Sample 36 peaked at 1.2069 V. Over the samples, peaks span 1.1953 to 1.2069 V and valleys 0.8951 to 0.9041 V; the mean errors are +0.4 mV and +0.1 mV, and the spread 2.0 and 1.9 mV (one sigma).
-- From EN rising, peak and valley stay within 10 mV after 0.47 to 0.94 us at every corner and delay (N8, N11).
-- The charge phase is straight: no change of RAMP over 2 ns departs from the median change by more than 0.49 mV (row charge_step, S1).
-- The steps where C_HS and C_LS rejoin RAMP, at the fifth tap after the peak and inside the discharge, are 66.1 to 71.1 mV, far from the 3 mV of the project's row step (S1).
-- The conventional bench grows the swing by 45.8 mV (ss_cold) to 83.7 mV from 0 to 2 ns, with growth ratios of 0.94 to 0.96.
-- The untrimmed frequency spans 8.66 to 15.52 MHz, so the stretch row frequency is missed at ff_hot, as the design review expected.
-- After a 1 us VDD ramp with EN tied high, the last 10 periods of the 4 us hold the window at tt (peaks 1.2007 to 1.2008 V, valleys 0.9004 V) and at ss_cold (1.2004 to 1.2017 V, 0.8989 to 0.8993 V) (row powerup, N10).
-- The crossings hold their rows: peaks 1.1996 to 1.2043 V, valleys from 0.8969 V (ss_cold at 1.62 V) and a supply of at most 34.0 uA (ff_hot at 1.62 V) (doc/ramp_crossings.md).
+- Every binding row holds on the schematic at the seven corners, 0, 1 and 2 ns. Peaks lie from 1.8 mV below to 3.0 mV above VH and valleys from 2.3 mV below to 5.6 mV above VL. The stretch row peak_centred (3 mV) holds everywhere, and valley_centred is missed at ff_hot with 2 ns alone, where the valley loop overshoots after start-up and is still 5.6 mV above VL when the measured periods begin, and 1.3 mV above it at the end of the run (design review N20).
+- The supply current is at most 36.86 uA at 0 ns (ff_hot), under the specification's 45 uA.
+- All 40 Monte Carlo samples at tt hold both windows, against the row's 36, and 39 of 40 hold 6 mV. Sample 36 peaked at 1.2068 V. Over the samples, peaks span 1.1944 to 1.2068 V and valleys 0.8950 to 0.9038 V; the mean errors are -0.1 mV and 0.0 mV, and the spread 1.9 and 1.9 mV (one sigma). The draws with seeds 20261223 and 20261224 are in the section on bench accuracy.
+- From EN rising, peak and valley stay within 10 mV after 0.48 to 1.10 us at every corner and delay (N8, N11).
+- The charge phase is straight: no change of RAMP over 2 ns departs from the median change by more than 0.81 mV (row charge_step, S1).
+- The steps where C_HS and C_LS rejoin RAMP, at the fifth tap after the peak and inside the discharge, are 73.2 to 78.6 mV, far from the 3 mV of the project's row step (S1).
+- The conventional bench grows the swing by 44.9 mV (ss_hot) to 82.8 mV from 0 to 2 ns, with growth ratios of 0.947 to 0.969.
+- The untrimmed frequency spans 8.54 to 15.40 MHz, so the stretch row frequency is missed at ff_hot, as the design review expected.
+- After a 1 us VDD ramp with EN tied high, the last 10 periods of the 4 us hold the window at tt (peaks 1.2000 to 1.2003 V, valleys 0.9001 to 0.9002 V) and at ss_cold (1.1984 to 1.2024 V, 0.8985 to 0.8997 V) (row powerup, N10).
+- The crossings hold their rows: peaks 1.1967 to 1.2046 V, valleys 0.8998 to 0.9023 V and a supply of at most 34.5 uA (ff_hot at 1.62 V) (doc/ramp_crossings.md).
 
 ## Loop settling
 
@@ -115,21 +115,21 @@ Figures from `python3 -m clampedramp.settling` on the settle runs in `build/sign
 
 | Corner | Extra delay (ns) | Loop | h | k | k residual (mV) | Pole radius | Pole angle (deg) | Periods to 1 mV, measured | Periods to 1 mV, predicted |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 0.748 | 0.607 | 0.33 | 0.502 | 37 | 6 | 3 |
-| tt | 0 | valley | 0.729 | 0.662 | 1.68 | 0.520 | 41 | 9 | 4 |
-| ss_cold | 0 | peak | 0.561 | 0.639 | 0.28 | 0.662 | 35 | 14 | 4 |
-| ss_cold | 0 | valley | 0.746 | 0.861 | 2.34 | 0.504 | 53 | 10 | 4 |
-| ff_hot | 0 | peak | 0.478 | 0.379 | 0.44 | 0.722 | 22 | 8 | 9 |
-| ff_hot | 0 | valley | 0.704 | 0.557 | 0.88 | 0.544 | 34 | 7 | 5 |
+| tt | 0 | peak | 0.624 | 0.615 | 0.37 | 0.613 | 36 | 6 | 3 |
+| tt | 0 | valley | 0.723 | 0.666 | 1.63 | 0.526 | 41 | 9 | 4 |
+| ss_cold | 0 | peak | 0.419 | 0.845 | 0.18 | 0.762 | 36 | 14 | 4 |
+| ss_cold | 0 | valley | 0.740 | 0.865 | 2.28 | 0.509 | 53 | 10 | 4 |
+| ff_hot | 0 | peak | 0.650 | 0.384 | 0.50 | 0.592 | 22 | 8 | 4 |
+| ff_hot | 0 | valley | 0.702 | 0.566 | 0.89 | 0.546 | 34 | 7 | 5 |
 
 | Corner | Extra delay (ns) | Loop | n0 | At n0 | n0+1 | n0+2 | n0+3 | n0+4 | n0+5 | n0+6 | n0+7 | n0+8 | n0+9 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 1 | -6.5/-6.5 | -1.4/-4.2 | 1.9/-1.7 | 3.2/-0.3 | 3.0/0.2 | 2.0/0.2 | 0.8/0.1 | -0.2/0.0 | -0.7/0.0 | -0.8/0.0 |
-| tt | 0 | valley | 3 | -0.8/-0.8 | 11.2/5.7 | 12.9/4.7 | 8.9/2.2 | 3.6/0.4 | -0.2/-0.2 | -2.0/-0.3 | -1.9/-0.2 | -1.2/-0.1 | -0.4/0.0 |
-| ss_cold | 0 | peak | 1 | 1.2/1.2 | 4.3/-0.6 | 5.2/-1.2 | 4.3/-1.0 | 2.4/-0.6 | 0.3/-0.2 | -1.2/0.1 | -1.9/0.1 | -1.6/0.1 | -0.9/0.1 |
-| ss_cold | 0 | valley | 2 | -5.5/-5.5 | 15.6/8.1 | 17.3/6.3 | 8.1/1.8 | -0.8/-0.5 | -4.4/-0.8 | -3.5/-0.3 | -0.9/0.0 | 0.7/0.1 | 1.1/0.1 |
-| ff_hot | 0 | peak | 3 | -13.6/-13.6 | -5.5/-6.4 | 0.2/-1.4 | 3.4/1.4 | 4.4/2.6 | 4.0/2.8 | 2.8/2.4 | 1.6/1.7 | 0.3/1.1 | -0.3/0.5 |
-| ff_hot | 0 | valley | 4 | -6.6/-6.6 | 2.3/0.6 | 6.3/2.5 | 6.9/2.1 | 5.5/1.1 | 3.4/0.4 | 1.6/0.0 | 0.2/-0.1 | -0.5/-0.1 | -0.8/-0.1 |
+| tt | 0 | peak | 1 | -4.8/-4.8 | -0.5/-3.4 | 2.2/-1.6 | 3.0/-0.3 | 2.6/0.3 | 1.6/0.4 | 0.5/0.3 | -0.3/0.1 | -0.7/0.0 | -0.7/0.0 |
+| tt | 0 | valley | 3 | -0.7/-0.7 | 10.8/5.7 | 12.6/4.8 | 9.0/2.2 | 3.9/0.4 | 0.1/-0.3 | -1.8/-0.3 | -1.9/-0.2 | -1.2/-0.1 | -0.4/0.0 |
+| ss_cold | 0 | peak | 1 | 0.7/0.7 | 3.6/-0.9 | 4.5/-1.5 | 3.8/-1.3 | 2.3/-0.8 | 0.5/-0.2 | -0.8/0.3 | -1.6/0.4 | -1.6/0.3 | -1.0/0.2 |
+| ss_cold | 0 | valley | 2 | -5.5/-5.5 | 15.0/8.0 | 17.0/6.4 | 8.4/1.9 | -0.4/-0.5 | -4.2/-0.8 | -3.5/-0.4 | -1.1/0.0 | 0.6/0.1 | 1.1/0.1 |
+| ff_hot | 0 | peak | 2 | -15.2/-15.2 | -8.5/-9.4 | -2.9/-5.0 | 0.9/-2.2 | 2.8/-0.7 | 3.2/0.0 | 2.7/0.3 | 1.8/0.3 | 0.8/0.2 | 0.1/0.1 |
+| ff_hot | 0 | valley | 4 | -7.0/-7.0 | 1.8/0.6 | 6.0/2.6 | 6.9/2.2 | 5.9/1.2 | 4.1/0.4 | 2.3/0.0 | 0.8/-0.1 | -0.1/-0.1 | -0.5/-0.1 |
 
 <!-- END SETTLING -->
 
@@ -137,7 +137,7 @@ The fitted shares of 0.70 to 0.77 are higher than the plan's 0.5, because the Gm
 
 ## Sampler openings
 
-Each sampler opens where RAMP turns over, so that the kick of its turn-off lands on the slope that leaves the extreme. The table gives, at tt, ss_cold and ff_hot with 0 and 2 ns, the time from each extreme to its sampler's opening and the slope of RAMP just before it. S_HS opens 0.03 to 0.05 ns after the peak, on the first steep part of the discharge. S_LS opens 0.07 to 0.10 ns before the lowest point of RAMP, while the sink's current is still dying away and RAMP falls at 9 to 30 mV/ns. C_LS lags RAMP there by a few millivolts, its channel charge then steps it down by about as much, and the valleys settle within 2.5 mV of VL at every corner and delay.
+Each sampler opens where RAMP turns over, so that the kick of its turn-off lands on the slope that leaves the extreme. The table gives, at tt, ss_cold and ff_hot with 0 and 2 ns, the time from each extreme to its sampler's opening and the slope of RAMP just before it. S_HS opens 0.04 to 0.05 ns after the peak, on the first steep part of the discharge, where RAMP already falls at 35 to 64 mV/ns. The junctions of the sink's switch and of the gates that time it made that slope steeper than the 17 to 42 mV/ns before them, and the wider PMOS on C_HS makes up for the deeper held error (design review N20). S_LS opens 0.08 to 0.11 ns before the lowest point of RAMP, while the sink's current is still dying away and RAMP falls at 5 to 24 mV/ns. C_LS lags RAMP there by a few millivolts, its channel charge then steps it down by about as much, and the valleys settle from 2.3 mV below to 2.4 mV above VL at every corner and delay but ff_hot with 2 ns.
 
 What is left of each held error comes from three terms. A sampler follows RAMP through its own resistance into 0.3 pF, with a time constant near 0.4 ns for S_HS and, being 2.5 times as wide, about 0.16 ns for S_LS, so the held sample misses a sharp extreme by the slope times that constant. Its channel charge leaves electrons on the capacitor as it opens, which at the valley cancels much of the first term and at the peak adds to it. The PMOS on C_HS, which turns off just after S_HS, gives that charge back. At the peak the bootstrap's own turn-off also lifts RAMP by about 1.5 mV within 50 ps before the switch opens, through its bottom plate, and no sampler follows that.
 
@@ -147,12 +147,12 @@ Figures from `python3 -m clampedramp.openings` on the settle runs in `build/sign
 
 | Corner | Extra delay (ns) | S_HS opens after the peak (ns) | RAMP slope there (mV/ns) | Held peak error (mV) | S_LS opens after the valley (ns) | RAMP slope there (mV/ns) | Held valley error (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | +0.04 | -26.9 to -26.4 | -5.9 to -5.7 | -0.09 to -0.08 | -17.9 to -17.7 | -3.3 to -2.6 |
-| tt | 2 | +0.03 | -26.6 to -26.5 | -5.6 to -5.5 | -0.08 | -18.0 to -17.9 | -2.9 to -2.8 |
-| ss_cold | 0 | +0.03 to +0.04 | -17.9 to -17.3 | -6.7 to -6.3 | -0.10 | -9.3 to -9.0 | -1.9 to -1.8 |
-| ss_cold | 2 | +0.03 to +0.04 | -18.0 to -17.8 | -6.5 to -6.4 | -0.10 | -9.4 | -1.8 |
-| ff_hot | 0 | +0.04 | -41.8 to -41.4 | -4.9 to -3.7 | -0.08 to -0.07 | -29.8 to -29.7 | -4.1 to -3.9 |
-| ff_hot | 2 | +0.04 | -41.7 to -41.6 | -4.5 to -4.4 | -0.08 to -0.07 | -30.0 to -29.8 | -3.9 to -3.5 |
+| tt | 0 | +0.04 | -46.8 to -46.3 | -5.4 to -5.0 | -0.09 | -13.3 to -13.1 | -3.2 |
+| tt | 2 | +0.04 to +0.05 | -46.7 to -46.3 | -5.4 to -5.1 | -0.10 to -0.09 | -13.5 to -13.4 | -2.6 |
+| ss_cold | 0 | +0.04 to +0.05 | -36.5 to -35.1 | -7.0 to -6.6 | -0.11 | -5.5 to -5.0 | -1.6 |
+| ss_cold | 2 | +0.05 | -36.4 to -36.3 | -6.9 to -6.8 | -0.11 | -5.6 | -1.8 |
+| ff_hot | 0 | +0.05 | -64.4 to -63.7 | -3.2 to -2.6 | -0.09 to -0.08 | -23.7 to -23.6 | -4.1 to -4.0 |
+| ff_hot | 2 | +0.04 to +0.05 | -64.0 to -63.8 | -3.1 to -2.9 | -0.09 | -24.1 to -23.6 | -4.1 to -3.4 |
 
 <!-- END OPENINGS -->
 
@@ -171,28 +171,28 @@ Before these changes (commit a9c06cb) S_HS opened with the latch, about 0.7 ns b
 
 The table splits the supply current of the settle run at ff_hot with 0 ns of extra delay by sub-block. `make supply` copies the run's deck and netlist, feeds every top-level instance and transistor of the ramp from VDD through a 0 V source of its sub-block, and runs the copy again with the same models and ngspice settings. Each sub-block's average over the ten measured periods is given beside its time-weighted median, which for the logic and the bootstraps is their leakage, because they switch for only a small part of the period.
 
-The table sets the design of commit a9c06cb beside that of commit 04aca0f, whose comparators had the sizes from before the sizing study (doc/sizing.md: the second stage's sink and the output inverters' NMOS are now longer). The idle logic's longer channels took its leakage from 2.7 to 0.5 uA, and the comparators' output inverters with 0.25 um channels took about 1.5 uA off each comparator, which had drawn it while its second stage's output slewed through their threshold (design review N16). The two runs were made with `signoff sim signoff/ramp.toml settle --schematic --samples 0 --corner ff_hot --at extra_ns=0` on each commit, and `make supply` gives the present design alone.
+The table is from `make supply` on commit 3737f5a, the schematic with junctions. Against the design of commit 04aca0f (36.90 uA, before the sizing study and the junctions), each comparator draws about 0.4 uA less with its second stage of two fingers and its longer sink, the control logic about 0.6 uA more and each bootstrap about 0.1 uA more, which the junctions that their switching now charges would explain (not split further). The idle logic's 0.3 um channels keep its leakage near 0.6 uA (design review N16).
 
 <!-- BEGIN SUPPLY: written by python3 -m clampedramp.supply -->
 
-| Sub-block | Average (uA), a9c06cb | Median (uA), a9c06cb | Average (uA), 04aca0f | Median (uA), 04aca0f |
-| --- | --- | --- | --- | --- |
-| V/R bias | 6.427 | 6.414 | 6.427 | 6.415 |
-| Charge source | 5.155 | 5.115 | 5.155 | 5.118 |
-| Sink | 1.620 | 1.615 | 1.620 | 1.616 |
-| CMP_H | 7.452 | 4.645 | 5.913 | 4.558 |
-| CMP_L | 7.191 | 4.723 | 5.756 | 4.692 |
-| Power-on | 0.566 | 0.566 | 0.334 | 0.334 |
-| Control logic | 8.808 | 2.710 | 7.104 | 0.509 |
-| Bootstrap H | 0.693 | 0.105 | 0.961 | 0.103 |
-| Bootstrap L | 0.907 | 0.371 | 0.999 | 0.371 |
-| Gm_H | 1.317 | 1.317 | 1.317 | 1.317 |
-| Gm_L | 1.317 | 1.317 | 1.317 | 1.317 |
-| Hold and preset switches | -0.001 | -0.020 | 0.000 | -0.020 |
-| Sum of the sub-blocks | 41.453 |  | 36.904 |  |
-| Supply, i(Vsupply) | 41.453 | 29.361 | 36.904 | 26.630 |
+| Sub-block | Average (uA) | Median (uA) |
+| --- | --- | --- |
+| V/R bias | 6.427 | 6.416 |
+| Charge source | 5.155 | 5.101 |
+| Sink | 1.620 | 1.614 |
+| CMP_H | 5.449 | 4.270 |
+| CMP_L | 5.381 | 4.407 |
+| Power-on | 0.334 | 0.334 |
+| Control logic | 7.711 | 0.621 |
+| Bootstrap H | 1.068 | 0.096 |
+| Bootstrap L | 1.072 | 0.371 |
+| Gm_H | 1.318 | 1.317 |
+| Gm_L | 1.318 | 1.317 |
+| Hold and preset switches | 0.001 | -0.035 |
+| Sum of the sub-blocks | 36.854 |  |
+| Supply, i(Vsupply) | 36.854 | 26.603 |
 
-Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.supply /tmp/supply_base/spec/settle/ff_hot_extra_ns_0.0:a9c06cb /tmp/supply_after/spec/settle/ff_hot_extra_ns_0.0:04aca0f --out /tmp/supply_both --doc doc/ramp_schematic.md` on the settle runs in a9c06cb from `/tmp/supply_base/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low); 04aca0f from `/tmp/supply_after/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low), over the last 10 periods of DCH, where the sub-blocks add up to i(Vsupply) within 0.05 uA.
+Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.supply build/supply/spec/settle/ff_hot_extra_ns_0.0 --out build/supply/split --doc doc/ramp_schematic.md` on the settle run in `build/supply/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low), over the last 10 periods of DCH, where the sub-blocks add up to i(Vsupply) within 0.05 uA.
 
 <!-- END SUPPLY -->
 
@@ -201,6 +201,16 @@ Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.suppl
 The settle and conventional decks count their runs in periods of DCH: a settle run ends 25 ns after the 23rd rising edge of DCH after EN rises (the 24th with extra delay), and each of the conventional bench's three runs after the 9th, so every corner simulates the same number of periods. The thresholds start from their EN presets, and the measure reads the ten periods before the last. With 1 pF threshold capacitors and a 2 x 4 um Gm mirror the loops stay within 1 mV of their final values from the 12th period on at tt, ss_cold and ff_hot (design review N11, and the loop settling table), so the measured window opens at the 13th period. The decks run with trtol 1 and a 2 ns maximum step. At 0 ns the comparators drive the latch straight and reltol is 2e-4, and with 1 or 2 ns of extra delay an event-driven delay path, whose bridges set trtol to 1 and see a crossing only at an analog time point, drives the latch and reltol is 1e-4, because at 5e-4 that path moved single valleys by up to 6 mV. At 0 ns, 5e-4 let single valleys jump by up to 5 mV at tt_hot and in one Monte Carlo sample, and 2e-4 held them within 0.2 mV of 1e-4 (design review N12). With the analog default trtol of 7 at 0 ns, single valleys jumped by about 14 mV every ten periods or so at a 2 ns step, at the crossing ff_hot with high passives and in two of the 40 Monte Carlo samples of the CI run of commit 30e7ea7. `make reference` runs the settle deck at tt, ss_cold and ff_hot with 0 and 2 ns and at the nominal point and the first two Monte Carlo samples of tt, and the conventional deck at tt, ss_cold and ff_hot, each again with a 0.05 ns maximum step at reltol 1e-4, and compares the value of every period. The numbers of the two samples that jumped in that run were not recorded, so `make reference` takes Monte Carlo sample 31 instead, whose valleys jumped by up to 5 mV at reltol 5e-4 in a signoff run of this design, from the deck of the last `signoff run`. The power-up deck keeps a fixed 4.05 us at reltol 1e-4. The table below is from `make reference` on commit 3062430, with sample 31's deck from the `make test` run of commit 5399005, whose circuit and decks are the same. Every value lies within its tolerance, and the largest change is 0.36 mV, a peak at ff_hot with 2 ns.
 
 The first operating point of the settle and conventional decks is found the usual way (Newton, then ngspice's dynamic gmin stepping), except where the top of R_B does not come out between 0.5 and 1.3 V: such a run takes ngspice's transient operating point instead (optran, with the sources held). In the CI run of commit e166110 gmin stepping put Monte Carlo sample 3's R_B top at -2469 V, where the voltage coefficient of the res_xhigh_po model makes the resistance negative, and the run ran into signoff's 30-minute time-out. The transient operating point gave that sample's R_B top within 0.1 mV of a Newton solution with gmin raised to 1e-9 (design runs of all 40 samples' first nanosecond), but used alone it diverged on the comparator_tail netlist at ss_hot, ff_cold and ff_hot and on the gm_l_open netlist at ff_cold (CI run of commit c455538), hence the fallback. signoff notes that a run used the transient operating point.
+
+Once the devices carried their junctions, dynamic gmin stepping in fixed-seed sample 39 overflowed a kit resistor expression on its way to the right point, and ngspice reported that as an error, which voids the run (`make test` on commit f1215fc). Seeds 20261223 and 20261224 had each done the same in one sample on the design before (design review DR23). Newton now takes up to 5000 iterations before gmin stepping starts, and sample 39 then converges by Newton alone. At tt_cold with 1 and 2 ns of extra delay those iterations end on R_B's top near -2.3 kV, and the transient operating point failed there (`make test` on commit 3ec27f5), so a run whose R_B top is out of range first resets and solves again with the default 100 iterations, which finds the point, and only then takes the transient operating point.
+
+Three draws of 40 Monte Carlo samples at tt with 0 ns on commit 3737f5a, the fixed seeds of `make test` and `signoff sim signoff/ramp.toml settle --schematic --samples 40 --seed S --corner tt --at extra_ns=0` for the other two, gave every run its values, none printed an ngspice error, and none took the transient operating point. A sample counts as within a window when all ten of its measured peaks and valleys are.
+
+| Draw | Runs with values | Within 10 mV | Within 6 mV | Peaks (V) | Valleys (V) |
+| --- | --- | --- | --- | --- | --- |
+| fixed seeds | 40 of 40 | 40 | 39 | 1.1944 to 1.2068 | 0.8950 to 0.9038 |
+| seed 20261223 | 40 of 40 | 40 | 39 | 1.1936 to 1.2054 | 0.8965 to 0.9047 |
+| seed 20261224 | 40 of 40 | 40 | 40 | 1.1958 to 1.2045 | 0.8955 to 0.9048 |
 
 <!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->
 
@@ -265,20 +275,20 @@ The table below gives, for each fault and corner, the faulted figure's worst val
 
 | Fault | Row | Place | Worst value | Limit | Past the limit | Caught |
 | --- | --- | --- | --- | --- | --- | --- |
-| comparator_tail | supply_current | ff_cold_extra_ns_0 | 54.3 uA | max 45 | +9.301 uA | yes |
-| comparator_tail | supply_current | ff_hot_extra_ns_0 | 60.01 uA | max 45 | +15.01 uA | yes |
-| comparator_tail | supply_current | ss_cold_extra_ns_0 | 38.1 uA | max 45 | -6.898 uA | no |
-| comparator_tail | supply_current | ss_hot_extra_ns_0 | 39.94 uA | max 45 | -5.064 uA | no |
-| comparator_tail | supply_current | tt_cold_extra_ns_0 | 44.88 uA | max 45 | -0.1168 uA | no |
-| comparator_tail | supply_current | tt_extra_ns_0 | 45.77 uA | max 45 | +0.7743 uA | yes |
-| comparator_tail | supply_current | tt_hot_extra_ns_0 | 47.66 uA | max 45 | +2.663 uA | yes |
-| gm_l_open | valley | ff_cold_extra_ns_0 | 0.823 V | min 0.89 and max 0.91 | +0.06699 V | yes |
-| gm_l_open | valley | ff_hot_extra_ns_0 | 0.837 V | min 0.89 and max 0.91 | +0.05298 V | yes |
-| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06151 V | yes |
-| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8283 V | min 0.89 and max 0.91 | +0.06168 V | yes |
-| gm_l_open | valley | tt_cold_extra_ns_0 | 0.8254 V | min 0.89 and max 0.91 | +0.0646 V | yes |
-| gm_l_open | valley | tt_extra_ns_0 | 0.8249 V | min 0.89 and max 0.91 | +0.06514 V | yes |
-| gm_l_open | valley | tt_hot_extra_ns_0 | 0.8292 V | min 0.89 and max 0.91 | +0.06083 V | yes |
+| comparator_tail | supply_current | ff_cold_extra_ns_0 | 54.78 uA | max 45 | +9.78 uA | yes |
+| comparator_tail | supply_current | ff_hot_extra_ns_0 | 59.99 uA | max 45 | +14.99 uA | yes |
+| comparator_tail | supply_current | ss_cold_extra_ns_0 | 38.48 uA | max 45 | -6.522 uA | no |
+| comparator_tail | supply_current | ss_hot_extra_ns_0 | 40.33 uA | max 45 | -4.673 uA | no |
+| comparator_tail | supply_current | tt_cold_extra_ns_0 | 45.31 uA | max 45 | +0.3107 uA | yes |
+| comparator_tail | supply_current | tt_extra_ns_0 | 46.23 uA | max 45 | +1.227 uA | yes |
+| comparator_tail | supply_current | tt_hot_extra_ns_0 | 48 uA | max 45 | +3.002 uA | yes |
+| gm_l_open | valley | ff_cold_extra_ns_0 | 0.8292 V | min 0.89 and max 0.91 | +0.06079 V | yes |
+| gm_l_open | valley | ff_hot_extra_ns_0 | 0.8346 V | min 0.89 and max 0.91 | +0.05545 V | yes |
+| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8319 V | min 0.89 and max 0.91 | +0.05806 V | yes |
+| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06152 V | yes |
+| gm_l_open | valley | tt_cold_extra_ns_0 | 0.8304 V | min 0.89 and max 0.91 | +0.05963 V | yes |
+| gm_l_open | valley | tt_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06152 V | yes |
+| gm_l_open | valley | tt_hot_extra_ns_0 | 0.829 V | min 0.89 and max 0.91 | +0.06102 V | yes |
 
 Written by `python3 -m clampedramp.margins` from the planted faults' runs of the last `signoff run`. A positive margin is how far the faulted figure lies past the limit at that place, a negative one how far inside.
 
