@@ -735,10 +735,11 @@ junctions found.
        gate on one extracted run cannot hold the whole suite within 60
        minutes once the block's DRC, LVS and extraction are added.
      - serious
-     - Open. The gate is the whole CI on two quiet cores, predicted by
-       ``make cost`` on the extracted block and then timed. Each spec fault
-       is to read a row of our own at the corner where it fails, which takes
-       the ramp from 89 runs to 77.
+     - Partly done. Each spec fault reads a row of our own with the
+       specification's limits at the corner where it fails (supply_ff_hot
+       and valley_tt), which took the ramp from 89 runs to 77. Open: the
+       gate is the whole CI on two quiet cores, predicted by ``make cost``
+       on the extracted block and then timed.
      - Layout step 5 (``make cost`` on the projection) and step 7 (timed
        CI); until then the two-core timing in each closing note
    * - DR19

@@ -264,12 +264,31 @@ Figures from `make reference`, each period's value against the same deck with a 
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
-| comparator_tail | the first-stage tail of the comparator cell that CMP_H and CMP_L share, three bias units widened to twelve in ramp/sizing.toml | the row supply_current |
-| gm_l_open | the output of Gm_L opened from the V_L' node in clampedramp/ramp.py, so V_L' stays at its EN preset | the row valley |
+| comparator_tail | the first-stage tail of the comparator cell that CMP_H and CMP_L share, three bias units widened to twelve in ramp/sizing.toml | the row supply_ff_hot, the specification's supply limit at ff_hot |
+| gm_l_open | the output of Gm_L opened from the V_L' node in clampedramp/ramp.py, so V_L' stays at its EN preset | the row valley_tt, the specification's valley window at tt |
 
 `signoff run signoff/ramp.toml` plants each patch in a copy and simulates its row alone, and the fault items of that run's report say whether the row failed. The tail fault adds 2 x 9 I_REF, about 20 uA at tt by the branch count below, so the supply reaches about 46 uA at tt, just over the specification's 45 uA, and about 63 uA at ff_hot.
 
-The table below gives, for each fault and corner, the faulted figure's worst value in the measured periods and how far it lies past the limit of the row that catches it. `make doc` writes it from the fault runs of the last `signoff run signoff/ramp.toml`.
+Until commit 3737f5a each fault read the specification's row at all seven corners. The table below is from `make test` on that commit, the schematic with junctions, and gives for each fault and corner the faulted figure's worst value in the measured periods and how far it lies past the limit. comparator_tail escapes at ss_cold and ss_hot, where the whole block draws least, and is caught at tt by 1.2 uA and at ff_hot by 15.0 uA. gm_l_open is caught everywhere by 55 to 62 mV. Each fault now reads a row of our own with the specification's limits at one corner, supply_ff_hot and valley_tt, which takes the ramp's CI from 89 runs to 77 (design review DR18).
+
+| Fault | Row | Place | Worst value | Limit | Past the limit | Caught |
+| --- | --- | --- | --- | --- | --- | --- |
+| comparator_tail | supply_current | ff_cold_extra_ns_0 | 54.78 uA | max 45 | +9.78 uA | yes |
+| comparator_tail | supply_current | ff_hot_extra_ns_0 | 59.99 uA | max 45 | +14.99 uA | yes |
+| comparator_tail | supply_current | ss_cold_extra_ns_0 | 38.48 uA | max 45 | -6.522 uA | no |
+| comparator_tail | supply_current | ss_hot_extra_ns_0 | 40.33 uA | max 45 | -4.673 uA | no |
+| comparator_tail | supply_current | tt_cold_extra_ns_0 | 45.31 uA | max 45 | +0.3107 uA | yes |
+| comparator_tail | supply_current | tt_extra_ns_0 | 46.23 uA | max 45 | +1.227 uA | yes |
+| comparator_tail | supply_current | tt_hot_extra_ns_0 | 48 uA | max 45 | +3.002 uA | yes |
+| gm_l_open | valley | ff_cold_extra_ns_0 | 0.8292 V | min 0.89 and max 0.91 | +0.06079 V | yes |
+| gm_l_open | valley | ff_hot_extra_ns_0 | 0.8346 V | min 0.89 and max 0.91 | +0.05545 V | yes |
+| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8319 V | min 0.89 and max 0.91 | +0.05806 V | yes |
+| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06152 V | yes |
+| gm_l_open | valley | tt_cold_extra_ns_0 | 0.8304 V | min 0.89 and max 0.91 | +0.05963 V | yes |
+| gm_l_open | valley | tt_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06152 V | yes |
+| gm_l_open | valley | tt_hot_extra_ns_0 | 0.829 V | min 0.89 and max 0.91 | +0.06102 V | yes |
+
+The generated table below gives the same figures for the rows that the faults read now, from the fault runs of the last `signoff run signoff/ramp.toml`.
 
 <!-- BEGIN MARGINS: written by python3 -m clampedramp.margins -->
 
@@ -323,16 +342,16 @@ Step controls tried on the same deck at tt with 0 ns (design runs, the simulator
 
 | Bench | CPU-s at tt | CPU-s at ss_cold | CPU-s at ff_hot | Runs in CI | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| settle | 42.4 | 44.0 | 41.5 | 47 | 33.4 |
-| settle, delayed | 61.2 | 65.2 | 53.7 | 14 | 14.0 |
-| conventional | 64.4 | 67.0 | 56.9 | 7 | 7.3 |
-| powerup | 73.5 | 58.6 | 95.9 | 2 | 2.5 |
-| settle, planted faults | 42.4 | 44.0 | 41.5 | 14 | 9.9 |
-| settle, crossings | 42.4 | 44.0 | 41.5 | 5 | 3.6 |
-| Total | | | | 89 | 70.8 |
+| settle | 44.5 | 49.3 | 44.4 | 47 | 36.1 |
+| settle, delayed | 63.6 | 68.1 | 56.3 | 14 | 14.6 |
+| conventional | 72.7 | 73.1 | 67.0 | 7 | 8.3 |
+| powerup | 81.6 | 63.7 | 100.3 | 2 | 2.7 |
+| settle, planted faults | 44.5 | 49.3 | 44.4 | 14 | 10.8 |
+| settle, crossings | 44.5 | 49.3 | 44.4 | 5 | 3.8 |
+| Total | | | | 89 | 76.3 |
 
-The ramp's simulations in CI come to 70.8 CPU-minutes, or 35.4 minutes on 2 cores, against the 45 minutes in which the whole of CI must end.
+The ramp's simulations in CI come to 76.3 CPU-minutes, or 38.2 minutes on 2 cores, against the 45 minutes in which the whole of CI must end.
 
-Made by `python3 -m clampedramp.cost --jobs 2` on commit cb1e5c8, 2026-12-23. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
+Made by `python3 -m clampedramp.cost --jobs 2 --doc doc/ramp_schematic.md` on commit 333b600, 2026-12-23. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
 
 <!-- END COST -->
