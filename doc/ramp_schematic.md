@@ -332,7 +332,7 @@ The charge phase follows I_CH over C_RAMP. By hand, C_RAMP is C_T (753 fF) and C
 
 CI must end within 45 minutes on a two-core machine. `make cost` times one schematic run of the settle, conventional and power-up benches at tt, ss_cold and ff_hot, and multiplies the mean by the number of runs that CI makes of each bench. That number is counted from the configurations: the distinct corners and conditions of the rows that read the bench's figures, each Monte Carlo sample of a row with samples, and for each planted fault the places of its row alone. The planted faults and the crossings run the settle deck. The table leaves out the primitives' configuration and the builds of the planted faults.
 
-The table below was made on commit cb1e5c8, with the centred edges, on a quiet machine: two runs at once on eight cores and nothing else busy. One settle run at tt took 42.4 CPU-s, under the 45 CPU-s target. The same machine ran the settle deck of commit b7dfd26 at tt in 82.6 CPU-s just before, against the design review's 88 CPU-s, so it was about 6% faster than the review's. On the review's scale the run costs 42.4 x 88 / 83.1 = 44.9 CPU-s with signoff and its measure (the old deck's run was `signoff sim` with its children, 82.6 CPU-s of user time and 0.5 of system time, in the worktree of b7dfd26), and the simulator alone took 41.1 CPU-s.
+The table below was made on commit 980f772, the schematic with junctions, with two runs at once on eight cores and nothing else busy. One settle run at tt took 47.3 CPU-s. An earlier pass of the same command on commit 333b600, with the same circuit and decks, gave 44.5 CPU-s, so two passes on this machine differ by about 6%. Against the centred design of commit cb1e5c8 (42.4 CPU-s) the junctions cost 5 to 12% a run. The planted faults now run once each, at the corner of the row they read, so the ramp makes 77 runs instead of 89.
 
 `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 30343b6, with nothing else running on the machine, exited 0 in 2294 s (38.2 minutes) of wall time and 4471 CPU-s (74.5 CPU-minutes, user and system time of the run and its children). Of that, signoff's run of the ramp took 1766 s for its rows, 319 s for its planted faults and 129 s for the crossings, 36.9 minutes against the 35.4 minutes that the table below predicts for the ramp's simulations on two cores. That leaves about 7 minutes of the 45 for the extracted block.
 
@@ -342,16 +342,16 @@ Step controls tried on the same deck at tt with 0 ns (design runs, the simulator
 
 | Bench | CPU-s at tt | CPU-s at ss_cold | CPU-s at ff_hot | Runs in CI | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| settle | 44.5 | 49.3 | 44.4 | 47 | 36.1 |
-| settle, delayed | 63.6 | 68.1 | 56.3 | 14 | 14.6 |
-| conventional | 72.7 | 73.1 | 67.0 | 7 | 8.3 |
-| powerup | 81.6 | 63.7 | 100.3 | 2 | 2.7 |
-| settle, planted faults | 44.5 | 49.3 | 44.4 | 14 | 10.8 |
-| settle, crossings | 44.5 | 49.3 | 44.4 | 5 | 3.8 |
-| Total | | | | 89 | 76.3 |
+| settle | 47.3 | 53.8 | 49.2 | 47 | 39.3 |
+| settle, delayed | 68.1 | 71.9 | 60.2 | 14 | 15.6 |
+| conventional | 69.1 | 68.8 | 65.1 | 7 | 7.9 |
+| powerup | 83.3 | 61.0 | 101.0 | 2 | 2.7 |
+| settle, planted faults | 47.3 | 53.8 | 49.2 | 2 | 1.7 |
+| settle, crossings | 47.3 | 53.8 | 49.2 | 5 | 4.2 |
+| Total | | | | 77 | 71.3 |
 
-The ramp's simulations in CI come to 76.3 CPU-minutes, or 38.2 minutes on 2 cores, against the 45 minutes in which the whole of CI must end.
+The ramp's simulations in CI come to 71.3 CPU-minutes, or 35.6 minutes on 2 cores, against the 45 minutes in which the whole of CI must end.
 
-Made by `python3 -m clampedramp.cost --jobs 2 --doc doc/ramp_schematic.md` on commit 333b600, 2026-12-23. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
+Made by `python3 -m clampedramp.cost --jobs 2 --doc doc/ramp_schematic.md` on commit 980f772, 2026-12-24. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
 
 <!-- END COST -->
