@@ -29,7 +29,7 @@ def test_the_ramp_configurations_give_the_runs_of_the_last_ci():
     lines, notes = cost.lines_of(cost.CONFIGURATIONS, ROOT)
     assert [(line.label, line.bench, line.runs) for line in lines] == [
         ("settle", "settle", 47), ("settle, delayed", "settle, delayed", 14), ("conventional", "conventional", 7),
-        ("powerup", "powerup", 2), ("settle, planted faults", "settle", 14), ("settle, crossings", "settle", 5)]
+        ("powerup", "powerup", 2), ("settle, planted faults", "settle", 2), ("settle, crossings", "settle", 5)]
     assert notes == []
 
 
