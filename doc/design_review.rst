@@ -714,10 +714,10 @@ Fourth round: the layout and the extracted budget
 
 One reviewer read the requirements, the plan with the first form of its fourth
 revision, the projection of the extracted primitives and the project's
-configuration. DR18 to DR23 are that round's findings. DR22 and DR23 are
-answered on the schematic, and the others by the layout steps of the plan's
-fourth revision. N19 and N20 are what closing the schematic again with
-junctions found.
+configuration. DR18 to DR23 are that round's findings. DR21 to DR23 are
+answered on the schematic, part of DR18 as well, and DR19 and DR20 wait for
+the layout steps of the plan's fourth revision. N19 and N20 are what closing
+the schematic again with junctions found.
 
 .. list-table::
    :header-rows: 1
