@@ -717,7 +717,10 @@ def document(study, store, values_path, command):
                      f"{summary['frequency_high_mhz'][1]:.2f} | {verdict} |")
     lines += ["", "### Chosen point", ""]
     if chosen is None:
-        lines += ["No trial is feasible, so the sizing file keeps the hand-sized design.", ""]
+        lines += ["No trial is feasible, so the sizing file keeps the hand-sized design, trial 0.", ""]
+        hand = [t for t in trials if t.number == 0 and t.user_attrs.get("places")]
+        if hand:
+            lines += predicted_beside_signoff(study, hand[0], values_path, "trial 0, the hand-sized design")
     else:
         lines += [f"Trial {chosen.number}: " + ", ".join(f"{p.key} = {_format(chosen.params[p.key])}"
                                                          for p in study.parameters) + ".", ""]
@@ -727,12 +730,12 @@ def document(study, store, values_path, command):
     return "\n".join(lines) + "\n", trials, chosen
 
 
-def predicted_beside_signoff(study, chosen, values_path):
-    """Rows of the chosen trial's figures beside signoff's at the same places."""
+def predicted_beside_signoff(study, chosen, values_path, which="the chosen point"):
+    """Rows of a trial's figures beside signoff's at the same places."""
     if values_path is None:
         return ["signoff's figures are not given to this run.", ""]
     signed = signoff_figures(values_path, study)
-    lines = ["Worst figure at each place: the study's run of the chosen point beside `signoff run "
+    lines = [f"Worst figure at each place: the study's run of {which} beside `signoff run "
              "signoff/ramp.toml` on the sizing file that holds it (the schematic).", "",
              "| Place | Figure | Study | Signoff | Difference |", "| --- | --- | --- | --- | --- |"]
     folder_figures = chosen.user_attrs.get("places", {})
@@ -774,9 +777,15 @@ def main(argv=None):
             return 0
         store = load(study, args.out, create=False)
         if args.action == "choose":
-            chosen = best(finished(store))
+            trials = finished(store)
+            if not trials:
+                raise StudyError(f"the journal in {args.out} holds no finished trial of {study.name}")
+            chosen = best(trials)
             if chosen is None:
-                raise StudyError("no trial is feasible; the sizing file is left as it is")
+                # A study that finds no point inside its targets has a result: the sizing file keeps the
+                # hand-sized design, which signoff then runs and the document sets beside trial 0.
+                print(f"no trial of {len(trials)} is feasible; {args.sizing} keeps the hand-sized design")
+                return 0
             text = args.sizing.read_text()
             for parameter in study.parameters:
                 text = set_sizing(text, parameter.key, chosen.params[parameter.key])

@@ -287,3 +287,40 @@ def test_a_study_starts_from_the_feasible_points_of_an_earlier_one(tmp_path, mon
     # as on a clean clone, whose journal holds no earlier study
     assert study.earlier_points(study.dataclasses.replace(first, start_from=("none",)), tmp_path) == []
     assert "holds no study none, so its points are not tried first" in capsys.readouterr().out
+
+
+def test_a_study_with_no_feasible_trial_keeps_the_hand_sized_design_and_sets_trial_0_beside_signoff(
+        tmp_path, monkeypatch, capsys):
+    pytest.importorskip("optuna")
+    # every point misses the peak by 10 mV
+    monkeypatch.setattr(study, "simulate", fake_simulate([], lambda units: settle(supply=20.0 + units, peak=1.21)))
+    case = study.dataclasses.replace(case_study(), trials=2)
+    store = study.run(case, SIZING, tmp_path, 2)
+    assert study.best(study.finished(store)) is None
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\npeak,tt extra_ns=0,1.2095,V,schematic\n"
+                      "supply_current,tt extra_ns=0,23.2,uA,schematic\n")
+    block, _, chosen = study.document(case, store, values, "command")
+    assert chosen is None
+    assert "No trial is feasible, so the sizing file keeps the hand-sized design, trial 0." in block
+    assert "the study's run of trial 0, the hand-sized design beside" in block
+    assert "| tt 0 | peak_mv | 10.000 | 9.500 | +0.500 |" in block
+    assert "| tt 0 | supply_ua | 23.000 | 23.200 | -0.200 |" in block
+
+
+def test_choose_keeps_the_sizing_file_where_no_trial_is_feasible_and_fails_on_an_empty_journal(
+        tmp_path, monkeypatch, capsys):
+    pytest.importorskip("optuna")
+    monkeypatch.setattr(study, "simulate", fake_simulate([], lambda units: settle(supply=20.0 + units, peak=1.21)))
+    case = study.dataclasses.replace(case_study(), trials=2)
+    monkeypatch.setattr(study, "read_study", lambda path, sizing: case)
+    sizing = tmp_path / "sizing.toml"
+    shutil.copy(SIZING, sizing)
+    out = tmp_path / "study"
+    # a journal that holds no trial of the study fails, and names the folder
+    assert study.main(["choose", "--sizing", str(sizing), "--out", str(out), "--jobs", "1"]) == 1
+    assert "holds no study" in capsys.readouterr().out
+    study.run(case, sizing, out, 1)
+    assert study.main(["choose", "--sizing", str(sizing), "--out", str(out), "--jobs", "1"]) == 0
+    assert "no trial of 2 is feasible" in capsys.readouterr().out
+    assert sizing.read_text() == SIZING.read_text()
