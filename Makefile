@@ -23,7 +23,7 @@ $(VENV)/.done: pyproject.toml
 # LAYOUTS AND NETLISTS
 gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
-	$(PY) -m clampedramp.ramp $(BUILD)/spice/ramp.spice
+	$(PY) -m clampedramp.ramp.schematic $(BUILD)/spice/ramp.spice
 
 # TESTS
 test: unit rings implants cuts ring-ports resistors signoff hand
@@ -64,11 +64,11 @@ doc: doc-ramp
 	$(PY) -m clampedramp.datasheet $(VALUES) --doc doc/primitives.md
 
 doc-ramp:
-	$(PY) -m clampedramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --own signoff/ramp.toml --command "$(RAMP_COMMAND)"
-	$(PY) -m clampedramp.settling --doc doc/ramp_schematic.md $(foreach corner,tt ss_cold ff_hot,$(SETTLE_RUNS)/$(corner)_extra_ns_0)
-	$(PY) -m clampedramp.openings --doc doc/ramp_schematic.md $(foreach corner,tt ss_cold ff_hot,$(foreach delay,0 2,$(SETTLE_RUNS)/$(corner)_extra_ns_$(delay)))
-	$(PY) -m clampedramp.margins --run $(BUILD)/signoff/ramp --doc doc/ramp_schematic.md
-	$(PY) -m clampedramp.tables $(BUILD)/signoff/ramp_crossings/spec/values.csv --doc doc/ramp_crossings.md \
+	$(PY) -m clampedramp.ramp.tables $(RAMP_VALUES) --doc doc/ramp_schematic.md --own signoff/ramp.toml --command "$(RAMP_COMMAND)"
+	$(PY) -m clampedramp.ramp.settling --doc doc/ramp_schematic.md $(foreach corner,tt ss_cold ff_hot,$(SETTLE_RUNS)/$(corner)_extra_ns_0)
+	$(PY) -m clampedramp.ramp.openings --doc doc/ramp_schematic.md $(foreach corner,tt ss_cold ff_hot,$(foreach delay,0 2,$(SETTLE_RUNS)/$(corner)_extra_ns_$(delay)))
+	$(PY) -m clampedramp.ramp.margins --run $(BUILD)/signoff/ramp --doc doc/ramp_schematic.md
+	$(PY) -m clampedramp.ramp.tables $(BUILD)/signoff/ramp_crossings/spec/values.csv --doc doc/ramp_crossings.md \
 		--limits signoff/ramp_crossings.limits.toml --command "signoff run signoff/ramp_crossings.toml"
 
 # BENCHES AGAINST A FINER STEP
@@ -102,15 +102,15 @@ reference: gds
 	cp $(SETTLE_RUNS)/$(JUMPED)/run.sp $(SETTLE_RUNS)/$(JUMPED)/cells.spice $(JUMPED_FINE)/
 	sed -i 's/^\.end$$/.param max_step_ns=0.05\n.param reltol=1e-4\n.end/' $(JUMPED_FINE)/run.sp
 	cd $(JUMPED_FINE) && SPICE_USERINIT_DIR=$(abspath $(BUILD)/signoff/ramp/spice) ngspice -b run.sp > run.log
-	$(PY) -m clampedramp.measure settle $(JUMPED_FINE) > $(JUMPED_FINE)/post.log
-	$(PY) -m clampedramp.reference $(foreach run,settle settle_tt settle_samples conventional jumped,--bench $(REFERENCE)/$(run) --fine $(REFERENCE)/$(run)_fine) \
+	$(PY) -m clampedramp.ramp.measure settle $(JUMPED_FINE) > $(JUMPED_FINE)/post.log
+	$(PY) -m clampedramp.ramp.reference $(foreach run,settle settle_tt settle_samples conventional jumped,--bench $(REFERENCE)/$(run) --fine $(REFERENCE)/$(run)_fine) \
 		--doc doc/ramp_schematic.md
 
 # COST OF THE RAMP'S BENCHES
 # Not part of make test: it times nine schematic runs, one at a time.
 .PHONY: cost
 cost: gds
-	$(PY) -m clampedramp.cost
+	$(PY) -m clampedramp.ramp.cost
 
 # PROJECTION OF THE EXTRACTED RAMP
 # Not part of make test: it times two settle runs at once, the schematic's and
@@ -119,13 +119,13 @@ cost: gds
 PROJECTION := $(BUILD)/projection
 .PHONY: projection
 projection: setup
-	$(PY) -m clampedramp.ramp $(PROJECTION)/ramp.spice
+	$(PY) -m clampedramp.ramp.schematic $(PROJECTION)/ramp.spice
 	git show HEAD:benches/settle.sp > $(PROJECTION)/settle.sp
-	$(PY) -m clampedramp.projection prepare $(PROJECTION)
+	$(PY) -m clampedramp.ramp.projection prepare $(PROJECTION)
 	signoff extract $(PROJECTION)/extract.toml --out $(PROJECTION)/extract --to $(PROJECTION)/extracted
-	$(PY) -m clampedramp.projection netlist $(PROJECTION)
+	$(PY) -m clampedramp.ramp.projection netlist $(PROJECTION)
 	uptime
-	$(PY) -m clampedramp.projection run $(PROJECTION)
+	$(PY) -m clampedramp.ramp.projection run $(PROJECTION)
 	uptime
 
 # SIZING STUDY
@@ -139,11 +139,11 @@ projection: setup
 STUDY := $(BUILD)/study
 .PHONY: size
 size: gds
-	$(PY) -m clampedramp.study run --out $(STUDY)
-	$(PY) -m clampedramp.study choose --out $(STUDY)
+	$(PY) -m clampedramp.ramp.study run --out $(STUDY)
+	$(PY) -m clampedramp.ramp.study choose --out $(STUDY)
 	$(MAKE) --no-print-directory gds
 	$(RAMP_COMMAND) || test -s $(RAMP_VALUES)
-	$(PY) -m clampedramp.study doc --out $(STUDY) --values $(RAMP_VALUES)
+	$(PY) -m clampedramp.ramp.study doc --out $(STUDY) --values $(RAMP_VALUES)
 
 # SUPPLY CURRENT BY SUB-BLOCK
 # Not part of make test: the split run took 290 s against 41 s for the settle
@@ -157,7 +157,7 @@ SUPPLY_RUN := $(SUPPLY)/spec/settle/ff_hot_extra_ns_0.0
 supply: gds
 	rm -rf $(SUPPLY)
 	signoff sim signoff/ramp.toml settle --schematic --samples 0 --corner ff_hot --at extra_ns=0 -j 1 --out $(SUPPLY) || test -s $(SUPPLY_RUN)/settle.txt
-	$(PY) -m clampedramp.supply $(SUPPLY_RUN) --out $(SUPPLY)/split --doc doc/ramp_schematic.md
+	$(PY) -m clampedramp.ramp.supply $(SUPPLY_RUN) --out $(SUPPLY)/split --doc doc/ramp_schematic.md
 
 # OWN CHECKS
 check-rings:

@@ -121,7 +121,7 @@ Findings
        against the polynomial's prediction at tt, ss_cold and ff_hot; the
        loops take longer than it predicts, because the Gm's output lags its
        held input by about a period, which the polynomial leaves out.
-     - ``python3 -m clampedramp.settling`` (doc/ramp_schematic.md, Loop
+     - ``python3 -m clampedramp.ramp.settling`` (doc/ramp_schematic.md, Loop
        settling)
    * - M2
      - R_B was sized at 410 squares, which the kit models at 893 kOhm instead

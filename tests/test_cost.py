@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from clampedramp import cost
+from clampedramp.ramp import cost
 
 ROOT = pathlib.Path(__file__).parents[1]
 CASES = "tests/cases/cost"
@@ -155,20 +155,20 @@ def test_a_missed_row_still_counts_and_the_children_are_timed(tmp_path):
 
 # TABLE
 def test_the_table_on_fixed_numbers():
-    block = cost.table(LINES, SECONDS, "python3 -m clampedramp.cost", "abc1234", "2026-12-22")
+    block = cost.table(LINES, SECONDS, "python3 -m clampedramp.ramp.cost", "abc1234", "2026-12-22")
     found = rows(block)
     assert found["settle"] == ["60.0", "120.0", "180.0", "61", "122.0"]
     assert found["conventional"] == ["30.0", "30.0", "30.0", "7", "3.5"]
     assert found["settle, planted faults"] == ["60.0", "120.0", "180.0", "14", "28.0"]
     assert found["Total"] == ["", "", "", "82", "153.5"]
     assert "153.5 CPU-minutes, or 76.8 minutes on 2 cores" in block
-    assert "Made by `python3 -m clampedramp.cost` on commit abc1234, 2026-12-22." in block
+    assert "Made by `python3 -m clampedramp.ramp.cost` on commit abc1234, 2026-12-22." in block
     assert block.startswith(cost.BEGIN) and block.endswith(cost.END)
 
 
 def test_a_corner_not_measured_leaves_no_total():
     seconds = {key: value for key, value in SECONDS.items() if key != ("conventional", "ff_hot")}
-    block = cost.table(LINES, seconds, "python3 -m clampedramp.cost", "abc1234", "2026-12-22")
+    block = cost.table(LINES, seconds, "python3 -m clampedramp.ramp.cost", "abc1234", "2026-12-22")
     assert rows(block)["conventional"] == ["30.0", "30.0", "not measured", "7", "not measured"]
     assert rows(block)["Total"][-1] == "not measured"
     assert "No total is predicted, as this run did not measure conventional at ff_hot." in block
@@ -177,7 +177,7 @@ def test_a_corner_not_measured_leaves_no_total():
 def test_the_table_replaces_the_marked_text_alone(tmp_path):
     doc = tmp_path / "doc.md"
     doc.write_text(HEAD + cost.BEGIN + "\nold table\n" + cost.END + TAIL)
-    block = cost.table(LINES, SECONDS, "python3 -m clampedramp.cost", "abc1234", "2026-12-22")
+    block = cost.table(LINES, SECONDS, "python3 -m clampedramp.ramp.cost", "abc1234", "2026-12-22")
     cost.write_doc(doc, block, cost.BEGIN, cost.END)
     assert doc.read_text() == HEAD + block + TAIL
 

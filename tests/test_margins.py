@@ -1,7 +1,7 @@
 import pytest
 
-from clampedramp import margins
-from clampedramp.tables import InputError, Limit
+from clampedramp.ramp import margins
+from clampedramp.ramp.tables import InputError, Limit
 
 CEILING = Limit(None, 45.0, False, "uA")
 WINDOW = Limit(0.89, 0.91, False, "V")

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from clampedramp import measure
+from clampedramp.ramp import measure
 from tests.cases.ramp_waves import (CHARGE_STEP_AT, HH_OPEN, HS_CLOSE, HS_OPEN, LH_OPEN, LS_CLOSE, LS_OPEN, SINK_ON, STEP,
                                     VDD, conventional_table, discharges, settle_table)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from clampedramp import openings
+from clampedramp.ramp import openings
 
 FIGURES = {"every_peak_v": [1.2, 1.2], "every_valley_v": [0.9, 0.9],
            "hs_open_after_peak_ns": [0.04, 0.06], "hs_open_slope_mv_per_ns": [-20.0, -22.0],

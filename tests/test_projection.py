@@ -1,6 +1,6 @@
 import pytest
 
-from clampedramp import projection
+from clampedramp.ramp import projection
 
 SCHEMATIC = """* ramp
 .subckt sw IN OUT PHI VSS

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from clampedramp.ramp import PORTS, parallel, schematic, units
+from clampedramp.ramp.schematic import PORTS, parallel, schematic, units
 
 KIT = re.compile(r"^sky130_fd_pr__\w+$")
 

@@ -1,6 +1,6 @@
 import pytest
 
-from clampedramp import reference
+from clampedramp.ramp import reference
 
 DOC = "# Ramp\n\n" + reference.BEGIN + "\nstale table\n" + reference.END + "\n\nAfter.\n"
 PLACES = ("tt_extra_ns_0.0", "ss_cold_extra_ns_2.0")

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from clampedramp import measure, settling
+from clampedramp.ramp import measure, settling
 from tests.cases.ramp_waves import discharges, settle_table
 
 PERIOD = 25e-9

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from clampedramp import measure, study
+from clampedramp.ramp import measure, study
 
 ROOT = pathlib.Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases" / "study"

@@ -3,8 +3,8 @@ import pathlib
 import numpy
 import pytest
 
-from clampedramp import supply
-from clampedramp.tables import InputError, write_doc
+from clampedramp.ramp import supply
+from clampedramp.ramp.tables import InputError, write_doc
 
 CASES = pathlib.Path(__file__).parent / "cases" / "supply"
 HEAD = "# Ramp schematic\n\n## Supply current by sub-block\n\nText before the table.\n\n"
@@ -134,7 +134,7 @@ def run(average):
 def test_the_table_replaces_the_marked_text(tmp_path):
     doc = tmp_path / "ramp.md"
     doc.write_text(HEAD + supply.BEGIN + "\nformer table\n" + supply.END + TAIL)
-    write_doc(doc, supply.table([run(1.0)], "python3 -m clampedramp.supply RUN"), supply.BEGIN, supply.END)
+    write_doc(doc, supply.table([run(1.0)], "python3 -m clampedramp.ramp.supply RUN"), supply.BEGIN, supply.END)
     text = doc.read_text()
     assert text.startswith(HEAD + supply.BEGIN) and text.endswith(supply.END + TAIL)
     assert "former" not in text
@@ -144,7 +144,7 @@ def test_the_table_replaces_the_marked_text(tmp_path):
 
 def test_two_runs_stand_side_by_side():
     after = supply.Run(pathlib.Path("after"), "long", "ff", run(2.0).split)
-    text = supply.table([run(1.0), after], "python3 -m clampedramp.supply A:base B:long")
+    text = supply.table([run(1.0), after], "python3 -m clampedramp.ramp.supply A:base B:long")
     assert "| Sub-block | Average (uA), base | Median (uA), base | Average (uA), long | Median (uA), long |" in text
     assert "| Gm_L | 1.000 | 1.000 | 2.000 | 2.000 |" in text
 
@@ -154,7 +154,7 @@ def test_the_doc_writer_fails_on_missing_or_broken_markers(tmp_path, document):
     doc = tmp_path / "ramp.md"
     doc.write_text(document)
     with pytest.raises(InputError, match="markers"):
-        write_doc(doc, supply.table([run(1.0)], "python3 -m clampedramp.supply RUN"), supply.BEGIN, supply.END)
+        write_doc(doc, supply.table([run(1.0)], "python3 -m clampedramp.ramp.supply RUN"), supply.BEGIN, supply.END)
     assert doc.read_text() == document
 
 

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from clampedramp import tables
+from clampedramp.ramp import tables
 
 CASES = pathlib.Path(__file__).parent / "cases" / "tables"
 LIMITS = CASES / "limits.toml"

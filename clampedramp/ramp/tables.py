@@ -6,7 +6,7 @@ import re
 import sys
 import tomllib
 
-BEGIN = "<!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->"
+BEGIN = "<!-- BEGIN TABLES: written by python3 -m clampedramp.ramp.tables from signoff's spec/values.csv -->"
 END = "<!-- END TABLES -->"
 CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 NETLISTS = {"schematic": "the schematic", "layout": "the extracted layout"}
@@ -297,7 +297,7 @@ def write_doc(path, block, begin=BEGIN, end=END):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.tables", description="Write the ramp's corner tables from signoff's spec/values.csv.")
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.tables", description="Write the ramp's corner tables from signoff's spec/values.csv.")
     parser.add_argument("values")
     parser.add_argument("--doc", default="doc/ramp_schematic.md")
     parser.add_argument("--limits", default="signoff/ramp.limits.toml")

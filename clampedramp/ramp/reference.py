@@ -1,6 +1,6 @@
 """Bench figures against a run of the same decks with a finer maximum step.
 
-python3 -m clampedramp.reference --bench FOLDER --fine FOLDER [--bench ... --fine ...] [--doc FILE] [--command TEXT]
+python3 -m clampedramp.ramp.reference --bench FOLDER --fine FOLDER [--bench ... --fine ...] [--doc FILE] [--command TEXT]
 
 Each FOLDER is the --out folder of a signoff sim run. Every period's figure is
 read from the post-processing output of each place, because the run's
@@ -13,7 +13,7 @@ import pathlib
 import re
 import sys
 
-BEGIN = "<!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->"
+BEGIN = "<!-- BEGIN REFERENCE: written by python3 -m clampedramp.ramp.reference -->"
 END = "<!-- END REFERENCE -->"
 STEP = "max_step_ns"
 TOLERANCE = "reltol"
@@ -134,7 +134,7 @@ def replace(text, block):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.reference")
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.reference")
     parser.add_argument("--bench", type=pathlib.Path, action="append", required=True)
     parser.add_argument("--fine", type=pathlib.Path, action="append", required=True)
     parser.add_argument("--doc", type=pathlib.Path)

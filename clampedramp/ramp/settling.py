@@ -1,6 +1,6 @@
 """Settling of the peak and valley loops against their second-order model, from settle runs.
 
-python3 -m clampedramp.settling [--doc FILE] FOLDER...
+python3 -m clampedramp.ramp.settling [--doc FILE] FOLDER...
 """
 
 import argparse
@@ -16,7 +16,7 @@ import numpy
 from . import measure
 from .tables import InputError, write_doc
 
-BEGIN = "<!-- BEGIN SETTLING: written by python3 -m clampedramp.settling -->"
+BEGIN = "<!-- BEGIN SETTLING: written by python3 -m clampedramp.ramp.settling -->"
 END = "<!-- END SETTLING -->"
 # The complementary gate of a hold switch moves both of its nodes from about
 # 0.25 ns before its control crosses half the supply, so every node is read
@@ -350,7 +350,7 @@ def block(runs):
                      for measured, predicted in list(zip(result.measured, result.predicted))[:SHOWN]]
             deviations.append(row(cells + [str(result.start)] + pairs + ["-"] * (SHOWN - len(pairs))))
     order = " (numbered in this order)" if numbered else ""
-    text = (f"Figures from `python3 -m clampedramp.settling` on the settle runs in {names}{order}. "
+    text = (f"Figures from `python3 -m clampedramp.ramp.settling` on the settle runs in {names}{order}. "
             f"We fit h and k over the periods from n0, the first period after the first whose peak or valley lies within "
             f"{START_BAND * 1e3:.0f} mV of its final value, and the second table gives the deviation from that final value "
             f"in mV, measured/predicted, over the {SHOWN} periods from n0.")
@@ -359,7 +359,7 @@ def block(runs):
 
 # COMMAND
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.settling",
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.settling",
                                      description="Fit the sampled-loop model to settle runs and compare its settling.")
     parser.add_argument("--doc", type=pathlib.Path)
     parser.add_argument("folders", nargs="+", type=pathlib.Path)

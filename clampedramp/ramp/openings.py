@@ -1,6 +1,6 @@
 """Openings of the two samplers against the extremes they sample, from settle runs.
 
-python3 -m clampedramp.openings [--doc FILE] FOLDER...
+python3 -m clampedramp.ramp.openings [--doc FILE] FOLDER...
 """
 
 import argparse
@@ -10,7 +10,7 @@ import sys
 from .settling import SettlingError, place, read_post, row
 from .tables import InputError, write_doc
 
-BEGIN = "<!-- BEGIN OPENINGS: written by python3 -m clampedramp.openings -->"
+BEGIN = "<!-- BEGIN OPENINGS: written by python3 -m clampedramp.ramp.openings -->"
 END = "<!-- END OPENINGS -->"
 # figure, heading, format
 COLUMNS = (
@@ -45,7 +45,7 @@ def block(runs):
     for folder, post in runs:
         corner, delay = place(folder)
         lines.append(row([corner, delay] + [span(post[name], form) for name, _, form in COLUMNS]))
-    text = (f"Figures from `python3 -m clampedramp.openings` on the settle runs in {names}, each the range over the "
+    text = (f"Figures from `python3 -m clampedramp.ramp.openings` on the settle runs in {names}, each the range over the "
             "measured periods. An opening is the moment its control crosses half the supply, and the slope is taken "
             "over the 0.2 ns before it. A held error is the sampling capacitor's voltage where its share begins, "
             "less the extreme of RAMP.")
@@ -53,7 +53,7 @@ def block(runs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.openings",
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.openings",
                                      description="Tabulate the samplers' openings against RAMP's extremes.")
     parser.add_argument("--doc", type=pathlib.Path)
     parser.add_argument("folders", nargs="+", type=pathlib.Path)

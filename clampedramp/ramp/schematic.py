@@ -4,9 +4,9 @@ import re
 import sys
 import tomllib
 
-from .library import SIZING, build, sized_cells
-from .netlist import fmt, junction_words
-from .row import diffusion
+from ..library import SIZING, build, sized_cells
+from ..netlist import fmt, junction_words
+from ..row import diffusion
 
 PORTS = ["VDD", "VSS", "VH", "VL", "EN", "LOOPEN", "RAMP", "DCH", "CMPH_OUT", "CMPH_IN", "CMPL_OUT", "CMPL_IN"]
 DEVICE = {"n": "nfet_01v8", "p": "pfet_01v8"}
@@ -417,7 +417,7 @@ def units(sizing=SIZING):
     """The schematic with every finger written as a transistor of its own."""
     with open(sizing, "rb") as stream:
         sizes = tomllib.load(stream)
-    parts = ["* ramp, written by python3 -m clampedramp.ramp from ramp/sizing.toml", ""]
+    parts = ["* ramp, written by python3 -m clampedramp.ramp.schematic from ramp/sizing.toml", ""]
     cells = sized_cells(sizing)
     parts += [build(name, cells)[1] for name in cells]
     loop = sizes["loop"]
@@ -435,7 +435,7 @@ def schematic(sizing=SIZING):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.ramp")
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.schematic")
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("--sizing", type=pathlib.Path, default=SIZING)
     args = parser.parse_args(argv)

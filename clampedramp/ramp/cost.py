@@ -1,6 +1,6 @@
 """CPU cost of the ramp's benches and of the runs that CI makes of them.
 
-python3 -m clampedramp.cost [--bench NAME ...] [--corner NAME ...] [--jobs N] [--out FOLDER] [--doc FILE] [--counts]
+python3 -m clampedramp.ramp.cost [--bench NAME ...] [--corner NAME ...] [--jobs N] [--out FOLDER] [--doc FILE] [--counts]
 """
 
 import argparse
@@ -20,7 +20,7 @@ import tomllib
 from . import reference
 from .tables import InputError, write_doc
 
-BEGIN = "<!-- BEGIN COST: written by python3 -m clampedramp.cost -->"
+BEGIN = "<!-- BEGIN COST: written by python3 -m clampedramp.ramp.cost -->"
 END = "<!-- END COST -->"
 MEASURED = "signoff/ramp.toml"
 # Each configuration that CI runs, with the words that name its runs in the table.
@@ -318,7 +318,7 @@ def commit_of(root):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="clampedramp.cost", description="Time one run of each bench and write the cost of CI's runs.")
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.cost", description="Time one run of each bench and write the cost of CI's runs.")
     parser.add_argument("--bench", action="append", help="measure this bench alone (again for more)")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="measure at this corner alone (again for more)")
     parser.add_argument("--jobs", type=int, default=1, help="runs at once")
@@ -352,7 +352,7 @@ def main(argv=None):
             check_conditions(measured, bench)
         corners = [corner for corner in CORNERS if corner in (args.corner or CORNERS)]
         seconds = measure(benches, corners, args.out, args.jobs)
-        command = shlex.join(["python3", "-m", "clampedramp.cost", *argv])
+        command = shlex.join(["python3", "-m", "clampedramp.ramp.cost", *argv])
         write_doc(args.doc, table(lines, seconds, command, commit_of(root), datetime.date.today().isoformat()), BEGIN, END)
     except InputError as error:
         print(f"cost failed: {error}")

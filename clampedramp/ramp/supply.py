@@ -13,7 +13,7 @@ import numpy
 from . import measure
 from .tables import InputError, write_doc
 
-BEGIN = "<!-- BEGIN SUPPLY: written by python3 -m clampedramp.supply -->"
+BEGIN = "<!-- BEGIN SUPPLY: written by python3 -m clampedramp.ramp.supply -->"
 END = "<!-- END SUPPLY -->"
 BLOCK = "ramp"
 RAIL = "vdd"
@@ -444,7 +444,7 @@ def parse_runs(given, label):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="clampedramp.supply",
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.supply",
                                      description="Split the ramp's supply current by sub-block on copies of settle runs.")
     parser.add_argument("runs", nargs="+", metavar="RUN[:LABEL]", help="run folder of the settle bench that signoff sim leaves")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/supply/split"))
@@ -466,7 +466,7 @@ def main(argv=None):
             runs.append(Run(folder, label, corner, found))
         report(runs)
         if args.doc:
-            write_doc(args.doc, table(runs, shlex.join(["python3", "-m", "clampedramp.supply", *argv])), BEGIN, END)
+            write_doc(args.doc, table(runs, shlex.join(["python3", "-m", "clampedramp.ramp.supply", *argv])), BEGIN, END)
             print(f"{args.doc}: supply table written")
     except InputError as error:
         print(f"supply failed: {error}")

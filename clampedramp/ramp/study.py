@@ -1,8 +1,8 @@
 """Sizing study of the ramp: Optuna drives batch ngspice to the least supply current that holds the amplitude rows.
 
-python3 -m clampedramp.study run [--study FILE] [--out FOLDER] [--jobs N]
-python3 -m clampedramp.study choose [--study FILE] [--out FOLDER] [--sizing FILE]
-python3 -m clampedramp.study doc [--study FILE] [--out FOLDER] [--values CSV] [--doc FILE]
+python3 -m clampedramp.ramp.study run [--study FILE] [--out FOLDER] [--jobs N]
+python3 -m clampedramp.ramp.study choose [--study FILE] [--out FOLDER] [--sizing FILE]
+python3 -m clampedramp.ramp.study doc [--study FILE] [--out FOLDER] [--values CSV] [--doc FILE]
 
 run asks the study in the journal file of FOLDER for trials until it holds the
 study file's trial count, writes each trial's sizing, netlist and decks into a
@@ -31,7 +31,7 @@ import tomllib
 from . import measure
 from .tables import InputError, write_doc
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCHES = {"settle": ROOT / "benches" / "settle.sp", "conventional": ROOT / "benches" / "conventional.sp"}
 STUDY_KEYS = {"name", "trials", "seed", "storage", "corners", "delays_ns", "growth_corner", "limits"}
 OPTIONAL_STUDY_KEYS = {"start_from"}
@@ -45,7 +45,7 @@ CONSTRAINTS = ("peak_mv", "valley_mv", "centred_mv", "growth_mv", "charge_step_m
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 MODELS = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
-BEGIN = "<!-- BEGIN STUDY: written by python3 -m clampedramp.study doc -->"
+BEGIN = "<!-- BEGIN STUDY: written by python3 -m clampedramp.ramp.study doc -->"
 END = "<!-- END STUDY -->"
 
 
@@ -427,7 +427,7 @@ def stale(trial, host):
 
 def evaluate(trial_folder, study, sizing_text, jobs, pool):
     """Write a trial's sizing and netlist, run its decks in the pool: {(bench, corner, delay): figures}, reasons."""
-    from . import ramp
+    from . import schematic as ramp
     trial_folder.mkdir(parents=True, exist_ok=True)
     (trial_folder / "sizing.toml").write_text(sizing_text)
     netlist = trial_folder / "ramp.spice"
@@ -650,7 +650,7 @@ def plot(trials, chosen, path):
         return height - margin - (y - y0) / (y1 - y0) * (height - 2 * margin)
 
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="12">',
-             "<!-- written by python3 -m clampedramp.study doc -->",
+             "<!-- written by python3 -m clampedramp.ramp.study doc -->",
              f'<rect width="{width}" height="{height}" fill="white"/>',
              f'<line x1="{margin}" y1="{height - margin}" x2="{width - margin}" y2="{height - margin}" stroke="black"/>',
              f'<line x1="{margin}" y1="{margin}" x2="{margin}" y2="{height - margin}" stroke="black"/>']
@@ -755,7 +755,7 @@ def predicted_beside_signoff(study, chosen, values_path, which="the chosen point
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.study", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.study", description=__doc__.splitlines()[0])
     parser.add_argument("action", choices=("run", "choose", "doc"))
     parser.add_argument("--study", type=pathlib.Path, default=ROOT / "ramp" / "study.toml")
     parser.add_argument("--sizing", type=pathlib.Path, default=ROOT / "ramp" / "sizing.toml")
@@ -792,7 +792,7 @@ def main(argv=None):
             args.sizing.write_text(text)
             print(f"wrote trial {chosen.number} into {args.sizing}")
             return 0
-        command = "python3 -m clampedramp.study doc" + "".join(f" --values {v}" for v in args.values or [])
+        command = "python3 -m clampedramp.ramp.study doc" + "".join(f" --values {v}" for v in args.values or [])
         block, trials, chosen = document(study, store, args.values, command)
         plot(trials, chosen, args.doc.parent / "sizing.svg")
         write_doc(args.doc, block, BEGIN, END)

@@ -1,6 +1,6 @@
 """Figures of the ramp's benches from the waveforms their decks write.
 
-python3 -m clampedramp.measure settle|powerup|conventional [FOLDER]
+python3 -m clampedramp.ramp.measure settle|powerup|conventional [FOLDER]
 """
 
 import os
@@ -317,7 +317,7 @@ def conventional(waves, vdd):
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if not args or args[0] not in ("settle", "powerup", "conventional") or len(args) > 2:
-        print("usage: python3 -m clampedramp.measure settle|powerup|conventional [FOLDER]")
+        print("usage: python3 -m clampedramp.ramp.measure settle|powerup|conventional [FOLDER]")
         return 2
     folder = pathlib.Path(args[1] if len(args) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:

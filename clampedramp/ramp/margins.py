@@ -1,6 +1,6 @@
 """Margin of each planted fault's figure past the limit of the row that catches it, at each corner.
 
-python3 -m clampedramp.margins [--config signoff/ramp.toml] [--run build/signoff/ramp] [--doc FILE]
+python3 -m clampedramp.ramp.margins [--config signoff/ramp.toml] [--run build/signoff/ramp] [--doc FILE]
 """
 
 import argparse
@@ -12,7 +12,7 @@ import tomllib
 from .reference import InputError as PostError, read_post
 from .tables import InputError, Limit, read_limits, write_doc
 
-BEGIN = "<!-- BEGIN MARGINS: written by python3 -m clampedramp.margins -->"
+BEGIN = "<!-- BEGIN MARGINS: written by python3 -m clampedramp.ramp.margins -->"
 END = "<!-- END MARGINS -->"
 
 
@@ -103,14 +103,14 @@ def table(found, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.margins")
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.margins")
     parser.add_argument("--config", default="signoff/ramp.toml")
     parser.add_argument("--run", default="build/signoff/ramp")
     parser.add_argument("--doc", type=pathlib.Path)
     args = parser.parse_args(argv)
     try:
         found = margins(read_config(args.config), args.run)
-        block = table(found, "python3 -m clampedramp.margins")
+        block = table(found, "python3 -m clampedramp.ramp.margins")
         if args.doc:
             write_doc(args.doc, block, BEGIN, END)
     except InputError as error:

@@ -7,9 +7,9 @@ import sys
 import tomllib
 
 from . import reference
-from .library import SIZING
+from ..library import SIZING
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 PRIMITIVES = ROOT / "signoff" / "primitives.toml"
 RAMP = ROOT / "signoff" / "ramp.toml"
 RUN = ["settle", "--schematic", "--samples", "0", "--corner", "tt", "--at", "extra_ns=0", "-j", "1"]
@@ -181,7 +181,7 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.projection")
+    parser = argparse.ArgumentParser(prog="clampedramp.ramp.projection")
     parser.add_argument("step", choices=("prepare", "netlist", "run"))
     parser.add_argument("folder", type=pathlib.Path)
     args = parser.parse_args(argv)
@@ -198,7 +198,7 @@ def main(argv=None):
             for name in replaced:
                 print(f"{name}: {census(subcircuits(extracted[name], name)[name][1])}")
             (args.folder / NETLISTS["projected"]).write_text(
-                f"* ramp with its primitives extracted, written by python3 -m clampedramp.projection\n{text}")
+                f"* ramp with its primitives extracted, written by python3 -m clampedramp.ramp.projection\n{text}")
         else:
             print(table(run(args.folder)))
     except (OSError, ProjectionError, reference.InputError) as error:

@@ -6,7 +6,7 @@ from the same arguments as its drawing, so LVS compares two independent
 descriptions of the cell.
 
 The first block is the delay-compensated PWM ramp (10 MHz, peak 1.2 V, valley
-0.9 V). Its transistor-level schematic is written by `python3 -m clampedramp.ramp`
+0.9 V). Its transistor-level schematic is written by `python3 -m clampedramp.ramp.schematic`
 from `ramp/sizing.toml`, which also sizes the library cells that the ramp uses.
 Its settle, conventional and power-up benches run on it through
 `signoff sim signoff/ramp.toml settle --schematic` and the like. In that
@@ -15,6 +15,13 @@ netlist the parallel units of a kit transistor are one instance with `mult` and
 CPU time. It has no layout yet. doc/ramp_schematic.md gives its figures at the seven corners and
 doc/ramp_crossings.md at the crossings of process, passives and supply. What is
 built and what is still open is listed in `signoff/pending`.
+
+The code is in two parts. `clampedramp/` holds the primitives, the routing
+helpers, the technology module (`tech.py`) and our own checks
+(`clampedramp/checks/`). `clampedramp/ramp/` holds the ramp's own modules: the
+schematic writer (`schematic.py`), the measurements and tables of its benches,
+the settling, supply, openings and margins analyses, the sizing study, the
+cost, reference and projection tools, and the layout of the ramp's logic cells.
 
 ## Set-up and tests
 
@@ -113,11 +120,11 @@ while EN is low, and the power-up bench (EN tied high while VDD ramps from
 | `make check-cuts CELL=name` | every licon, mcon, via, via2 and via3 is a rectangle of exactly the size of licon.1, ct.1, via.1a, via2.1a or via3.1, or of licon.1b by licon.1c for the slots of a poly resistor, which Magic does not see because it draws its own cuts, and which the kit's KLayout deck does not check for licon |
 | `make check-ring-ports CELL=name` | a device-free ring cell extracts to exactly its schematic ports and no device |
 | `make check-resistors CELL=name` | each extracted res_xhigh_po body has the W and L of its schematic, which signoff's lvs does not compare unit by unit |
-| `python3 -m clampedramp.measure settle` | peak, valley, supply, frequency, start-up, window, held-sample and step figures of the settle bench, from its waveform |
-| `python3 -m clampedramp.settling` | each loop's share and integrator gain fitted from a settle run, the poles of its second-order polynomial, and the periods to settle within 1 mV measured and predicted, written into doc/ramp_schematic.md by `make doc` |
-| `python3 -m clampedramp.openings` | when each sampler opens against the extreme it samples, the slope of RAMP there and the held errors, from the settle runs at tt, ss_cold and ff_hot with 0 and 2 ns, written into doc/ramp_schematic.md by `make doc` |
+| `python3 -m clampedramp.ramp.measure settle` | peak, valley, supply, frequency, start-up, window, held-sample and step figures of the settle bench, from its waveform |
+| `python3 -m clampedramp.ramp.settling` | each loop's share and integrator gain fitted from a settle run, the poles of its second-order polynomial, and the periods to settle within 1 mV measured and predicted, written into doc/ramp_schematic.md by `make doc` |
+| `python3 -m clampedramp.ramp.openings` | when each sampler opens against the extreme it samples, the slope of RAMP there and the held errors, from the settle runs at tt, ss_cold and ff_hot with 0 and 2 ns, written into doc/ramp_schematic.md by `make doc` |
 | `make supply` | the settle run's supply current at ff_hot split by sub-block, each sub-block's average and time-weighted median, checked against the total, written into doc/ramp_schematic.md (not part of `make test`) |
-| `python3 -m clampedramp.margins` | how far each planted fault's figure lies past the limit of the row that catches it, at each corner of the last `signoff run`, written into doc/ramp_schematic.md by `make doc` |
+| `python3 -m clampedramp.ramp.margins` | how far each planted fault's figure lies past the limit of the row that catches it, at each corner of the last `signoff run`, written into doc/ramp_schematic.md by `make doc` |
 | `make hand` | each kind of characterised figure lies within a factor of 1.5 of its hand calculation |
 | `make reference` | every period's peak, valley, step and charge step of the settle bench at tt, ss_cold and ff_hot with 0 and 2 ns and at Monte Carlo samples 1 and 31 of tt (the latter's deck from the last `signoff run`), and the conventional growth at tt, ss_cold and ff_hot, against the same decks with a 0.05 ns maximum step at reltol 1e-4, each within a tenth of its row's window, written into doc/ramp_schematic.md (not part of `make test`) |
 | `make projection` | one settle run at tt with every primitive of the ramp replaced by its RC extraction, timed beside the schematic's run, written up in doc/projection.md (not part of `make test`) |

@@ -38,4 +38,4 @@ The extraction also moves the figures. The frequency falls by 5.5%, the peaks ri
 
 An earlier run of the same target, on the sizing and the settle deck of commit 4bd6e18 (2 pF threshold capacitors, 30 periods at reltol 1e-4) and on a loaded machine, gave 276 and 627 CPU seconds, a ratio of 2.27, with the same shifts of the figures.
 
-Made by `make projection` on 2026-12-23. It writes the schematic, extracts the cells with `signoff extract build/projection/extract.toml`, builds the projected netlist with `python3 -m clampedramp.projection netlist build/projection`, and runs `signoff sim CONFIG settle --schematic --samples 0 --corner tt --at extra_ns=0 -j 1` on a copy of the ramp's configuration for each netlist, the two at once.
+Made by `make projection` on 2026-12-23. It writes the schematic, extracts the cells with `signoff extract build/projection/extract.toml`, builds the projected netlist with `python3 -m clampedramp.ramp.projection netlist build/projection`, and runs `signoff sim CONFIG settle --schematic --samples 0 --corner tt --at extra_ns=0 -j 1` on a copy of the ramp's configuration for each netlist, the two at once.

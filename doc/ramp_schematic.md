@@ -1,6 +1,6 @@
 # Ramp schematic
 
-The delay-compensated ramp is written as SPICE subcircuits of kit devices by `python3 -m clampedramp.ramp build/spice/ramp.spice`, from the sizes in `ramp/sizing.toml`. The layout script will read the same file. Every device inside the block is a kit device (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po), and the primitives that the layout will use (the Gm input pair, the sink mirror, the MOS and MIM capacitors, R_B and the switches) enter the schematic as their own signed-off subcircuits. The only ideal elements are in the benches.
+The delay-compensated ramp is written as SPICE subcircuits of kit devices by `python3 -m clampedramp.ramp.schematic build/spice/ramp.spice`, from the sizes in `ramp/sizing.toml`. The layout script will read the same file. Every device inside the block is a kit device (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po), and the primitives that the layout will use (the Gm input pair, the sink mirror, the MOS and MIM capacitors, R_B and the switches) enter the schematic as their own signed-off subcircuits. The only ideal elements are in the benches.
 
 Every transistor carries its drain and source junctions (AD, AS, PD and PS), taken from the diffusion strips that draw it: a primitive's fingers from the rows of its layout, and every other device from a row of its own with source strips at both ends, as the row drawer would place it. A strip between two gates is split between them, and each perimeter takes in the gate edge. Without them the kit takes the junction areas and perimeters as zero.
 
@@ -42,7 +42,7 @@ Points that differ from the plan, each because the plan's form failed in simulat
 
 The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the run behind the tables below (`make test` on commit 3737f5a, the schematic with junctions) every run gave its values.
 
-<!-- BEGIN TABLES: written by python3 -m clampedramp.tables from signoff's spec/values.csv -->
+<!-- BEGIN TABLES: written by python3 -m clampedramp.ramp.tables from signoff's spec/values.csv -->
 
 Figures from `signoff run signoff/ramp.toml` on the schematic, judged against `signoff/ramp.limits.toml` and the own rows of `signoff/ramp.toml`. A range runs from the least to the greatest value at that place.
 
@@ -109,9 +109,9 @@ What the schematic meets and misses, from the same run:
 
 We compare the settling of each loop after EN rises with the second-order model of its sampled loop, z^2 - (2 - h - k h) z + (1 - h), whose share h and integrator gain k are fitted to the hold, sampling and threshold nodes of the same settle run. The tables give the fitted figures, the model's dominant pole, and the periods that the measured and the predicted peak or valley take to stay within 1 mV of its final value.
 
-<!-- BEGIN SETTLING: written by python3 -m clampedramp.settling -->
+<!-- BEGIN SETTLING: written by python3 -m clampedramp.ramp.settling -->
 
-Figures from `python3 -m clampedramp.settling` on the settle runs in `build/signoff/ramp/spec/settle/tt_extra_ns_0`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_0`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_0`. We fit h and k over the periods from n0, the first period after the first whose peak or valley lies within 20 mV of its final value, and the second table gives the deviation from that final value in mV, measured/predicted, over the 10 periods from n0.
+Figures from `python3 -m clampedramp.ramp.settling` on the settle runs in `build/signoff/ramp/spec/settle/tt_extra_ns_0`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_0`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_0`. We fit h and k over the periods from n0, the first period after the first whose peak or valley lies within 20 mV of its final value, and the second table gives the deviation from that final value in mV, measured/predicted, over the 10 periods from n0.
 
 | Corner | Extra delay (ns) | Loop | h | k | k residual (mV) | Pole radius | Pole angle (deg) | Periods to 1 mV, measured | Periods to 1 mV, predicted |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -141,9 +141,9 @@ Each sampler opens where RAMP turns over, so that the kick of its turn-off lands
 
 What is left of each held error comes from three terms. A sampler follows RAMP through its own resistance into 0.3 pF, with a time constant near 0.4 ns for S_HS and, being 2.5 times as wide, about 0.16 ns for S_LS, so the held sample misses a sharp extreme by the slope times that constant. Its channel charge leaves electrons on the capacitor as it opens, which at the valley cancels much of the first term and at the peak adds to it. The PMOS on C_HS, which turns off just after S_HS, gives that charge back. At the peak the bootstrap's own turn-off also lifts RAMP by about 1.5 mV within 50 ps before the switch opens, through its bottom plate, and no sampler follows that.
 
-<!-- BEGIN OPENINGS: written by python3 -m clampedramp.openings -->
+<!-- BEGIN OPENINGS: written by python3 -m clampedramp.ramp.openings -->
 
-Figures from `python3 -m clampedramp.openings` on the settle runs in `build/signoff/ramp/spec/settle/tt_extra_ns_0`, `build/signoff/ramp/spec/settle/tt_extra_ns_2`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_0`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_2`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_0`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_2`, each the range over the measured periods. An opening is the moment its control crosses half the supply, and the slope is taken over the 0.2 ns before it. A held error is the sampling capacitor's voltage where its share begins, less the extreme of RAMP.
+Figures from `python3 -m clampedramp.ramp.openings` on the settle runs in `build/signoff/ramp/spec/settle/tt_extra_ns_0`, `build/signoff/ramp/spec/settle/tt_extra_ns_2`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_0`, `build/signoff/ramp/spec/settle/ss_cold_extra_ns_2`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_0`, `build/signoff/ramp/spec/settle/ff_hot_extra_ns_2`, each the range over the measured periods. An opening is the moment its control crosses half the supply, and the slope is taken over the 0.2 ns before it. A held error is the sampling capacitor's voltage where its share begins, less the extreme of RAMP.
 
 | Corner | Extra delay (ns) | S_HS opens after the peak (ns) | RAMP slope there (mV/ns) | Held peak error (mV) | S_LS opens after the valley (ns) | RAMP slope there (mV/ns) | Held valley error (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -156,7 +156,7 @@ Figures from `python3 -m clampedramp.openings` on the settle runs in `build/sign
 
 <!-- END OPENINGS -->
 
-Before these changes (commit a9c06cb) S_HS opened with the latch, about 0.7 ns before the sink turned RAMP over, and S_LS one tap after the latch reset. The same figures for that design follow, from `python3 -m clampedramp.openings` on design runs of `signoff sim signoff/ramp.toml settle --schematic --samples 0` at those corners and delays on that commit, measured again by the present `clampedramp.measure`. The held peak error is larger there than the 4 to 7 mV by which the peak then sat above VH, because C_HS was still being stepped down as the sink turned on when its share began.
+Before these changes (commit a9c06cb) S_HS opened with the latch, about 0.7 ns before the sink turned RAMP over, and S_LS one tap after the latch reset. The same figures for that design follow, from `python3 -m clampedramp.ramp.openings` on design runs of `signoff sim signoff/ramp.toml settle --schematic --samples 0` at those corners and delays on that commit, measured again by the present `clampedramp.ramp.measure`. The held peak error is larger there than the 4 to 7 mV by which the peak then sat above VH, because C_HS was still being stepped down as the sink turned on when its share began.
 
 | Corner | Extra delay (ns) | S_HS opens after the peak (ns) | RAMP slope there (mV/ns) | Held peak error (mV) | S_LS opens after the valley (ns) | RAMP slope there (mV/ns) | Held valley error (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -173,7 +173,7 @@ The table splits the supply current of the settle run at ff_hot with 0 ns of ext
 
 The table is from `make supply` on commit 3737f5a, the schematic with junctions. Against the design of commit 04aca0f (36.90 uA, before the sizing study and the junctions), each comparator draws about 0.4 uA less with its second stage of two fingers and its longer sink, the control logic about 0.6 uA more and each bootstrap about 0.1 uA more, which the junctions that their switching now charges would explain (not split further). The idle logic's 0.3 um channels keep its leakage near 0.6 uA (design review N16).
 
-<!-- BEGIN SUPPLY: written by python3 -m clampedramp.supply -->
+<!-- BEGIN SUPPLY: written by python3 -m clampedramp.ramp.supply -->
 
 | Sub-block | Average (uA) | Median (uA) |
 | --- | --- | --- |
@@ -192,7 +192,7 @@ The table is from `make supply` on commit 3737f5a, the schematic with junctions.
 | Sum of the sub-blocks | 36.854 |  |
 | Supply, i(Vsupply) | 36.854 | 26.603 |
 
-Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.supply build/supply/spec/settle/ff_hot_extra_ns_0.0 --out build/supply/split --doc doc/ramp_schematic.md` on the settle run in `build/supply/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low), over the last 10 periods of DCH, where the sub-blocks add up to i(Vsupply) within 0.05 uA.
+Figures from a design run, not a sign-off. Made by `python3 -m clampedramp.ramp.supply build/supply/spec/settle/ff_hot_extra_ns_0.0 --out build/supply/split --doc doc/ramp_schematic.md` on the settle run in `build/supply/spec/settle/ff_hot_extra_ns_0.0` (ff, 1.8 V, 125 C, res low, cap low), over the last 10 periods of DCH, where the sub-blocks add up to i(Vsupply) within 0.05 uA.
 
 <!-- END SUPPLY -->
 
@@ -212,7 +212,7 @@ Three draws of 40 Monte Carlo samples at tt with 0 ns on commit 3737f5a, the fix
 | seed 20261223 | 40 of 40 | 40 | 39 | 1.1936 to 1.2054 | 0.8965 to 0.9047 |
 | seed 20261224 | 40 of 40 | 40 | 40 | 1.1958 to 1.2045 | 0.8955 to 0.9048 |
 
-<!-- BEGIN REFERENCE: written by python3 -m clampedramp.reference -->
+<!-- BEGIN REFERENCE: written by python3 -m clampedramp.ramp.reference -->
 
 Figures from `make reference`, each period's value against the same deck with a 0.05 ns maximum step and reltol 0.0001. A figure passes where no value moves by more than a tenth of the window of its row.
 
@@ -265,7 +265,7 @@ Figures from `make reference`, each period's value against the same deck with a 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
 | comparator_tail | the first-stage tail of the comparator cell that CMP_H and CMP_L share, three bias units widened to twelve in ramp/sizing.toml | the row supply_ff_hot, the specification's supply limit at ff_hot |
-| gm_l_open | the output of Gm_L opened from the V_L' node in clampedramp/ramp.py, so V_L' stays at its EN preset | the row valley_tt, the specification's valley window at tt |
+| gm_l_open | the output of Gm_L opened from the V_L' node in clampedramp/ramp/schematic.py, so V_L' stays at its EN preset | the row valley_tt, the specification's valley window at tt |
 
 `signoff run signoff/ramp.toml` plants each patch in a copy and simulates its row alone, and the fault items of that run's report say whether the row failed. The tail fault adds 2 x 9 I_REF, about 20 uA at tt by the branch count below, so the supply reaches about 46 uA at tt, just over the specification's 45 uA, and about 63 uA at ff_hot.
 
@@ -290,7 +290,7 @@ Until commit 3737f5a each fault read the specification's row at all seven corner
 
 The generated table below gives the same figures for the rows that the faults read now, from the fault runs of the last `signoff run signoff/ramp.toml`.
 
-<!-- BEGIN MARGINS: written by python3 -m clampedramp.margins -->
+<!-- BEGIN MARGINS: written by python3 -m clampedramp.ramp.margins -->
 
 | Fault | Row | Place | Worst value | Limit | Past the limit | Caught |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -309,7 +309,7 @@ The generated table below gives the same figures for the rows that the faults re
 | gm_l_open | valley | tt_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06152 V | yes |
 | gm_l_open | valley | tt_hot_extra_ns_0 | 0.829 V | min 0.89 and max 0.91 | +0.06102 V | yes |
 
-Written by `python3 -m clampedramp.margins` from the planted faults' runs of the last `signoff run`. A positive margin is how far the faulted figure lies past the limit at that place, a negative one how far inside.
+Written by `python3 -m clampedramp.ramp.margins` from the planted faults' runs of the last `signoff run`. A positive margin is how far the faulted figure lies past the limit at that place, a negative one how far inside.
 
 <!-- END MARGINS -->
 
@@ -338,7 +338,7 @@ The table below was made on commit 980f772, the schematic with junctions, with t
 
 Step controls tried on the same deck at tt with 0 ns (design runs, the simulator alone, five at once on eight cores): reltol 3e-4 took 36.7 CPU-s against 41.1 and moved the peaks by up to 0.41 mV, so 2e-4 stays until the reference comparison is run with it; Gear integration took 53.8 CPU-s, with 14,141 time points against 14,353 but 75,561 Newton iterations against 58,608; itl4 = 30 left every count the same, and abstol 1e-10 took 41.2 CPU-s. A third of the time points are rejected (4,276 of 14,353), and three quarters of the time goes into loading the device models.
 
-<!-- BEGIN COST: written by python3 -m clampedramp.cost -->
+<!-- BEGIN COST: written by python3 -m clampedramp.ramp.cost -->
 
 | Bench | CPU-s at tt | CPU-s at ss_cold | CPU-s at ff_hot | Runs in CI | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
@@ -352,6 +352,6 @@ Step controls tried on the same deck at tt with 0 ns (design runs, the simulator
 
 The ramp's simulations in CI come to 71.3 CPU-minutes, or 35.6 minutes on 2 cores, against the 45 minutes in which the whole of CI must end.
 
-Made by `python3 -m clampedramp.cost --jobs 2 --doc doc/ramp_schematic.md` on commit 980f772, 2026-12-24. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
+Made by `python3 -m clampedramp.ramp.cost --jobs 2 --doc doc/ramp_schematic.md` on commit 980f772, 2026-12-24. Each run is `signoff sim signoff/ramp.toml BENCH --schematic --samples 0 --corner CORNER -j 1`, with `--at extra_ns=0` for settle, `--at extra_ns=2` for settle, delayed, timed as the CPU seconds of signoff and its children. The Monte Carlo samples, the planted faults and the crossings are costed at the mean of the three corners, and the runs at 1 ns as those at 2 ns.
 
 <!-- END COST -->
