@@ -83,6 +83,7 @@ RULES = {
     "li.6": 0.0561,       # area
     "ct.1": 0.17,         # mcon size
     "ct.2": 0.19,         # mcon spacing
+    "ct.4": 0.0,          # li enclosure of mcon
     "m1.1": 0.14,         # width
     "m1.2": 0.14,         # spacing
     "m1.4": 0.03,         # mcon enclosure
@@ -112,6 +113,7 @@ RULES = {
     "m4.1": 0.30,         # width
     "m4.2": 0.30,         # spacing
     "m4.3": 0.065,        # via3 enclosure
+    "m4.4a": 0.24,        # area
     "m4.5ab": 0.40,       # spacing to met4 wider than 3 um
     "capm.1": 1.0,        # width
     "capm.2a": 0.84,      # spacing
