@@ -7,8 +7,10 @@ RING_CELLS := ring_ptap ring_ntap
 RESISTOR_CELLS := $(filter res_%,$(CELLS))
 comma := ,
 TRANSISTOR_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
+BLOCK_CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ramp_blocks.toml | tr -d '",')
+LOGIC_CELLS := $(filter ramp_inv% ramp_nand% ramp_nor% ramp_and% ramp_delay,$(BLOCK_CELLS))
 
-.PHONY: all setup gds test unit signoff hand doc doc-ramp reference check-rings check-implants check-cuts check-ring-ports check-resistors rings implants cuts ring-ports resistors clean
+.PHONY: all setup gds test unit signoff hand doc doc-ramp reference check-rings check-row-taps check-implants check-cuts check-ring-ports check-resistors rings row-taps implants cuts ring-ports resistors clean
 
 all: setup gds
 
@@ -24,9 +26,10 @@ $(VENV)/.done: pyproject.toml
 gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
 	$(PY) -m clampedramp.ramp.schematic $(BUILD)/spice/ramp.spice
+	$(PY) -m clampedramp.ramp.logic $(BUILD)
 
 # TESTS
-test: unit rings implants cuts ring-ports resistors signoff hand
+test: unit rings row-taps implants cuts ring-ports resistors signoff hand
 
 unit: setup
 	$(PY) -m pytest -q
@@ -34,11 +37,16 @@ unit: setup
 rings: gds
 	@for cell in $(CELLS); do $(MAKE) --no-print-directory check-rings CELL=$$cell || exit 1; done
 
+# The logic cells abut in rows on shared rails, so they have taps under
+# their rails in place of rings.
+row-taps: gds
+	@for cell in $(LOGIC_CELLS); do $(MAKE) --no-print-directory check-row-taps CELL=$$cell || exit 1; done
+
 implants: gds
-	@for cell in $(CELLS); do $(MAKE) --no-print-directory check-implants CELL=$$cell || exit 1; done
+	@for cell in $(CELLS) $(BLOCK_CELLS); do $(MAKE) --no-print-directory check-implants CELL=$$cell || exit 1; done
 
 cuts: gds
-	@for cell in $(CELLS); do $(MAKE) --no-print-directory check-cuts CELL=$$cell || exit 1; done
+	@for cell in $(CELLS) $(BLOCK_CELLS); do $(MAKE) --no-print-directory check-cuts CELL=$$cell || exit 1; done
 
 ring-ports: gds
 	@for cell in $(RING_CELLS); do $(MAKE) --no-print-directory check-ring-ports CELL=$$cell || exit 1; done
@@ -50,6 +58,7 @@ signoff: gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/ramp.toml
 	signoff run signoff/ramp_crossings.toml
+	signoff run signoff/ramp_blocks.toml
 
 # CHARACTERISATION AGAINST HAND CALCULATIONS
 VALUES := $(BUILD)/signoff/primitives/spec/values.csv
@@ -163,6 +172,10 @@ supply: gds
 check-rings:
 	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
 	$(PY) -m clampedramp.checks.rings $(BUILD)/gds/$(CELL).gds $(CELL)
+
+check-row-taps:
+	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }
+	$(PY) -m clampedramp.checks.rings --row $(BUILD)/gds/$(CELL).gds $(CELL)
 
 check-implants:
 	@test -n "$(CELL)" || { echo "give CELL=name"; exit 2; }

@@ -7,6 +7,7 @@ import tomllib
 from ..library import SIZING, build, sized_cells
 from ..netlist import fmt, junction_words
 from ..row import diffusion
+from . import logic
 
 PORTS = ["VDD", "VSS", "VH", "VL", "EN", "LOOPEN", "RAMP", "DCH", "CMPH_OUT", "CMPH_IN", "CMPL_OUT", "CMPL_IN"]
 DEVICE = {"n": "nfet_01v8", "p": "pfet_01v8"}
@@ -40,54 +41,17 @@ class Block:
 
 
 # LOGIC
+class Text:
+    def __init__(self, text):
+        self.body = text
+
+    def text(self):
+        return self.body
+
+
 def gates(sizes):
-    logic = sizes["logic"]
-    blocks = []
-
-    # The sampler and sink paths keep short channels, because their timing
-    # sets where each sampler opens. Every other gate sits idle most of the
-    # period and takes longer channels against leakage.
-    for suffix, n, p in (("", logic["n"], logic["p"]), ("_fast", logic["fast_n"], logic["fast_p"])):
-        inv = Block(f"ramp_inv{suffix}", ["A", "Y", "VDD", "VSS"])
-        inv.mos("p", "Y", "A", "VDD", "VDD", p)
-        inv.mos("n", "Y", "A", "VSS", "VSS", n)
-        blocks.append(inv)
-
-        nand = Block(f"ramp_nand2{suffix}", ["A", "B", "Y", "VDD", "VSS"])
-        nand.mos("p", "Y", "A", "VDD", "VDD", p)
-        nand.mos("p", "Y", "B", "VDD", "VDD", p)
-        nand.mos("n", "Y", "A", "mid", "VSS", n)
-        nand.mos("n", "mid", "B", "VSS", "VSS", n)
-        blocks.append(nand)
-
-        block = Block(f"ramp_and2{suffix}", ["A", "B", "Y", "VDD", "VSS"])
-        block.inst(f"ramp_nand2{suffix}", "A", "B", "YB", "VDD", "VSS")
-        block.inst(f"ramp_inv{suffix}", "YB", "Y", "VDD", "VSS")
-        blocks.append(block)
-
-    n, p = logic["n"], logic["p"]
-    dn, dp = logic["delay_n"], logic["delay_p"]
-    slow = Block("ramp_inv_slow", ["A", "Y", "VDD", "VSS"])
-    slow.mos("p", "Y", "A", "VDD", "VDD", dp)
-    slow.mos("n", "Y", "A", "VSS", "VSS", dn)
-    blocks.append(slow)
-
-    nor = Block("ramp_nor2", ["A", "B", "Y", "VDD", "VSS"])
-    nor.mos("p", "mid", "A", "VDD", "VDD", p)
-    nor.mos("p", "Y", "B", "mid", "VDD", p)
-    nor.mos("n", "Y", "A", "VSS", "VSS", n)
-    nor.mos("n", "Y", "B", "VSS", "VSS", n)
-    blocks.append(nor)
-
-    stages = sizes["logic"]["delay_stages"]
-    delay = Block("ramp_delay", ["A", "Y", "VDD", "VSS"])
-    node = "A"
-    for k in range(2 * stages):
-        out = "Y" if k == 2 * stages - 1 else f"n{k}"
-        delay.inst("ramp_inv_slow", node, out, "VDD", "VSS")
-        node = out
-    blocks.append(delay)
-    return blocks
+    """The logic subcircuits as their cells draw them, junctions included."""
+    return [Text(text) for text in logic.netlists(sizes).values()]
 
 
 # ANALOG
