@@ -10,7 +10,7 @@ TRANSISTOR_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
 BLOCK_CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ramp_blocks.toml | tr -d '",')
 LOGIC_CELLS := $(filter ramp_inv% ramp_nand% ramp_nor% ramp_and% ramp_delay,$(BLOCK_CELLS))
 
-.PHONY: all setup gds test unit signoff hand doc doc-ramp reference check-rings check-row-taps check-implants check-cuts check-ring-ports check-resistors rings row-taps implants cuts ring-ports resistors clean
+.PHONY: all setup gds test unit signoff hand doc doc-ramp doc-blocks reference check-rings check-row-taps check-implants check-cuts check-ring-ports check-resistors rings row-taps implants cuts ring-ports resistors clean
 
 all: setup gds
 
@@ -69,7 +69,7 @@ RAMP_COMMAND := signoff run signoff/ramp.toml
 hand:
 	$(PY) -m clampedramp.datasheet $(VALUES)
 
-doc: doc-ramp
+doc: doc-ramp doc-blocks
 	$(PY) -m clampedramp.datasheet $(VALUES) --doc doc/primitives.md
 
 doc-ramp:
@@ -79,6 +79,14 @@ doc-ramp:
 	$(PY) -m clampedramp.ramp.margins --run $(BUILD)/signoff/ramp --doc doc/ramp_schematic.md
 	$(PY) -m clampedramp.ramp.tables $(BUILD)/signoff/ramp_crossings/spec/values.csv --doc doc/ramp_crossings.md \
 		--limits signoff/ramp_crossings.limits.toml --command "signoff run signoff/ramp_crossings.toml"
+
+# The schematic run of the blocks' benches sits beside signoff's extracted run.
+BLOCKS_SCHEMATIC := $(BUILD)/blocks_schematic
+BLOCK_ROWS := tap_rise tap_fall hs_lead sink_off
+doc-blocks:
+	rm -rf $(BLOCKS_SCHEMATIC)
+	signoff sim signoff/ramp_blocks.toml logic_delay --schematic --out $(BLOCKS_SCHEMATIC)
+	$(PY) -m clampedramp.ramp.blocks --schematic $(BLOCKS_SCHEMATIC)/spec/values.csv --cells $(BLOCK_CELLS) --rows $(BLOCK_ROWS)
 
 # BENCHES AGAINST A FINER STEP
 # Not part of make test: the reference runs take about two hours of CPU. The

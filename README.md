@@ -12,7 +12,7 @@ Its settle, conventional and power-up benches run on it through
 `signoff sim signoff/ramp.toml settle --schematic` and the like. In that
 netlist the parallel units of a kit transistor are one instance with `mult` and
 `m`, which the kit's mismatch model scales, so a transient costs about half the
-CPU time. It has no layout yet. doc/ramp_schematic.md gives its figures at the seven corners and
+CPU time. Its logic cells are laid out, and the rest of it is not yet. doc/ramp_schematic.md gives its figures at the seven corners and
 doc/ramp_crossings.md at the crossings of process, passives and supply. What is
 built and what is still open is listed in `signoff/pending`.
 
@@ -29,7 +29,7 @@ On a fresh machine these two commands are the whole set-up:
 
 ```
 make          # installs the package in .venv and builds every GDS and netlist into build/
-make test     # unit tests, our own layout checks, and both signoff runs
+make test     # unit tests, our own layout checks, and every signoff run
 ```
 
 The machine must provide the sky130A PDK under `$PDK_ROOT`, Magic, Netgen,
@@ -38,9 +38,9 @@ and the specification rows. A cell is signed off only when the last line of
 `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, which is not a sign-off.
 
-After `make test`, `make doc` rewrites the generated tables of doc/primitives.md
-and doc/ramp_schematic.md from the spec/values.csv of the last `signoff run` of
-each configuration.
+After `make test`, `make doc` rewrites the generated tables of doc/primitives.md,
+doc/ramp_schematic.md, doc/ramp_crossings.md and doc/ramp_layout.md from the
+spec/values.csv of the last `signoff run` of each configuration.
 
 ## Primitives
 
@@ -101,8 +101,25 @@ lvs refuses the two ring cells, which hold no device. Those two items are
 | ring_ptap | p-tap ring | 4 x 3 um inside |
 | ring_ntap | n-tap ring | 4 x 3 um inside |
 
-The configurations are `signoff/primitives.toml`, `signoff/ramp.toml` and
-`signoff/ramp_crossings.toml`. Each includes the locked limits file of its
+## Cells of the ramp's blocks
+
+`signoff/ramp_blocks.toml` lists the ramp's sub-blocks as they are laid out.
+So far these are the logic cells, written by `python3 -m clampedramp.ramp.logic`
+(part of `make`) from the `[logic]` table of `ramp/sizing.toml`: ramp_inv,
+ramp_inv_fast, ramp_inv_slow, ramp_nand2, ramp_nand2_fast, ramp_nor2,
+ramp_and2, ramp_and2_fast and ramp_delay. They share one height and abut on
+VDD and VSS rails over their taps. The configuration's bench
+`benches/logic_delay.sp` times one delay tap and the gates of the sink and
+S_HS on the extracted cells, and rows of our own bound the delays.
+doc/ramp_layout.md describes the cells and gives their areas, extracted
+elements and delays beside the schematic's.
+
+The routing helpers of `clampedramp/route.py` draw straight and L-shaped wires
+on li and met1 to met4, via stacks between any two of those layers, and straps
+onto a guard ring, at the widths and enclosures of `clampedramp/tech.py`.
+
+The configurations are `signoff/primitives.toml`, `signoff/ramp.toml`,
+`signoff/ramp_crossings.toml` and `signoff/ramp_blocks.toml`. Each includes the locked limits file of its
 name. The crossings configuration runs the settle bench at the corners that
 cross process, passives and supply (ss_cold with low passives, ff_hot with high
 passives, and ff_hot and ss_cold at 1.62 V). `signoff/ramp.toml` also holds
@@ -116,6 +133,7 @@ while EN is low, and the power-up bench (EN tied high while VDD ramps from
 | Command | Checks |
 | --- | --- |
 | `make check-rings CELL=name` | every MOS gate of the cell lies inside a closed ring of the right tap type, and every ring carries licon under li along its whole length and reaches a port label through its metal |
+| `make check-row-taps CELL=name` | for a logic cell, which has no ring: every NMOS gate lies within lu.2 of a contacted p-tap and every PMOS gate in an n-well within lu.2 of a contacted n-tap, each tap reaching a port label |
 | `make check-implants CELL=name` | nsdm and psdm enclose every diff and tap by nsd.5a, psd.5a, nsd.5b and psd.5b, which Magic's rules do not see because Magic regenerates the implants |
 | `make check-cuts CELL=name` | every licon, mcon, via, via2 and via3 is a rectangle of exactly the size of licon.1, ct.1, via.1a, via2.1a or via3.1, or of licon.1b by licon.1c for the slots of a poly resistor, which Magic does not see because it draws its own cuts, and which the kit's KLayout deck does not check for licon |
 | `make check-ring-ports CELL=name` | a device-free ring cell extracts to exactly its schematic ports and no device |

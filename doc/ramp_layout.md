@@ -1,0 +1,114 @@
+# Ramp layout
+
+The ramp is laid out in steps, each signed off on its own before the next one
+starts. This note covers the parts drawn so far and gives their figures after
+extraction beside the schematic's.
+
+## Logic cells
+
+Every logic subcircuit that the schematic writer emits is drawn as a cell of
+its own by `python3 -m clampedramp.ramp.logic` (part of `make gds`), from the
+sizes in the `[logic]` table of ramp/sizing.toml. The cells share one height,
+so that they abut in a row:
+
+- VSS runs along the bottom on met1 and li, over a contacted p-tap strip, and
+  VDD along the top over a contacted n-tap strip in the n-well.
+- The NMOS row sits above the VSS rail and the PMOS row hangs from the VDD
+  rail. Each gate is one poly line across both rows, contacted between them.
+- Inputs are pins on the li pads of the gate contacts. The output is joined
+  on met1 and its pin is the met1 bar over the PMOS row.
+- Diff, tap, well and implants stop at the cell's sides, with the spacing
+  rules met across a joint between two cells.
+
+| Cell | Function | Devices (um) |
+| --- | --- | --- |
+| ramp_inv | inverter | n 0.42/0.3, p 0.84/0.3 |
+| ramp_inv_fast | inverter of the sampler and sink paths | n 0.42/0.15, p 0.84/0.15 |
+| ramp_inv_slow | inverter of the delay taps | n 0.42/0.5, p 0.84/0.5 |
+| ramp_nand2 | NAND2 | n 0.42/0.3, p 0.84/0.3 |
+| ramp_nand2_fast | NAND2 of the sampler and sink paths | n 0.42/0.15, p 0.84/0.15 |
+| ramp_nor2 | NOR2 | n 0.42/0.3, p 0.84/0.3 |
+| ramp_and2 | ramp_nand2 and ramp_inv abutted | |
+| ramp_and2_fast | ramp_nand2_fast and ramp_inv_fast abutted | |
+| ramp_delay | delay tap, two ramp_inv_slow per stage abutted | |
+
+In the abutted cells the output of each part comes down on met1 to the band of
+the gate contacts and crosses to the next input in li. The preset and hold
+transmission gates are the library cell switch_tg_hold, which
+signoff/primitives.toml signs off.
+
+The schematic writer takes each logic transistor's AD, AS, PD and PS from the
+rows that draw it (`clampedramp.row.finger_junctions`). The diffusion between
+two series gates of a NAND2 or NOR2 carries no contact and is shared, so each
+of those transistors gets half of it.
+
+The cells are listed in signoff/ramp_blocks.toml with parasitics = "rc". Each
+passes drc on the kit's deck and Magic's rules, lvs with device sizes and pex,
+and `make test` runs our implant and cut checks on each. The logic cells have
+no guard ring, so in place of the ring check `make row-taps` requires every
+NMOS gate within the latch-up distance lu.2 of a contacted p-tap that reaches
+a port, and every PMOS gate in an n-well with such an n-tap.
+
+## Delays of the sink and S_HS paths
+
+The bench benches/logic_delay.sp drives the latch output q through a
+ramp_inv into one delay tap (loaded by the next tap), the sink's and2, and the
+two NAND2s and the inverter that open S_HS when t1 rises while t5 is low. The
+sink's gate is loaded by its series switch (two 4/0.15 fingers) and S_HS's
+phase by the two fast inverters at the input of its bootstrap. Rows of our
+own in signoff/ramp_blocks.toml bound the figures:
+
+| Row | Limit | Reason |
+| --- | --- | --- |
+| tap_rise, tap_fall | at most 2 ns | five taps within the 10 ns discharge phase |
+| hs_lead | -0.1 to 0.5 ns | S_HS opens up to 0.5 ns before the sink turns on, and at most 0.1 ns (3 mV of RAMP at 30 mV/ns) after |
+| sink_off | at most 1 ns | a fifth of the 5 ns that CMP_L, the latch and the sink turn-off share at ss_cold |
+
+Extraction slows each path by about a fifth, and the S_HS and sink paths by
+the same amount, so hs_lead stays within 10 ps of zero. The cells' own wiring
+is 1.0 to 2.8 fF a cell. The ramp's rows still run on the schematic, so this
+slowing reaches the ramp only once its top cell is extracted.
+
+The bench prints every 2 ps, which also sets ngspice's largest step. The same
+deck at 0.5 ps on the extracted cells (`signoff sim signoff/ramp_blocks.toml
+logic_delay`, a design run) moved no figure by more than 0.05 ps at any of the
+three corners, far inside a tenth of the narrowest window, the 0.6 ns of
+hs_lead.
+
+<!-- BEGIN BLOCKS: written by python3 -m clampedramp.ramp.blocks -->
+
+### Cells
+
+| Cell | Area (um2) | Schematic devices | Extracted devices | Resistors | Capacitors |
+| --- | --- | --- | --- | --- | --- |
+| ramp_inv | 4.33 | 2 | 2 | 11 | 14 |
+| ramp_inv_fast | 3.80 | 2 | 2 | 11 | 17 |
+| ramp_inv_slow | 5.04 | 2 | 2 | 11 | 14 |
+| ramp_nand2 | 6.39 | 4 | 4 | 35 | 39 |
+| ramp_nand2_fast | 5.33 | 4 | 4 | 33 | 42 |
+| ramp_nor2 | 6.39 | 4 | 4 | 36 | 36 |
+| ramp_and2 | 10.72 | 6 | 6 | 75 | 53 |
+| ramp_and2_fast | 9.12 | 6 | 6 | 58 | 57 |
+| ramp_delay | 10.08 | 4 | 4 | 42 | 30 |
+
+### Delays
+
+| Figure | Corner | Schematic (ns) | Extracted (ns) | Difference (ns) |
+| --- | --- | --- | --- | --- |
+| tap_rise | tt | 0.388 | 0.474 | +0.086 |
+| tap_rise | ss_cold | 0.415 | 0.511 | +0.096 |
+| tap_rise | ff_hot | 0.363 | 0.440 | +0.077 |
+| tap_fall | tt | 0.348 | 0.428 | +0.080 |
+| tap_fall | ss_cold | 0.366 | 0.453 | +0.088 |
+| tap_fall | ff_hot | 0.338 | 0.411 | +0.073 |
+| hs_lead | tt | 0.006 | -0.004 | -0.010 |
+| hs_lead | ss_cold | 0.011 | -0.001 | -0.012 |
+| hs_lead | ff_hot | 0.002 | -0.006 | -0.008 |
+| sink_off | tt | 0.134 | 0.167 | +0.034 |
+| sink_off | ss_cold | 0.159 | 0.200 | +0.041 |
+| sink_off | ff_hot | 0.113 | 0.141 | +0.028 |
+
+Made by `python3 -m clampedramp.ramp.blocks --schematic build/blocks_schematic/spec/values.csv --cells ramp_inv ramp_inv_fast ramp_inv_slow ramp_nand2 ramp_nand2_fast ramp_nor2 ramp_and2 ramp_and2_fast ramp_delay --rows tap_rise tap_fall hs_lead sink_off` from `signoff run signoff/ramp_blocks.toml` (extracted) and `signoff sim signoff/ramp_blocks.toml logic_delay --schematic` (schematic).
+
+<!-- END BLOCKS -->
+
