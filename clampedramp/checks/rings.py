@@ -1,11 +1,16 @@
-"""Guard-ring check: every MOS gate sits in a closed tap ring of the matching type, contacted and on a port."""
+"""Guard-ring check: every MOS gate sits in a closed tap ring of the matching type, contacted and on a port.
 
+With --row, the check for row cells instead: every MOS gate lies within the
+latch-up reach of a contacted tap of the matching type, on a port.
+"""
+
+import math
 import os
 import sys
 
 import klayout.db as kdb
 
-from clampedramp.tech import LAYERS
+from clampedramp.tech import LAYERS, RULES
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -17,6 +22,10 @@ CONTACT_REACH = 0.5     # um of tap from the nearest licon under li
 # channel and would join a source to its drain.
 STACK = ["tap", "licon", "li", "mcon", "met1", "via", "met2"]
 LABELS = {"li": "li.label", "met1": "met1.label", "met2": "met2.label"}
+
+# Row cells: latch-up reach from every point of a gate to a tap
+REACH = RULES["lu.2"]
+DISC_POINTS = 512
 
 
 class InputError(Exception):
@@ -200,22 +209,125 @@ def check_rings(gds_path, cell_name=None):
     return problems + ring_problems
 
 
+def _disc(radius):
+    # The points are rounded towards the centre, so the disc lies inside the
+    # true circle: no gate past the reach passes, but one within two database
+    # units of it on a diagonal may fail.
+    points = []
+    for step in range(DISC_POINTS):
+        angle = 2 * math.pi * step / DISC_POINTS
+        points.append(kdb.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
+    return kdb.Polygon(points)
+
+
+def _zone(taps, disc):
+    return taps.minkowski_sum(disc).merged()
+
+
+def _reach_problems(gates, taps, tap_name, contacts, stack, labels, disc):
+    """(gates, message) pairs for the gates not within reach of a tap that counts, by the reason."""
+    counted, bare, floating = kdb.Region(), kdb.Region(), kdb.Region()
+    for polygon in taps.each():
+        tap = kdb.Region(polygon)
+        if contacts.inside(tap).is_empty():
+            bare += tap
+        elif not _tied(tap, stack, labels):
+            floating += tap
+        else:
+            counted += tap
+
+    # A gate short of the taps that count but within reach of taps that do
+    # not is blamed on those taps; a gate no reason covers is reported as far.
+    short = gates.not_inside(_zone(counted, disc))
+    reach = _zone(taps, disc)
+    near = short.inside(reach)
+    bare_reach = _zone(bare, disc)
+    floating_reach = _zone(floating, disc)
+    far = short.not_inside(reach) + near.not_overlapping(bare_reach + floating_reach)
+    return [
+        (far, f"is not within {REACH:.2f} um of {tap_name}"),
+        (near.overlapping(bare_reach), f"relies on {tap_name} that carries no licon under li"),
+        (near.overlapping(floating_reach), f"relies on {tap_name} that reaches no port label "
+                                           "through licon, li, mcon, met1, via and met2"),
+    ]
+
+
+def check_row_taps(gds_path, cell_name=None):
+    # INPUT
+    try:
+        layout = _read_layout(os.fspath(gds_path))
+        cell = _top_cell(layout, cell_name)
+    except InputError as error:
+        return [str(error)]
+
+    def layer(name):
+        return _layer(layout, cell, name)
+
+    # LAYERS
+    nwell = layer("nwell")
+    tap = layer("tap")
+    gates = layer("poly") & layer("diff")
+    p_taps = (tap & layer("psdm")) - nwell
+    n_taps = tap & layer("nsdm") & nwell
+    dbu = layout.dbu
+    if gates.is_empty():
+        return [f"cell {cell.name}: no MOS gate found"]
+
+    # TAP CONTACTS AND NETS
+    stack = {name: layer(name) for name in STACK}
+    labels = {metal: _texts(layout, cell, name) for metal, name in LABELS.items()}
+    contacts = stack["licon"].inside(stack["li"])
+    disc = _disc(round(REACH / dbu))
+
+    # GATE TYPES
+    nmos = gates.outside(nwell)
+    pmos = gates.inside(nwell)
+    straddling = gates - nmos - pmos
+    found = [("MOS", straddling, "straddles the nwell edge")]
+
+    # NMOS NEAR P-TAPS
+    for region, message in _reach_problems(nmos, p_taps, "a p-tap", contacts, stack, labels, disc):
+        found.append(("NMOS", region, message))
+
+    # PMOS NEAR N-TAPS OF THEIR NWELL
+    for well in nwell.each():
+        well_region = kdb.Region(well)
+        well_pmos = pmos.inside(well_region)
+        well_taps = n_taps.inside(well_region)
+        if well_pmos.is_empty():
+            continue
+        if well_taps.is_empty():
+            found.append(("PMOS", well_pmos, "lies in an nwell that holds no n-tap"))
+            continue
+        for region, message in _reach_problems(well_pmos, well_taps, "an n-tap", contacts, stack, labels, disc):
+            found.append(("PMOS", region, message))
+
+    # REPORT
+    problems = []
+    for kind, region, message in found:
+        problems += [f"{kind} gate at {place} um {message}" for place in _places(region, dbu)]
+    return problems
+
+
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else argv
+    args = sys.argv[1:] if argv is None else list(argv)
+    row = "--row" in args
+    args = [arg for arg in args if arg != "--row"]
+    check, verdict = (check_row_taps, "ROW TAPS") if row else (check_rings, "RINGS")
     if len(args) not in (1, 2):
-        print("usage: python3 -m clampedramp.checks.rings GDS [CELL]")
-        print("RINGS FAIL")
+        print("usage: python3 -m clampedramp.checks.rings [--row] GDS [CELL]")
+        print(f"{verdict} FAIL")
         return 2
 
     try:
-        problems = check_rings(*args)
+        problems = check(*args)
     except Exception as error:
         problems = [f"check stopped: {type(error).__name__}: {_one_line(error)}"]
 
     # VERDICT
     for problem in problems:
         print(problem)
-    print("RINGS FAIL" if problems else "RINGS PASS")
+    print(f"{verdict} FAIL" if problems else f"{verdict} PASS")
     return 1 if problems else 0
 
 
