@@ -103,9 +103,13 @@ op
 let rb_top = v(x1.x1.rb)
 
 * At tt_cold with extra delay the 5000 iterations end on R_B's top near
-* -2.3 kV, and the default 100 from a fresh start find the point.
+* -2.3 kV, and the default 100 from a fresh start find the point. The reset
+* also drops the reltol set above, so it is set again: at the default 1e-3
+* single peaks at tt_cold with 2 ns moved by up to 2.7 mV against a 0.05 ns
+* step at reltol 1e-4.
 if (rb_top < 0.5) or (rb_top > 1.3)
   reset
+  option reltol=$&reltol
   option itl1=100
   op
   let rb_top = v(x1.x1.rb)

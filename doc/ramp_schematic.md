@@ -202,7 +202,7 @@ The settle and conventional decks count their runs in periods of DCH: a settle r
 
 The first operating point of the settle and conventional decks is found the usual way (Newton, then ngspice's dynamic gmin stepping), except where the top of R_B does not come out between 0.5 and 1.3 V: such a run takes ngspice's transient operating point instead (optran, with the sources held). In the CI run of commit e166110 gmin stepping put Monte Carlo sample 3's R_B top at -2469 V, where the voltage coefficient of the res_xhigh_po model makes the resistance negative, and the run ran into signoff's 30-minute time-out. The transient operating point gave that sample's R_B top within 0.1 mV of a Newton solution with gmin raised to 1e-9 (design runs of all 40 samples' first nanosecond), but used alone it diverged on the comparator_tail netlist at ss_hot, ff_cold and ff_hot and on the gm_l_open netlist at ff_cold (CI run of commit c455538), hence the fallback. signoff notes that a run used the transient operating point.
 
-Once the devices carried their junctions, dynamic gmin stepping in fixed-seed sample 39 overflowed a kit resistor expression on its way to the right point, and ngspice reported that as an error, which voids the run (`make test` on commit f1215fc). Seeds 20261223 and 20261224 had each done the same in one sample on the design before (design review DR23). Newton now takes up to 5000 iterations before gmin stepping starts, and sample 39 then converges by Newton alone. At tt_cold with 1 and 2 ns of extra delay those iterations end on R_B's top near -2.3 kV, and the transient operating point failed there (`make test` on commit 3ec27f5), so a run whose R_B top is out of range first resets and solves again with the default 100 iterations, which finds the point, and only then takes the transient operating point.
+Once the devices carried their junctions, dynamic gmin stepping in fixed-seed sample 39 overflowed a kit resistor expression on its way to the right point, and ngspice reported that as an error, which voids the run (`make test` on commit f1215fc). Seeds 20261223 and 20261224 had each done the same in one sample on the design before (design review DR23). Newton now takes up to 5000 iterations before gmin stepping starts, and sample 39 then converges by Newton alone. At tt_cold with 1 and 2 ns of extra delay those iterations end on R_B's top near -2.3 kV, and the transient operating point failed there (`make test` on commit 3ec27f5), so a run whose R_B top is out of range first resets and solves again with the default 100 iterations, which finds the point, and only then takes the transient operating point. The reset also dropped the deck's reltol, so those two runs went on at ngspice's default of 1e-3 and their peaks jumped by up to 2.7 mV from period to period (1.1990 to 1.2043 V at tt_cold with 2 ns on commit e295db1, against 1.2003 to 1.2016 V with a 0.05 ns step at reltol 1e-4). The deck now sets reltol again after the reset, which gave 1.2012 to 1.2026 V there (design runs, `signoff sim signoff/ramp.toml settle --schematic --corner tt_cold`).
 
 Three draws of 40 Monte Carlo samples at tt with 0 ns on commit 3737f5a, the fixed seeds of `make test` and `signoff sim signoff/ramp.toml settle --schematic --samples 40 --seed S --corner tt --at extra_ns=0` for the other two, gave every run its values, none printed an ngspice error, and none took the transient operating point. A sample counts as within a window when all ten of its measured peaks and valleys are.
 
