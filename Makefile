@@ -27,6 +27,7 @@ gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
 	$(PY) -m clampedramp.ramp.schematic $(BUILD)/spice/ramp.spice
 	$(PY) -m clampedramp.ramp.logic $(BUILD)
+	$(PY) -m clampedramp.ramp.gm $(BUILD)
 
 # TESTS
 test: unit rings row-taps implants cuts ring-ports resistors signoff hand
@@ -35,7 +36,7 @@ unit: setup
 	$(PY) -m pytest -q
 
 rings: gds
-	@for cell in $(CELLS); do $(MAKE) --no-print-directory check-rings CELL=$$cell || exit 1; done
+	@for cell in $(CELLS) $(filter-out $(LOGIC_CELLS),$(BLOCK_CELLS)); do $(MAKE) --no-print-directory check-rings CELL=$$cell || exit 1; done
 
 # The logic cells abut in rows on shared rails, so they have taps under
 # their rails in place of rings.
@@ -82,11 +83,12 @@ doc-ramp:
 
 # The schematic run of the blocks' benches sits beside signoff's extracted run.
 BLOCKS_SCHEMATIC := $(BUILD)/blocks_schematic
-BLOCK_ROWS := tap_rise tap_fall hs_lead sink_off
+BLOCK_ROWS := tap_rise tap_fall hs_lead sink_off gm_offset_span gm_gain
 doc-blocks:
 	rm -rf $(BLOCKS_SCHEMATIC)
-	signoff sim signoff/ramp_blocks.toml logic_delay --schematic --out $(BLOCKS_SCHEMATIC)
-	$(PY) -m clampedramp.ramp.blocks --schematic $(BLOCKS_SCHEMATIC)/spec/values.csv --cells $(BLOCK_CELLS) --rows $(BLOCK_ROWS)
+	signoff sim signoff/ramp_blocks.toml logic_delay --schematic --out $(BLOCKS_SCHEMATIC)/logic
+	signoff sim signoff/ramp_blocks.toml gm_dc --schematic --out $(BLOCKS_SCHEMATIC)/gm
+	$(PY) -m clampedramp.ramp.blocks --schematic $(BLOCKS_SCHEMATIC)/logic/spec/values.csv $(BLOCKS_SCHEMATIC)/gm/spec/values.csv --cells $(BLOCK_CELLS) --rows $(BLOCK_ROWS)
 
 # BENCHES AGAINST A FINER STEP
 # Not part of make test: the reference runs take about two hours of CPU. The

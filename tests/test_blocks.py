@@ -62,21 +62,21 @@ VALUES = "row,where,value,unit,netlist\ntap_rise,tt,0.47,ns,layout\ntap_rise,ss_
          "tap_rise,ff_hot,0.44,ns,layout\n"
 
 
-def test_the_delay_table_sets_extracted_beside_schematic(tmp_path):
+def test_the_figure_table_sets_extracted_beside_schematic(tmp_path):
     extracted = blocks.read_values(write(tmp_path / "x.csv", VALUES))
     schematic = blocks.read_values(write(tmp_path / "s.csv", VALUES.replace("0.47", "0.39")))
-    lines = blocks.delay_table(extracted, schematic, ["tap_rise"])
-    assert "| tap_rise | tt | 0.390 | 0.470 | +0.080 |" in lines
-    assert "| tap_rise | ss_cold | 0.510 | 0.510 | +0.000 |" in lines
+    lines = blocks.figure_table(extracted, schematic, ["tap_rise"])
+    assert "| tap_rise | tt | 0.390 | 0.470 | +0.080 | ns |" in lines
+    assert "| tap_rise | ss_cold | 0.510 | 0.510 | +0.000 | ns |" in lines
 
 
 def test_a_corner_missing_from_either_run_fails(tmp_path):
     full = blocks.read_values(write(tmp_path / "x.csv", VALUES))
     short = blocks.read_values(write(tmp_path / "s.csv", VALUES.replace("tap_rise,ff_hot,0.44,ns,layout\n", "")))
     with pytest.raises(InputError, match="schematic run has no tap_rise at ff_hot"):
-        blocks.delay_table(full, short, ["tap_rise"])
+        blocks.figure_table(full, short, ["tap_rise"])
     with pytest.raises(InputError, match="extracted run has no tap_rise at ff_hot"):
-        blocks.delay_table(short, full, ["tap_rise"])
+        blocks.figure_table(short, full, ["tap_rise"])
 
 
 @pytest.mark.parametrize("text, words", [(None, "No such file"), ("", "not a spec/values.csv"),

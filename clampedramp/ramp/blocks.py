@@ -100,7 +100,7 @@ def read_report(run):
 
 
 def read_values(path):
-    """{(row, corner): value} of a spec/values.csv."""
+    """{(row, corner): (value, unit)} of a spec/values.csv."""
     values = {}
     try:
         with open(path, newline="") as stream:
@@ -109,7 +109,7 @@ def read_values(path):
                 raise InputError(f"{path}: not a spec/values.csv of signoff")
             for line in reader:
                 try:
-                    values[(line["row"], line["where"])] = float(line["value"])
+                    values[(line["row"], line["where"])] = (float(line["value"]), line.get("unit") or "")
                 except (TypeError, ValueError):
                     raise InputError(f"{path}: {line['row']} at {line['where']} is not a number") from None
     except OSError as error:
@@ -132,9 +132,9 @@ def cell_table(run, cells, schematics):
     return lines
 
 
-def delay_table(extracted, schematic, rows):
-    lines = ["| Figure | Corner | Schematic (ns) | Extracted (ns) | Difference (ns) |",
-             "| --- | --- | --- | --- | --- |"]
+def figure_table(extracted, schematic, rows):
+    lines = ["| Row | Corner | Schematic | Extracted | Difference | Unit |",
+             "| --- | --- | --- | --- | --- | --- |"]
     for row in rows:
         for corner in CORNERS:
             values = []
@@ -142,17 +142,20 @@ def delay_table(extracted, schematic, rows):
                 if (row, corner) not in table:
                     raise InputError(f"the {name} run has no {row} at {corner}")
                 values.append(table[(row, corner)])
-            lines.append(f"| {row} | {corner} | {values[0]:.3f} | {values[1]:.3f} | {values[1] - values[0]:+.3f} |")
+            (drawn, unit), (built, _) = values
+            lines.append(f"| {row} | {corner} | {drawn:.3f} | {built:.3f} | {built - drawn:+.3f} | {unit} |")
     return lines
 
 
 def block(run, schematic_values, cells, schematics, rows, command):
     extracted = read_values(pathlib.Path(run) / "spec" / "values.csv")
-    schematic = read_values(schematic_values)
+    schematic = {}
+    for path in schematic_values:
+        schematic.update(read_values(path))
     lines = [BEGIN, "", "### Cells", ""] + cell_table(run, cells, schematics)
-    lines += ["", "### Delays", ""] + delay_table(extracted, schematic, rows)
+    lines += ["", "### Bench figures", ""] + figure_table(extracted, schematic, rows)
     lines += ["", f"Made by `{command}` from `signoff run signoff/ramp_blocks.toml` (extracted) and "
-              "`signoff sim signoff/ramp_blocks.toml logic_delay --schematic` (schematic).", "", END]
+              "`signoff sim signoff/ramp_blocks.toml BENCH --schematic` (schematic).", "", END]
     return "\n".join(lines) + "\n"
 
 
@@ -160,7 +163,8 @@ def block(run, schematic_values, cells, schematics, rows, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="clampedramp.ramp.blocks")
     parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/ramp_blocks"))
-    parser.add_argument("--schematic", type=pathlib.Path, required=True, help="spec/values.csv of the schematic run")
+    parser.add_argument("--schematic", type=pathlib.Path, nargs="+", required=True,
+                        help="spec/values.csv of each schematic run")
     parser.add_argument("--netlists", type=pathlib.Path, default=pathlib.Path("build/spice"))
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--rows", nargs="+", required=True)

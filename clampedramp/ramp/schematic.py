@@ -7,7 +7,7 @@ import tomllib
 from ..library import SIZING, build, sized_cells
 from ..netlist import fmt, junction_words
 from ..row import diffusion
-from . import logic
+from . import gm, logic
 
 PORTS = ["VDD", "VSS", "VH", "VL", "EN", "LOOPEN", "RAMP", "DCH", "CMPH_OUT", "CMPH_IN", "CMPL_OUT", "CMPL_IN"]
 DEVICE = {"n": "nfet_01v8", "p": "pfet_01v8"}
@@ -74,34 +74,11 @@ def comparator(sizes):
 
 
 def transconductor(sizes):
-    """Folded cascode with an NMOS pair, so that the output keeps its gain up to 1.2 V at a low supply."""
-    size, unit = sizes["gm"], sizes["bias"]["unit"]
-    block = Block("ramp_gm", ["INP", "INN", "OUT", "NBIAS", "PSOURCE", "PCAS", "NCAS", "READY", "VDD", "VSS"])
+    """Folded cascode with an NMOS pair, so that the output keeps its gain up to 1.2 V at a low supply.
 
-    # INPUT PAIR
-    block.inst("pair_nfet_quad_gm", "f1", "f2", "INP", "INN", "tail", "VSS")
-    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, size["tail_fingers"])
-
-    # FOLDED BRANCHES
-    # Long sources and a long mirror keep their mismatch under the pair's.
-    for node in ("f1", "f2"):
-        block.mos("p", node, "PSOURCE", "VDD", "VDD", size["source"])
-    block.mos("p", "n1", "PCAS", "f1", "VDD", size["cascode_p"])
-    block.mos("p", "OUT", "PCAS", "f2", "VDD", size["cascode_p"])
-
-    # CASCODED MIRROR
-    block.mos("n", "n1", "NCAS", "m1", "VSS", size["cascode_n"])
-    block.mos("n", "OUT", "NCAS", "m2", "VSS", size["cascode_n"])
-    block.mos("n", "m1", "n1", "VSS", "VSS", size["mirror"])
-    block.mos("n", "m2", "n1", "VSS", "VSS", size["mirror"])
-
-    # POWER-ON
-    # The mirror's gates charge from 0 V on a quarter of a bias unit, and with
-    # a 2 x 16 um mirror they took about 1.5 us to come up after a supply
-    # ramp. Until READY rises a weak PMOS lifts them above their level; once
-    # it lets go the mirror brings them down on its own current.
-    block.mos("p", "n1", "READY", "VDD", "VDD", sizes["power_on"]["mirror_lift"])
-    return block
+    Its devices, dummies and junctions are those that clampedramp.ramp.gm draws.
+    """
+    return Text(gm.netlist(sizes))
 
 
 def bias(sizes):
