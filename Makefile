@@ -27,6 +27,7 @@ gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
 	$(PY) -m clampedramp.ramp.schematic $(BUILD)/spice/ramp.spice
 	$(PY) -m clampedramp.ramp.logic $(BUILD)
+	$(PY) -m clampedramp.ramp.comparator $(BUILD)
 	$(PY) -m clampedramp.ramp.gm $(BUILD)
 
 # TESTS
@@ -83,12 +84,13 @@ doc-ramp:
 
 # The schematic run of the blocks' benches sits beside signoff's extracted run.
 BLOCKS_SCHEMATIC := $(BUILD)/blocks_schematic
-BLOCK_ROWS := tap_rise tap_fall hs_lead sink_off gm_offset_span gm_gain
+BLOCK_ROWS := tap_rise tap_fall hs_lead sink_off cmp_falling cmp_rising cmp_supply gm_offset_span gm_gain
 doc-blocks:
 	rm -rf $(BLOCKS_SCHEMATIC)
 	signoff sim signoff/ramp_blocks.toml logic_delay --schematic --out $(BLOCKS_SCHEMATIC)/logic
+	signoff sim signoff/ramp_blocks.toml comparator_delay --schematic --out $(BLOCKS_SCHEMATIC)/comparator
 	signoff sim signoff/ramp_blocks.toml gm_dc --schematic --out $(BLOCKS_SCHEMATIC)/gm
-	$(PY) -m clampedramp.ramp.blocks --schematic $(BLOCKS_SCHEMATIC)/logic/spec/values.csv $(BLOCKS_SCHEMATIC)/gm/spec/values.csv --cells $(BLOCK_CELLS) --rows $(BLOCK_ROWS)
+	$(PY) -m clampedramp.ramp.blocks --schematic $(foreach bench,logic comparator gm,$(BLOCKS_SCHEMATIC)/$(bench)/spec/values.csv) --cells $(BLOCK_CELLS) --rows $(BLOCK_ROWS)
 
 # BENCHES AGAINST A FINER STEP
 # Not part of make test: the reference runs take about two hours of CPU. The

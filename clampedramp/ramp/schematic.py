@@ -7,6 +7,7 @@ import tomllib
 from ..library import SIZING, build, sized_cells
 from ..netlist import fmt, junction_words
 from ..row import diffusion
+from . import comparator as comparator_cell
 from . import gm, logic
 
 PORTS = ["VDD", "VSS", "VH", "VL", "EN", "LOOPEN", "RAMP", "DCH", "CMPH_OUT", "CMPH_IN", "CMPL_OUT", "CMPL_IN"]
@@ -56,21 +57,11 @@ def gates(sizes):
 
 # ANALOG
 def comparator(sizes):
-    """Two stages and a buffer; the trip edge is the one the second stage's PMOS drives."""
-    size, unit = sizes["comparator"], sizes["bias"]["unit"]
-    block = Block("ramp_comparator", ["INP", "INN", "OUT", "NBIAS", "VDD", "VSS"])
-    block.mos("n", "o1", "INP", "tail", "VSS", size["pair"])
-    block.mos("n", "d1", "INN", "tail", "VSS", size["pair"])
-    block.mos("n", "tail", "NBIAS", "VSS", "VSS", unit, unit["fingers"] * size["tail_units"])
-    block.mos("p", "d1", "d1", "VDD", "VDD", size["load"])
-    block.mos("p", "o1", "d1", "VDD", "VDD", size["load"])
-    block.mos("p", "o2", "o1", "VDD", "VDD", size["second"])
-    block.mos("n", "o2", "NBIAS", "VSS", "VSS", size["second_sink"])
-    block.mos("p", "o3", "o2", "VDD", "VDD", size["inverter_p"])
-    block.mos("n", "o3", "o2", "VSS", "VSS", size["inverter_n"])
-    block.mos("p", "OUT", "o3", "VDD", "VDD", size["inverter_p"])
-    block.mos("n", "OUT", "o3", "VSS", "VSS", size["inverter_n"])
-    return block
+    """Two stages and a buffer; the trip edge is the one the second stage's PMOS drives.
+
+    Its devices, dummies and junctions are those that clampedramp.ramp.comparator draws.
+    """
+    return Text(comparator_cell.netlist(sizes))
 
 
 def transconductor(sizes):

@@ -75,6 +75,48 @@ logic_delay`, a design run) moved no figure by more than 0.05 ps at any of the
 three corners, far inside a tenth of the narrowest window, the 0.6 ns of
 hs_lead.
 
+## Gm stage
+
+`python3 -m clampedramp.ramp.gm` draws ramp_gm, the folded cascode used as
+Gm_H and Gm_L, from the `[gm]`, `[bias]` and `[power_on]` tables. The schematic
+writer takes the subcircuit from the same rows, dummies included.
+
+- The input pair is the library cell pair_nfet_quad_gm, placed whole in its
+  own p-tap ring at the lower left.
+- A p-tap ring at the lower right holds the cascoded NMOS mirror (2.0/4.0,
+  four fingers a side) in two rows, ABBA over BAAB with a dummy at each end,
+  the tail unit and the two NMOS cascodes.
+- One n-tap ring across the top holds the long PMOS sources (2.0/8.0) in one
+  row, dummy ABBA dummy, with the PMOS cascodes and the power-on lift below
+  them.
+- n1 and OUT run straight down on met3 from the PMOS cascodes to the NMOS
+  cascodes and the mirror. The ports leave on met3 at the top and bottom
+  edges, and VDD and VSS are the rings' met1.
+
+The source row's two dummies both sit beside f1, so f1 carries about 0.56 um2
+more drain junction than f2, a few fF on a node that the cascode holds at low
+impedance.
+
+The bench benches/gm_dc.sp biases the stage from diodes of the V/R bias's
+sizes at the currents that ramp_bias gives them. It finds the input
+difference at which the output current is zero, for inputs at 0.9 and 1.2 V
+and outputs at 0.9, 1.05 and 1.2 V, and the DC gain at 1.05 V from the
+transconductance and the output conductance there. benches/gm_mismatch.sp
+finds the same offset at 1.05 V alone, for the 40 fixed-seed mismatch samples.
+
+| Row | Limit | Reason |
+| --- | --- | --- |
+| gm_offset_span | at most 1 mV | the finite-gain offset over the V' range |
+| gm_gain | at least 50 dB | 1 mV of offset over the 0.3 V of the V' range |
+| gm_offset_sigma | at most 2 mV, at tt | the plan's offset sigma of each Gm |
+
+On the extracted cell the offset sigma is 1.74 mV over the 40 samples (`signoff
+run signoff/ramp_blocks.toml` on commit 4c16810). A 0.25 mV sweep step gave
+the same sigma within 10 nV as the 0.5 mV step of the bench. The gain is 83 to 85 dB
+and the offset moves by 18 to 25 uV over the levels. The transconductance on the schematic at
+tt is 6.7 uS, against about 8 uS by hand for a pair in weak inversion at
+0.28 uA a side (I / n U_T with n = 1.3).
+
 <!-- BEGIN BLOCKS: written by python3 -m clampedramp.ramp.blocks -->
 
 ### Cells
