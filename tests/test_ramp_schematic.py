@@ -51,14 +51,21 @@ def test_every_transistor_has_its_junctions():
 
 
 def test_a_two_finger_device_shares_its_drain():
-    # comparator load, W 1 um, one finger: both strips at the ends
-    # comparator pair, W 2 um, two fingers: S D S, so the drain strip is shared
+    # the bias OTA's pair, W 2 um, two fingers in a row of their own: S D S
+    lines = subcircuits(units())["ramp_bias"]["lines"]
+    pair = [line for line in lines if " d1 rb tail VSS " in line]
+    assert len(pair) == 2
+    assert all(line.endswith(" ad=0.28 as=0.56 pd=2.28 ps=4.56") for line in pair)
+
+
+def test_a_drawn_cell_gives_its_junctions_to_the_schematic():
+    # the comparator's pair is interleaved, so each finger has half of two strips
     lines = subcircuits(units())["ramp_comparator"]["lines"]
     pair = [line for line in lines if " o1 INP tail VSS " in line]
     load = [line for line in lines if " d1 d1 VDD VDD " in line]
     assert len(pair) == 2 and len(load) == 1
-    assert all(line.endswith(" ad=0.28 as=0.56 pd=2.28 ps=4.56") for line in pair)
-    assert load[0].endswith(" ad=0.28 as=0.28 pd=2.56 ps=2.56")
+    assert all(" ad=0.28 as=0.28 pd=2.28 ps=2.28" in line for line in pair)
+    assert " ad=0.14 as=0.14 pd=1.28 ps=1.28" in load[0]
 
 
 def test_no_multiplier_on_own_subcircuits():
