@@ -717,7 +717,8 @@ revision, the projection of the extracted primitives and the project's
 configuration. DR18 to DR23 are that round's findings. DR21 to DR23 are
 answered on the schematic, part of DR18 as well, and DR19 and DR20 wait for
 the layout steps of the plan's fourth revision. N19 and N20 are what closing
-the schematic again with junctions found.
+the schematic again with junctions found, N21 and N22 what steps 2 and 3 of
+the layout found.
 
 .. list-table::
    :header-rows: 1
@@ -832,6 +833,26 @@ the schematic again with junctions found.
        stage of three fingers (6.8 mV), a second-stage sink of three
        fingers (5.7 mV) and 1.5 pF threshold capacitors (12.2 mV below VL).
      - ``valley_centred``, a stretch row, listed in the closing note
+   * - N21
+     - The reset in the settle deck's operating-point fallback also dropped
+       its reltol, so the runs at tt_cold with 1 and 2 ns went on at
+       ngspice's default of 1e-3. Their peaks jumped by up to 2.7 mV from
+       period to period, and once the logic cells gave their junctions to
+       the schematic the peak at tt_cold with 2 ns reached 4.3 mV above VH
+       (1.2016 V at most with a 0.05 ns step at reltol 1e-4).
+     - serious
+     - Fixed. The deck sets reltol again after the reset, which gave peaks of
+       1.2012 to 1.2026 V there (design runs).
+     - ``peak_delayed``, ``peak_centred``
+   * - N22
+     - Extraction slows the comparator by 1.0 to 1.3 ns on the 30 mV/ns
+       falling input, about 0.4 ns for each fF on o1 or o2.
+     - minor
+     - The floorplan of doc/ramp_layout.md brings o1 and o2 down on narrow
+       met1 inside one ring, which took the falling delay at ss_cold from
+       4.02 to 3.61 ns after extraction against 4 ns. The valley loop moves
+       V_L' to take up the rest.
+     - ``cmp_falling`` of signoff/ramp_blocks.toml
 
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of

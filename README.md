@@ -12,7 +12,7 @@ Its settle, conventional and power-up benches run on it through
 `signoff sim signoff/ramp.toml settle --schematic` and the like. In that
 netlist the parallel units of a kit transistor are one instance with `mult` and
 `m`, which the kit's mismatch model scales, so a transient costs about half the
-CPU time. Its logic cells are laid out, and the rest of it is not yet. doc/ramp_schematic.md gives its figures at the seven corners and
+CPU time. Its logic cells, comparator and Gm stage are laid out, and the rest of it is not yet. doc/ramp_schematic.md gives its figures at the seven corners and
 doc/ramp_crossings.md at the crossings of process, passives and supply. What is
 built and what is still open is listed in `signoff/pending`.
 
@@ -21,7 +21,7 @@ helpers, the technology module (`tech.py`) and our own checks
 (`clampedramp/checks/`). `clampedramp/ramp/` holds the ramp's own modules: the
 schematic writer (`schematic.py`), the measurements and tables of its benches,
 the settling, supply, openings and margins analyses, the sizing study, the
-cost, reference and projection tools, and the layout of the ramp's logic cells.
+cost, reference and projection tools, and the layouts of the ramp's cells.
 
 ## Set-up and tests
 
@@ -103,16 +103,20 @@ lvs refuses the two ring cells, which hold no device. Those two items are
 
 ## Cells of the ramp's blocks
 
-`signoff/ramp_blocks.toml` lists the ramp's sub-blocks as they are laid out.
-So far these are the logic cells, written by `python3 -m clampedramp.ramp.logic`
-(part of `make`) from the `[logic]` table of `ramp/sizing.toml`: ramp_inv,
-ramp_inv_fast, ramp_inv_slow, ramp_nand2, ramp_nand2_fast, ramp_nor2,
-ramp_and2, ramp_and2_fast and ramp_delay. They share one height and abut on
-VDD and VSS rails over their taps. The configuration's bench
-`benches/logic_delay.sp` times one delay tap and the gates of the sink and
-S_HS on the extracted cells, and rows of our own bound the delays.
-doc/ramp_layout.md describes the cells and gives their areas, extracted
-elements and delays beside the schematic's.
+`signoff/ramp_blocks.toml` lists the ramp's sub-blocks as they are laid out,
+each drawn by `make` from `ramp/sizing.toml`, and the schematic writer takes
+each one's subcircuit from its drawing:
+
+| Cells | Written by | Benches on the extracted cells |
+| --- | --- | --- |
+| ramp_inv, ramp_inv_fast, ramp_inv_slow, ramp_nand2, ramp_nand2_fast, ramp_nor2, ramp_and2, ramp_and2_fast, ramp_delay | `python3 -m clampedramp.ramp.logic` | `benches/logic_delay.sp`: one delay tap and the gates of the sink and S_HS |
+| ramp_comparator | `python3 -m clampedramp.ramp.comparator` | `benches/comparator_delay.sp`: delay on the ramp's slopes and supply current |
+| ramp_gm | `python3 -m clampedramp.ramp.gm` | `benches/gm_dc.sp` and `benches/gm_mismatch.sp`: offset, gain and offset sigma |
+
+The logic cells share one height and abut on VDD and VSS rails over their
+taps. Rows of our own bound the bench figures. doc/ramp_layout.md describes
+the cells and gives their areas, extracted elements and figures beside the
+schematic's.
 
 The routing helpers of `clampedramp/route.py` draw straight and L-shaped wires
 on li and met1 to met4, via stacks between any two of those layers, and straps

@@ -1,8 +1,10 @@
 # Ramp layout
 
 The ramp is laid out in steps, each signed off on its own before the next one
-starts. This note covers the parts drawn so far and gives their figures after
-extraction beside the schematic's.
+starts. So far the logic cells, the comparator and the Gm stage are drawn.
+This note describes them and gives their figures after extraction beside the
+schematic's. The bias, the charge source and sink, the sampling and hold
+groups and the logic group come next, and then the top cell.
 
 ## Logic cells
 
@@ -74,6 +76,51 @@ deck at 0.5 ps on the extracted cells (`signoff sim signoff/ramp_blocks.toml
 logic_delay`, a design run) moved no figure by more than 0.05 ps at any of the
 three corners, far inside a tenth of the narrowest window, the 0.6 ns of
 hs_lead.
+
+## Comparator
+
+`python3 -m clampedramp.ramp.comparator` draws ramp_comparator, the cell of
+CMP_H and CMP_L, from the `[comparator]` table and the bias unit. The
+schematic writer takes its subcircuit from the same rows, dummies included.
+
+- A p-tap ring at the left holds three NMOS rows: the two output inverters on
+  one diffusion, the second stage's sink, and the input pair, dummy B A A B
+  dummy. INN is on the outer fingers next to d1, so o1 gets no dummy
+  junction.
+- An n-tap ring at the right holds the PMOS rows at the same heights: the
+  inverters, the second stage and the load, dummy B A dummy.
+- A p-tap ring at the top holds the tail, six separate NBIAS-unit fingers in
+  two rows of three.
+- Nets shared by the two rings cross on one straight met2 line each. o1 and
+  o2, the two high-impedance nodes, come straight down on 0.14 um met1 inside
+  their ring to the next stage's gate contact, with no spine.
+
+The comparator is sensitive to the wiring on o1 and o2, about 0.4 ns of delay
+a fF. A first floorplan with the rings stacked and met3 spines gave 4.7 ns
+falling at tt, a second with the rings side by side and spines between them
+3.50 ns with 3.53 fF on o1, and the floorplan above 3.15 ns with 2.35 fF on o1
+and 2.76 fF on o2. With all wiring capacitance removed the extracted netlist
+gives the schematic's delays (design runs of the bench on the extracted
+cell).
+
+The bench benches/comparator_delay.sp feeds each comparator from one bias
+unit at I_REF. CMP_H sees RAMP rise through V_H' = 1.2 V at 3.3 mV/ns and
+CMP_L sees it fall through V_L' = 0.9 V at 30 mV/ns, and each output drives
+the latch inputs of ramp_control. The delay runs from the input crossing to
+the output at half VDD, so the comparator's systematic offset is part of it.
+The supply current of each comparator is read before it trips.
+
+| Row | Limit | Reason |
+| --- | --- | --- |
+| cmp_falling | at most 4 ns | the 5 ns for CMP_L, the latch and the sink turn-off, less the 1 ns of sink_off |
+| cmp_rising | at most 9 ns | the 10 ns for CMP_H and the latch, less 1 ns for the latch |
+| cmp_supply | at most 6 uA | half of the 12 uA of both comparators |
+
+Extraction adds 1.0 to 1.3 ns to the falling delay, which is 3.61 ns at
+ss_cold against 2.34 ns on the schematic. The ramp's loops take up a slower
+comparator by moving V_L', by about 30 mV/ns times the extra delay, so the
+valley stays where it is as long as V_L' stays below V_H'. The rising delay is
+negative at ff_hot, because the offset trips CMP_H about 16 mV early there.
 
 ## Gm stage
 
