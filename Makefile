@@ -26,9 +26,7 @@ $(VENV)/.done: pyproject.toml
 gds: setup
 	$(PY) -m clampedramp.build $(BUILD)
 	$(PY) -m clampedramp.ramp.schematic $(BUILD)/spice/ramp.spice
-	$(PY) -m clampedramp.ramp.logic $(BUILD)
-	$(PY) -m clampedramp.ramp.comparator $(BUILD)
-	$(PY) -m clampedramp.ramp.gm $(BUILD)
+	$(PY) -m clampedramp.ramp.cells $(BUILD)
 
 # TESTS
 test: unit rings row-taps implants cuts ring-ports resistors signoff hand

@@ -7,12 +7,13 @@ import pytest
 from clampedramp.checks.cuts import check_cuts
 from clampedramp.checks.implants import check_implants
 from clampedramp.checks.rings import check_rings
-from clampedramp.ramp import comparator
 from clampedramp.netlist import fmt
+from clampedramp.ramp import cells, comparator
+from clampedramp.ramp.cells import read_sizes
 from clampedramp.row import STRIP
 from clampedramp.tech import LAYERS
 
-SIZES = comparator.read_sizes()
+SIZES = read_sizes()
 
 
 def devices(text):
@@ -121,7 +122,7 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(gds):
 
 
 def test_main_writes_the_gds_and_the_netlist(tmp_path):
-    assert comparator.main([str(tmp_path)]) == 0
+    assert cells.main([str(tmp_path)]) == 0
     assert (tmp_path / "gds" / "ramp_comparator.gds").stat().st_size > 0
     assert (tmp_path / "spice" / "ramp_comparator.spice").read_text() == comparator.netlist(SIZES)
 

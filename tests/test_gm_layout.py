@@ -8,11 +8,12 @@ import pytest
 from clampedramp.checks.cuts import check_cuts
 from clampedramp.checks.implants import check_implants
 from clampedramp.checks.rings import check_rings
-from clampedramp.ramp import gm
 from clampedramp.netlist import fmt
+from clampedramp.ramp import cells, gm
+from clampedramp.ramp.cells import read_sizes
 from clampedramp.tech import DBU
 
-SIZES = gm.read_sizes()
+SIZES = read_sizes()
 WORDS = re.compile(r"\b(ad|as|pd|ps)=([0-9.]+)")
 
 
@@ -103,7 +104,7 @@ def test_matched_rows_are_interleaved_with_a_dummy_at_each_end(names, ring, drai
 
 # OWN CHECKS
 def test_the_written_cell_passes_our_checks(tmp_path):
-    assert gm.main([str(tmp_path)]) == 0
+    assert cells.main([str(tmp_path)]) == 0
     path = tmp_path / "gds" / "ramp_gm.gds"
     assert (tmp_path / "spice" / "ramp_gm.spice").read_text() == gm.spice(SIZES)
     for check in (check_rings, check_implants, check_cuts):

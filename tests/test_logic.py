@@ -4,11 +4,12 @@ import klayout.db as kdb
 import pytest
 
 from clampedramp.ramp import logic
+from clampedramp.ramp.cells import read_sizes
 from clampedramp.ramp.schematic import units
 from clampedramp.row import STRIP
 from clampedramp.tech import LAYERS
 
-SIZES = logic.read_sizes()
+SIZES = read_sizes()
 
 
 def region(canvas, name):

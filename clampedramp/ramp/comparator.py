@@ -1,19 +1,11 @@
 """The ramp's comparator, CMP_H and CMP_L, drawn from ramp/sizing.toml; its netlist takes its junctions
-from the drawing.
+from the drawing."""
 
-python3 -m clampedramp.ramp.comparator OUT writes OUT/gds/ramp_comparator.gds and OUT/spice/ramp_comparator.spice.
-"""
-
-import argparse
 import math
-import pathlib
-import sys
-import tomllib
 from dataclasses import dataclass
 
 from ..canvas import Canvas
 from ..fet import check_fingers, check_size
-from ..library import SIZING
 from ..netlist import Subckt
 from ..pair import ROW_GAP
 from ..ring import MET1_WIDTH, TAP_WIDTH, check_reach, wrap
@@ -77,10 +69,6 @@ PIN_LENGTH = 0.50
 BAND_CENTRE = R["nsd.5a"] + (TAP_WIDTH - MET1_WIDTH) / 2 + MET1_WIDTH / 2   # ring edge to its met1's centre line
 VIA2_ACROSS, VIA2_ALONG = pad("met2", [("via2.1a", ("via2.4", "via2.5"))])
 
-
-def read_sizes(sizing=SIZING):
-    with open(sizing, "rb") as stream:
-        return tomllib.load(stream)
 
 
 # SIZES
@@ -454,22 +442,3 @@ def draw(sizes):
                 canvas.box("met2", x1 - 2 * GRID, y0, edge, y1)
                 canvas.pin("met2", net, (edge - PIN_LENGTH, y0, edge, y1))
     return canvas
-
-
-# COMMAND LINE
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.ramp.comparator")
-    parser.add_argument("out", type=pathlib.Path)
-    parser.add_argument("--sizing", type=pathlib.Path, default=SIZING)
-    args = parser.parse_args(argv)
-    sizes = read_sizes(args.sizing)
-    (args.out / "gds").mkdir(parents=True, exist_ok=True)
-    (args.out / "spice").mkdir(parents=True, exist_ok=True)
-    draw(sizes).write(args.out / "gds" / f"{NAME}.gds")
-    (args.out / "spice" / f"{NAME}.spice").write_text(netlist(sizes))
-    print(f"built {NAME}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,16 +7,11 @@ rows and the tail. Verticals run on met3; the signal ports end on met3 at the
 top and bottom edges, and VDD and VSS are the rings' outer bands.
 """
 
-import argparse
-import pathlib
-import sys
-import tomllib
-
 import klayout.db as kdb
 
 from ..canvas import Canvas
 from ..fet import check_fingers, check_size
-from ..library import PRIMITIVES, SIZING, build
+from ..library import PRIMITIVES, build
 from ..netlist import Subckt
 from ..pair import ROW_GAP
 from ..ring import CLEARANCE, MET1_WIDTH, TAP_WIDTH, check_reach, wrap
@@ -78,10 +73,6 @@ def sized(sizes):
                          "since each of the mirror's two rows takes two fingers of each side in ABBA groups")
     return {key: {"w": size["w"], "l": size["l"], "fingers": fingers} for key, (size, fingers) in devices.items()}
 
-
-def read_sizes(sizing=SIZING):
-    with open(sizing, "rb") as stream:
-        return tomllib.load(stream)
 
 
 # ROWS
@@ -413,22 +404,3 @@ def draw(sizes):
     x0, y0, _, _ = top.bbox()
     top.cell.transform(kdb.DTrans(-x0, -y0))
     return top
-
-
-# COMMAND LINE
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.ramp.gm")
-    parser.add_argument("out", type=pathlib.Path)
-    parser.add_argument("--sizing", type=pathlib.Path, default=SIZING)
-    args = parser.parse_args(argv)
-    sizes = read_sizes(args.sizing)
-    (args.out / "gds").mkdir(parents=True, exist_ok=True)
-    (args.out / "spice").mkdir(parents=True, exist_ok=True)
-    draw(sizes).write(args.out / "gds" / f"{NAME}.gds")
-    (args.out / "spice" / f"{NAME}.spice").write_text(spice(sizes))
-    print(f"built {NAME}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

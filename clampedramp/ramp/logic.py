@@ -1,12 +1,7 @@
 """The ramp's logic cells: one height, abutting on shared rails, drawn from the sizes of ramp/sizing.toml."""
 
-import argparse
-import pathlib
-import sys
-import tomllib
 
 from ..canvas import Canvas
-from ..library import SIZING
 from ..netlist import Subckt
 from ..row import LI_END, STRIP, Gate, Row
 from ..tech import DEVICES, RULES, snap, snap_up
@@ -52,10 +47,6 @@ LI_PAD = CUT / 2 + 0.085                            # li over a gate contact, li
 MET1_X = R["ct.1"] / 2 + R["m1.4"]
 MET1_Y = R["ct.1"] / 2 + R["m1.5"]
 
-
-def read_sizes(sizing=SIZING):
-    with open(sizing, "rb") as stream:
-        return tomllib.load(stream)
 
 
 def licon_rows(w):
@@ -335,23 +326,3 @@ def draw(name, sizes):
 
 def cell_names(sizes):
     return list(BASE) + list(composites(sizes))
-
-
-# COMMAND LINE
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clampedramp.ramp.logic")
-    parser.add_argument("out", type=pathlib.Path)
-    parser.add_argument("--sizing", type=pathlib.Path, default=SIZING)
-    args = parser.parse_args(argv)
-    sizes = read_sizes(args.sizing)
-    (args.out / "gds").mkdir(parents=True, exist_ok=True)
-    (args.out / "spice").mkdir(parents=True, exist_ok=True)
-    for name in cell_names(sizes):
-        draw(name, sizes).write(args.out / "gds" / f"{name}.gds")
-        (args.out / "spice" / f"{name}.spice").write_text(cell_spice(name, sizes))
-        print(f"built {name}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

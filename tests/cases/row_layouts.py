@@ -3,6 +3,7 @@
 import klayout.db as kdb
 
 from clampedramp.ramp import logic
+from clampedramp.ramp.cells import read_sizes
 from clampedramp.tech import LAYERS
 from tests.cases.ring_layouts import (DEVICE, DEVICE_WELL_ENCLOSURE, IMPLANT_ENCLOSURE, TAP_WIDTH, Sketch, grow,
                                       region)
@@ -13,7 +14,7 @@ WELL_CUT = 0.05
 
 def build_logic(out):
     """Every logic cell as clampedramp.ramp.logic draws it, {name: gds path}."""
-    sizes = logic.read_sizes()
+    sizes = read_sizes()
     paths = {}
     for name in logic.cell_names(sizes):
         paths[name] = out / f"{name}.gds"

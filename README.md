@@ -103,15 +103,16 @@ lvs refuses the two ring cells, which hold no device. Those two items are
 
 ## Cells of the ramp's blocks
 
-`signoff/ramp_blocks.toml` lists the ramp's sub-blocks as they are laid out,
-each drawn by `make` from `ramp/sizing.toml`, and the schematic writer takes
-each one's subcircuit from its drawing:
+`signoff/ramp_blocks.toml` lists the ramp's sub-blocks as they are laid out.
+`python3 -m clampedramp.ramp.cells build` (part of `make`) draws each from
+`ramp/sizing.toml` and writes its netlist, and the schematic writer takes each
+one's subcircuit from the same drawing:
 
-| Cells | Written by | Benches on the extracted cells |
+| Cells | Drawn by | Benches on the extracted cells |
 | --- | --- | --- |
-| ramp_inv, ramp_inv_fast, ramp_inv_slow, ramp_nand2, ramp_nand2_fast, ramp_nor2, ramp_and2, ramp_and2_fast, ramp_delay | `python3 -m clampedramp.ramp.logic` | `benches/logic_delay.sp`: one delay tap and the gates of the sink and S_HS |
-| ramp_comparator | `python3 -m clampedramp.ramp.comparator` | `benches/comparator_delay.sp`: delay on the ramp's slopes and supply current |
-| ramp_gm | `python3 -m clampedramp.ramp.gm` | `benches/gm_dc.sp` and `benches/gm_mismatch.sp`: offset, gain and offset sigma |
+| ramp_inv, ramp_inv_fast, ramp_inv_slow, ramp_nand2, ramp_nand2_fast, ramp_nor2, ramp_and2, ramp_and2_fast, ramp_delay | `clampedramp/ramp/logic.py` | `benches/logic_delay.sp`: one delay tap and the gates of the sink and S_HS |
+| ramp_comparator | `clampedramp/ramp/comparator.py` | `benches/comparator_delay.sp`: delay on the ramp's slopes and supply current |
+| ramp_gm | `clampedramp/ramp/gm.py` | `benches/gm_dc.sp` and `benches/gm_mismatch.sp`: offset, gain and offset sigma |
 
 The logic cells share one height and abut on VDD and VSS rails over their
 taps. Rows of our own bound the bench figures. doc/ramp_layout.md describes

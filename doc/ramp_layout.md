@@ -9,7 +9,7 @@ groups and the logic group come next, and then the top cell.
 ## Logic cells
 
 Every logic subcircuit that the schematic writer emits is drawn as a cell of
-its own by `python3 -m clampedramp.ramp.logic` (part of `make gds`), from the
+its own by clampedramp/ramp/logic.py (`python3 -m clampedramp.ramp.cells`, part of `make gds`), from the
 sizes in the `[logic]` table of ramp/sizing.toml. The cells share one height,
 so that they abut in a row:
 
@@ -79,7 +79,7 @@ hs_lead.
 
 ## Comparator
 
-`python3 -m clampedramp.ramp.comparator` draws ramp_comparator, the cell of
+clampedramp/ramp/comparator.py draws ramp_comparator, the cell of
 CMP_H and CMP_L, from the `[comparator]` table and the bias unit. The
 schematic writer takes its subcircuit from the same rows, dummies included.
 
@@ -124,7 +124,7 @@ negative at ff_hot, because the offset trips CMP_H about 16 mV early there.
 
 ## Gm stage
 
-`python3 -m clampedramp.ramp.gm` draws ramp_gm, the folded cascode used as
+clampedramp/ramp/gm.py draws ramp_gm, the folded cascode used as
 Gm_H and Gm_L, from the `[gm]`, `[bias]` and `[power_on]` tables. The schematic
 writer takes the subcircuit from the same rows, dummies included.
 
