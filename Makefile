@@ -88,7 +88,7 @@ doc-blocks:
 	signoff sim signoff/ramp_blocks.toml logic_delay --schematic --out $(BLOCKS_SCHEMATIC)/logic
 	signoff sim signoff/ramp_blocks.toml comparator_delay --schematic --out $(BLOCKS_SCHEMATIC)/comparator
 	signoff sim signoff/ramp_blocks.toml gm_dc --schematic --out $(BLOCKS_SCHEMATIC)/gm
-	$(PY) -m clampedramp.ramp.blocks --schematic $(foreach bench,logic comparator gm,$(BLOCKS_SCHEMATIC)/$(bench)/spec/values.csv) --cells $(BLOCK_CELLS) --rows $(BLOCK_ROWS)
+	$(PY) -m clampedramp.ramp.blocks --run $(BUILD)/signoff/ramp_blocks --netlists $(BUILD)/spice --schematic $(foreach bench,logic comparator gm,$(BLOCKS_SCHEMATIC)/$(bench)/spec/values.csv) --cells $(BLOCK_CELLS) --rows $(BLOCK_ROWS)
 
 # BENCHES AGAINST A FINER STEP
 # Not part of make test: the reference runs take about two hours of CPU. The

@@ -103,3 +103,19 @@ def test_a_cell_without_an_area_in_the_report_fails(tmp_path):
     write(tmp_path / "report.json", "{")
     with pytest.raises(InputError, match="not JSON"):
         blocks.cell_table(tmp_path, ["inv"], tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(3.2, 4.1), (4.1, 3.2)])
+def test_several_values_at_a_corner_give_their_range_in_either_order(tmp_path, first, second):
+    text = f"row,where,value,unit,netlist\ncmp_supply,tt,{first},uA,layout\ncmp_supply,tt,{second},uA,layout\n"
+    values = blocks.read_values(write(tmp_path / "x.csv", text))
+    one = {("cmp_supply", corner): values[("cmp_supply", "tt")] for corner in blocks.CORNERS}
+    lines = blocks.figure_table(one, one, ["cmp_supply"])
+    assert "| cmp_supply | tt | 3.200 to 4.100 | 3.200 to 4.100 | +0.000 | uA |" in lines
+
+
+def test_a_corner_with_more_values_in_one_run_fails(tmp_path):
+    two = {("r", corner): ([1.0, 2.0], "ns") for corner in blocks.CORNERS}
+    one = {("r", corner): ([1.0], "ns") for corner in blocks.CORNERS}
+    with pytest.raises(InputError, match="2 schematic values against 1 extracted"):
+        blocks.figure_table(one, two, ["r"])

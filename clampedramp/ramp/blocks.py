@@ -100,7 +100,7 @@ def read_report(run):
 
 
 def read_values(path):
-    """{(row, corner): (value, unit)} of a spec/values.csv."""
+    """{(row, corner): ([values], unit)} of a spec/values.csv, in the order printed."""
     values = {}
     try:
         with open(path, newline="") as stream:
@@ -109,9 +109,10 @@ def read_values(path):
                 raise InputError(f"{path}: not a spec/values.csv of signoff")
             for line in reader:
                 try:
-                    values[(line["row"], line["where"])] = (float(line["value"]), line.get("unit") or "")
+                    value = float(line["value"])
                 except (TypeError, ValueError):
                     raise InputError(f"{path}: {line['row']} at {line['where']} is not a number") from None
+                values.setdefault((line["row"], line["where"]), ([], line.get("unit") or ""))[0].append(value)
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}") from None
     return values
@@ -132,6 +133,12 @@ def cell_table(run, cells, schematics):
     return lines
 
 
+def span(values, sign=""):
+    """One value, or the least to the greatest of several."""
+    low, high = f"{min(values):{sign}.3f}", f"{max(values):{sign}.3f}"
+    return low if low == high else f"{low} to {high}"
+
+
 def figure_table(extracted, schematic, rows):
     lines = ["| Row | Corner | Schematic | Extracted | Difference | Unit |",
              "| --- | --- | --- | --- | --- | --- |"]
@@ -143,7 +150,10 @@ def figure_table(extracted, schematic, rows):
                     raise InputError(f"the {name} run has no {row} at {corner}")
                 values.append(table[(row, corner)])
             (drawn, unit), (built, _) = values
-            lines.append(f"| {row} | {corner} | {drawn:.3f} | {built:.3f} | {built - drawn:+.3f} | {unit} |")
+            if len(drawn) != len(built):
+                raise InputError(f"{row} at {corner}: {len(drawn)} schematic values against {len(built)} extracted")
+            cells = [span(drawn), span(built), span([b - d for d, b in zip(drawn, built)], "+")]
+            lines.append(f"| {row} | {corner} | {' | '.join(cells)} | {unit} |")
     return lines
 
 

@@ -164,6 +164,13 @@ and the offset moves by 18 to 25 uV over the levels. The transconductance on the
 tt is 6.7 uS, against about 8 uS by hand for a pair in weak inversion at
 0.28 uA a side (I / n U_T with n = 1.3).
 
+## Figures
+
+The tables below are written by `make doc-blocks` from `signoff run
+signoff/ramp_blocks.toml` and from the same benches on the schematic, both on
+the cells of commit 1b5dcfe. Where a bench prints a figure twice at a corner,
+as the supply current of CMP_H and CMP_L, the table gives the range.
+
 <!-- BEGIN BLOCKS: written by python3 -m clampedramp.ramp.blocks -->
 
 ### Cells
@@ -179,25 +186,45 @@ tt is 6.7 uS, against about 8 uS by hand for a pair in weak inversion at
 | ramp_and2 | 10.72 | 6 | 6 | 75 | 53 |
 | ramp_and2_fast | 9.12 | 6 | 6 | 58 | 57 |
 | ramp_delay | 10.08 | 4 | 4 | 42 | 30 |
+| ramp_comparator | 307.36 | 24 | 24 | 759 | 149 |
+| ramp_gm | 1700.59 | 38 | 38 | 844 | 249 |
 
-### Delays
+### Bench figures
 
-| Figure | Corner | Schematic (ns) | Extracted (ns) | Difference (ns) |
-| --- | --- | --- | --- | --- |
-| tap_rise | tt | 0.388 | 0.474 | +0.086 |
-| tap_rise | ss_cold | 0.415 | 0.511 | +0.096 |
-| tap_rise | ff_hot | 0.363 | 0.440 | +0.077 |
-| tap_fall | tt | 0.348 | 0.428 | +0.080 |
-| tap_fall | ss_cold | 0.366 | 0.453 | +0.088 |
-| tap_fall | ff_hot | 0.338 | 0.411 | +0.073 |
-| hs_lead | tt | 0.006 | -0.004 | -0.010 |
-| hs_lead | ss_cold | 0.011 | -0.001 | -0.012 |
-| hs_lead | ff_hot | 0.002 | -0.006 | -0.008 |
-| sink_off | tt | 0.134 | 0.167 | +0.034 |
-| sink_off | ss_cold | 0.159 | 0.200 | +0.041 |
-| sink_off | ff_hot | 0.113 | 0.141 | +0.028 |
+| Row | Corner | Schematic | Extracted | Difference | Unit |
+| --- | --- | --- | --- | --- | --- |
+| tap_rise | tt | 0.388 | 0.474 | +0.086 | ns |
+| tap_rise | ss_cold | 0.415 | 0.511 | +0.096 | ns |
+| tap_rise | ff_hot | 0.363 | 0.440 | +0.077 | ns |
+| tap_fall | tt | 0.348 | 0.428 | +0.080 | ns |
+| tap_fall | ss_cold | 0.366 | 0.453 | +0.088 | ns |
+| tap_fall | ff_hot | 0.338 | 0.411 | +0.073 | ns |
+| hs_lead | tt | 0.006 | -0.004 | -0.010 | ns |
+| hs_lead | ss_cold | 0.011 | -0.001 | -0.012 | ns |
+| hs_lead | ff_hot | 0.002 | -0.006 | -0.008 | ns |
+| sink_off | tt | 0.134 | 0.167 | +0.034 | ns |
+| sink_off | ss_cold | 0.159 | 0.200 | +0.041 | ns |
+| sink_off | ff_hot | 0.113 | 0.141 | +0.028 | ns |
+| cmp_falling | tt | 2.011 | 3.154 | +1.143 | ns |
+| cmp_falling | ss_cold | 2.344 | 3.614 | +1.270 | ns |
+| cmp_falling | ff_hot | 1.321 | 2.332 | +1.010 | ns |
+| cmp_rising | tt | -1.485 | 0.326 | +1.811 | ns |
+| cmp_rising | ss_cold | 0.975 | 2.780 | +1.805 | ns |
+| cmp_rising | ff_hot | -6.663 | -4.733 | +1.930 | ns |
+| cmp_supply | tt | 3.256 to 3.273 | 3.250 to 3.267 | -0.006 | uA |
+| cmp_supply | ss_cold | 3.181 to 3.186 | 3.174 to 3.180 | -0.007 | uA |
+| cmp_supply | ff_hot | 3.615 to 4.088 | 3.611 to 4.085 | -0.003 | uA |
+| gm_offset_span | tt | 0.019 | 0.019 | +0.000 | mV |
+| gm_offset_span | ss_cold | 0.018 | 0.018 | +0.000 | mV |
+| gm_offset_span | ff_hot | 0.025 | 0.025 | +0.000 | mV |
+| gm_gain | tt | 84.691 | 84.681 | -0.009 | dB |
+| gm_gain | ss_cold | 85.346 | 85.339 | -0.007 | dB |
+| gm_gain | ff_hot | 82.791 | 82.783 | -0.008 | dB |
 
-Made by `python3 -m clampedramp.ramp.blocks --schematic build/blocks_schematic/spec/values.csv --cells ramp_inv ramp_inv_fast ramp_inv_slow ramp_nand2 ramp_nand2_fast ramp_nor2 ramp_and2 ramp_and2_fast ramp_delay --rows tap_rise tap_fall hs_lead sink_off` from `signoff run signoff/ramp_blocks.toml` (extracted) and `signoff sim signoff/ramp_blocks.toml logic_delay --schematic` (schematic).
+Made by `python3 -m clampedramp.ramp.blocks --run build/signoff/ramp_blocks --netlists build/spice --schematic build/blocks_schematic/logic/spec/values.csv build/blocks_schematic/comparator/spec/values.csv build/blocks_schematic/gm/spec/values.csv --cells ramp_inv ramp_inv_fast ramp_inv_slow ramp_nand2 ramp_nand2_fast ramp_nor2 ramp_and2 ramp_and2_fast ramp_delay ramp_comparator ramp_gm --rows tap_rise tap_fall hs_lead sink_off cmp_falling cmp_rising cmp_supply gm_offset_span gm_gain` from `signoff run signoff/ramp_blocks.toml` (extracted) and `signoff sim signoff/ramp_blocks.toml BENCH --schematic` (schematic).
 
 <!-- END BLOCKS -->
+
+
+
 
