@@ -717,7 +717,7 @@ revision, the projection of the extracted primitives and the project's
 configuration. DR18 to DR23 are that round's findings. DR21 to DR23 are
 answered on the schematic, part of DR18 as well, and DR19 and DR20 wait for
 the layout steps of the plan's fourth revision. N19 and N20 are what closing
-the schematic again with junctions found, N21 and N22 what steps 2 and 3 of
+the schematic again with junctions found, N21 to N23 what steps 2 and 3 of
 the layout found.
 
 .. list-table::
@@ -853,6 +853,23 @@ the layout found.
        4.02 to 3.61 ns after extraction against 4 ns. The valley loop moves
        V_L' to take up the rest.
      - ``cmp_falling`` of signoff/ramp_blocks.toml
+   * - N23
+     - With the comparator's junctions and dummies taken from its drawing
+       the peak loop rang at ff_hot with 2 ns, and its measured peaks ran
+       from 3.95 mV below to 1.5 mV above VH (``make test`` on commit
+       0a78f8b), past the 3 mV of ``peak_centred``.
+     - minor
+     - The second stage's sink has three fingers instead of two, which
+       settled that loop in design runs (peaks 1.3 to 1.0 mV below VH there),
+       and the PMOS on C_HS is 2.1 um instead of 1.89 um to lower the peaks
+       at ff_cold by about 0.4 mV. A settle run at all seven corners and 0,
+       1 and 2 ns on that design gave peaks of 1.1972 to 1.2026 V and
+       valleys of 0.8979 to 0.9066 V, so the valley at ff_hot with 2 ns
+       moved from 5.7 to 6.6 mV above VL. A second stage of three fingers
+       or output inverters with 0.35 um PMOS settled the peak loop less well
+       (up to 8.0 and 7.1 mV above VH there), and a 1.68 um PMOS on C_HS
+       left the ff_cold peak 3.4 mV high (design runs).
+     - ``peak_centred``, ``valley_centred``, listed
 
 An entry of the Covered by column in literal type is a row of the
 specification, a row of the project's own configuration or a row of

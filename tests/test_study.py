@@ -75,7 +75,8 @@ def test_a_point_is_written_into_the_sizing_file_with_its_comments():
     text = SIZING.read_text()
     written = study.set_sizing(study.set_sizing(text, "comparator.second_sink.l", 0.75), "comparator.tail_units", 2)
     sizes = study.tomllib.loads(written)
-    assert sizes["comparator"]["second_sink"] == {"w": 1.0, "l": 0.75, "fingers": 2}
+    before = study.tomllib.loads(text)["comparator"]["second_sink"]
+    assert sizes["comparator"]["second_sink"] == {**before, "l": 0.75}
     assert sizes["comparator"]["tail_units"] == 2
     assert sizes["gm"]["tail_fingers"] == 1 and sizes["bias"]["unit"]["l"] == 2.0
     assert written.count("\n") == text.count("\n") and "# NBIAS units" not in written
