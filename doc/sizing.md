@@ -49,6 +49,11 @@ sizing file keeps the hand-sized design. The two studies before this one, on
 the schematic without junctions, are summarised in doc/design_review.rst
 (N17, N18).
 
+Since that study the comparator's second-stage sink has three fingers and the
+PMOS on C_HS is 2.1 um wide (design review N23), so the sizing file no longer
+holds trial 0's point, and ramp/study.toml offers three fingers for the sink.
+The study has not been run again on that design.
+
 Trial 0 and signoff's run of the same sizing file agree within 0.005 mV on
 every peak and valley and exactly on supply current, growth and charge step.
 The study's deck is therefore a faithful copy of signoff's at these places.
