@@ -334,7 +334,7 @@ CI must end within 45 minutes on a two-core machine. `make cost` times one schem
 
 The table below was made on commit 980f772, the schematic with junctions, with two runs at once on eight cores and nothing else busy. One settle run at tt took 47.3 CPU-s. An earlier pass of the same command on commit 333b600, with the same circuit and decks, gave 44.5 CPU-s, so two passes on this machine differ by about 6%. Against the centred design of commit cb1e5c8 (42.4 CPU-s) the junctions cost 5 to 12% a run. The planted faults now run once each, at the corner of the row they read, so the ramp makes 77 runs instead of 89.
 
-`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit d37f3de, the schematic with junctions and 77 ramp runs, with nothing else running on the machine, exited 0 in 2025 s (33.7 minutes) of wall time and 3951 CPU-s (65.8 CPU-minutes, user and system time of the run and its children). Of that, signoff's run of the ramp took 1770 s for its rows, 52 s for its two planted faults and 112 s for the crossings, 32.2 minutes against the 35.6 minutes that the table below predicts for the ramp's simulations on two cores. The same command on commit 30343b6, with 89 runs before the junctions, had taken 38.2 minutes.
+`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit d37f3de, the schematic with junctions and 77 ramp runs, with nothing else running on the machine, exited 0 in 2025 s (33.7 minutes) of wall time and 3951 CPU-s (65.8 CPU-minutes, user and system time of the run and its children). Of that, signoff's run of the ramp took 1770 s for its rows, 52 s for its two planted faults and 112 s for the crossings, 32.2 minutes against the 35.6 minutes that the table below predicts for the ramp's simulations on two cores. The same command on commit 30343b6, with 89 runs before the junctions, had taken 38.2 minutes. On commit c7bb642, with the logic cells laid out and signoff/ramp_blocks.toml in CI, it exited 0 in 38.4 minutes and 75.0 CPU-minutes (light design work ran beside it), with 2000 s for the ramp's rows. On commit e4359c7, whose schematic takes the comparator and the Gm stage from their drawings and which adds their benches, it exited 0 in 55.4 minutes and 107.1 CPU-minutes with nothing else running: the ramp's rows took 2601 s, the crossings 194 s and the blocks 328 s, most of it the 40 Monte Carlo samples of the extracted Gm. The 8-core runs of the ramp's rows grew in step, from 487 s on c7bb642 to 594 s with the Gm's netlist (4c16810) and 657 s with the comparator's as well (0a78f8b); the cause of that growth is not yet found.
 
 Step controls tried on the same deck at tt with 0 ns (design runs, the simulator alone, five at once on eight cores): reltol 3e-4 took 36.7 CPU-s against 41.1 and moved the peaks by up to 0.41 mV, so 2e-4 stays until the reference comparison is run with it; Gear integration took 53.8 CPU-s, with 14,141 time points against 14,353 but 75,561 Newton iterations against 58,608; itl4 = 30 left every count the same, and abstol 1e-10 took 41.2 CPU-s. A third of the time points are rejected (4,276 of 14,353), and three quarters of the time goes into loading the device models.
 
