@@ -10,10 +10,10 @@ Rows with values that no table shows: peak_slow_low_supply, valley_slow_low_supp
 
 | Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Rows missed |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0 | not measured | not measured | 27.1, met | none |
-| ss_cold_low_passives | 0 | 1.203 to 1.205, met | 0.900 to 0.901, met | 32.2, met | none |
-| ff_hot_high_passives | 0 | 1.198 to 1.199, met | 0.900 to 0.900, met | 26.4, met | none |
-| ff_hot_low_supply | 0 | 1.197 to 1.199, met | 0.900 to 0.902, met | 34.5, met | none |
+| tt | 0 | not measured | not measured | 27.3, met | none |
+| ss_cold_low_passives | 0 | 1.202 to 1.204, met | 0.900 to 0.902, met | 32.4, met | none |
+| ff_hot_high_passives | 0 | 1.198 to 1.198, met | 0.900 to 0.900, met | 26.5, met | none |
+| ff_hot_low_supply | 0 | 1.198 to 1.198, met | 0.901 to 0.902, met | 34.7, met | none |
 | ss_cold_low_supply | 0 | not measured | not measured | 21.5, met | none |
 
 <!-- END TABLES -->

@@ -40,7 +40,7 @@ Points that differ from the plan, each because the plan's form failed in simulat
 
 ## Figures at the schematic level
 
-The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the run behind the tables below (`make test` on commit 3737f5a, the schematic with junctions) every run gave its values.
+The tables below are written by `make doc` from the spec/values.csv of the `signoff run signoff/ramp.toml` that CI made, on the schematic at the seven corners of the specification. Peak and valley are the range over the ten measured periods of each run. The peak is searched from 10 ns before DCH rises until the first sampling capacitor rejoins RAMP after it, because RAMP steps there, and the valley from 5 ns before to 5 ns after DCH falls. signoff records no value for a row when any of its runs gives none; in the run behind the tables below (CI on commit bf7749e, the schematic that takes the logic cells, the comparator and the Gm stage from their drawings) every run gave its values.
 
 <!-- BEGIN TABLES: written by python3 -m clampedramp.ramp.tables from signoff's spec/values.csv -->
 
@@ -48,41 +48,41 @@ Figures from `signoff run signoff/ramp.toml` on the schematic, judged against `s
 
 Rows of the limits file with no value in the csv: area.
 
-Rows with values that no table shows: preset, powerup, peak_centred, valley_centred.
+Rows with values that no table shows: preset, powerup, peak_centred, valley_centred, supply_ff_hot, valley_tt.
 
 | Corner | Extra delay (ns) | Peak (V) | Valley (V) | Supply (uA) | Frequency (MHz) | Start-up (us) | Charge step (mV) | Reconnection step (mV) | Rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 1.200 to 1.200, met | 0.900 to 0.901, met | 27.1, met | 11.3, met | 0.82, met | 0.20, met | 76.4, missed | step |
-| tt | 1 | 1.200 to 1.201, met | 0.900 to 0.900, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| tt | 2 | 1.200 to 1.201, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.19, met | not measured | none |
-| tt_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.901, met | 26.5, met | not measured | not measured | 0.21, met | 77.3, missed | step |
-| tt_cold | 1 | 1.200 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.21, met | not measured | none |
-| tt_cold | 2 | 1.200 to 1.203, met | 0.899 to 0.901, met | not measured | not measured | not measured | 0.21, met | not measured | none |
-| tt_hot | 0 | 1.199 to 1.200, met | 0.899 to 0.900, met | 28.5, met | not measured | not measured | 0.30, met | 74.8, missed | step |
-| tt_hot | 1 | 1.200 to 1.200, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.29, met | not measured | none |
-| tt_hot | 2 | 1.200 to 1.200, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.30, met | not measured | none |
-| ss_cold | 0 | 1.200 to 1.202, met | 0.899 to 0.900, met | 22.3, met | 8.5, met | 0.95, met | 0.20, met | 75.5, missed | step |
-| ss_cold | 1 | 1.201 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.22, met | not measured | none |
-| ss_cold | 2 | 1.200 to 1.202, met | 0.898 to 0.900, met | not measured | not measured | not measured | 0.22, met | not measured | none |
-| ss_hot | 0 | 1.200 to 1.200, met | 0.898 to 0.898, met | 23.5, met | not measured | not measured | 0.80, met | 73.2, missed | step |
-| ss_hot | 1 | 1.200 to 1.201, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.81, met | not measured | none |
-| ss_hot | 2 | 1.201 to 1.201, met | 0.898 to 0.898, met | not measured | not measured | not measured | 0.80, met | not measured | none |
-| ff_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.902, met | 32.6, met | not measured | not measured | 0.26, met | 78.6, missed | step |
-| ff_cold | 1 | 1.202 to 1.203, met | 0.901 to 0.902, met | not measured | not measured | not measured | 0.25, met | not measured | none |
-| ff_cold | 2 | 1.202 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.23, met | not measured | none |
-| ff_hot | 0 | 1.199 to 1.199, met | 0.901 to 0.902, met | 36.9, met | 15.4, missed | 0.48, met | 0.18, met | 75.6, missed | step |
-| ff_hot | 1 | 1.199 to 1.199, met | 0.902 to 0.902, met | not measured | not measured | not measured | 0.17, met | not measured | none |
-| ff_hot | 2 | 1.198 to 1.199, met | 0.901 to 0.906, met | not measured | not measured | not measured | 0.18, met | not measured | none |
+| tt | 0 | 1.200 to 1.200, met | 0.900 to 0.900, met | 27.3, met | 11.3, met | 0.83, met | 0.22, met | 76.3, missed | step |
+| tt | 1 | 1.200 to 1.200, met | 0.899 to 0.900, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| tt | 2 | 1.200 to 1.201, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.21, met | not measured | none |
+| tt_cold | 0 | 1.200 to 1.201, met | 0.900 to 0.901, met | 26.7, met | not measured | not measured | 0.23, met | 77.2, missed | step |
+| tt_cold | 1 | 1.201 to 1.202, met | 0.900 to 0.900, met | not measured | not measured | not measured | 0.25, met | not measured | none |
+| tt_cold | 2 | 1.201 to 1.202, met | 0.899 to 0.901, met | not measured | not measured | not measured | 0.23, met | not measured | none |
+| tt_hot | 0 | 1.198 to 1.199, met | 0.899 to 0.900, met | 28.7, met | not measured | not measured | 0.32, met | 74.6, missed | step |
+| tt_hot | 1 | 1.199 to 1.199, met | 0.900 to 0.900, met | not measured | not measured | not measured | 0.31, met | not measured | none |
+| tt_hot | 2 | 1.199 to 1.199, met | 0.900 to 0.901, met | not measured | not measured | not measured | 0.32, met | not measured | none |
+| ss_cold | 0 | 1.200 to 1.202, met | 0.898 to 0.899, met | 22.4, met | 8.5, met | 0.95, met | 0.22, met | 75.3, missed | step |
+| ss_cold | 1 | 1.200 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.24, met | not measured | none |
+| ss_cold | 2 | 1.200 to 1.202, met | 0.898 to 0.899, met | not measured | not measured | not measured | 0.24, met | not measured | none |
+| ss_hot | 0 | 1.199 to 1.200, met | 0.898 to 0.898, met | 23.6, met | not measured | not measured | 0.83, met | 73.1, missed | step |
+| ss_hot | 1 | 1.200 to 1.200, met | 0.898 to 0.898, met | not measured | not measured | not measured | 0.83, met | not measured | none |
+| ss_hot | 2 | 1.200 to 1.200, met | 0.898 to 0.898, met | not measured | not measured | not measured | 0.81, met | not measured | none |
+| ff_cold | 0 | 1.201 to 1.202, met | 0.900 to 0.902, met | 32.8, met | not measured | not measured | 0.29, met | 78.5, missed | step |
+| ff_cold | 1 | 1.201 to 1.202, met | 0.901 to 0.903, met | not measured | not measured | not measured | 0.27, met | not measured | none |
+| ff_cold | 2 | 1.201 to 1.203, met | 0.900 to 0.902, met | not measured | not measured | not measured | 0.23, met | not measured | none |
+| ff_hot | 0 | 1.198 to 1.198, met | 0.901 to 0.902, met | 37.1, met | 15.4, missed | 0.49, met | 0.20, met | 75.4, missed | step |
+| ff_hot | 1 | 1.198 to 1.199, met | 0.902 to 0.902, met | not measured | not measured | not measured | 0.17, met | not measured | none |
+| ff_hot | 2 | 1.197 to 1.198, met | 0.900 to 0.907, met | not measured | not measured | not measured | 0.21, met | not measured | none |
 
 | Corner | growth_mv (mV) | growth_ratio |
 | --- | --- | --- |
-| tt | 59.9, met | 0.955, met |
-| tt_cold | 60.5, met | 0.958, met |
-| tt_hot | 59.5, met | 0.960, met |
-| ss_cold | 45.3, met | 0.947, met |
-| ss_hot | 44.9, met | 0.955, met |
-| ff_cold | 82.8, met | 0.969, met |
-| ff_hot | 80.4, met | 0.969, met |
+| tt | 59.7, met | 0.954, met |
+| tt_cold | 60.3, met | 0.953, met |
+| tt_hot | 59.2, met | 0.958, met |
+| ss_cold | 45.1, met | 0.939, met |
+| ss_hot | 44.9, met | 0.956, met |
+| ff_cold | 82.4, met | 0.966, met |
+| ff_hot | 80.0, met | 0.962, met |
 
 | Corner | Extra delay (ns) | In window | Yield | Least passing count | P(pass) |
 | --- | --- | --- | --- | --- | --- |
@@ -115,21 +115,21 @@ Figures from `python3 -m clampedramp.ramp.settling` on the settle runs in `build
 
 | Corner | Extra delay (ns) | Loop | h | k | k residual (mV) | Pole radius | Pole angle (deg) | Periods to 1 mV, measured | Periods to 1 mV, predicted |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 0.624 | 0.615 | 0.37 | 0.613 | 36 | 6 | 3 |
-| tt | 0 | valley | 0.723 | 0.666 | 1.63 | 0.526 | 41 | 9 | 4 |
-| ss_cold | 0 | peak | 0.419 | 0.845 | 0.18 | 0.762 | 36 | 14 | 4 |
-| ss_cold | 0 | valley | 0.740 | 0.865 | 2.28 | 0.509 | 53 | 10 | 4 |
-| ff_hot | 0 | peak | 0.650 | 0.384 | 0.50 | 0.592 | 22 | 8 | 4 |
-| ff_hot | 0 | valley | 0.702 | 0.566 | 0.89 | 0.546 | 34 | 7 | 5 |
+| tt | 0 | peak | 0.777 | 0.575 | 0.57 | 0.472 | 35 | 5 | 2 |
+| tt | 0 | valley | 0.722 | 0.666 | 1.71 | 0.528 | 41 | 9 | 4 |
+| ss_cold | 0 | peak | 0.367 | 0.792 | 0.06 | 0.796 | 32 | 14 | 6 |
+| ss_cold | 0 | valley | 0.740 | 0.867 | 2.39 | 0.510 | 53 | 10 | 4 |
+| ff_hot | 0 | peak | 0.687 | 0.415 | 0.17 | 0.560 | 23 | 9 | 5 |
+| ff_hot | 0 | valley | 0.700 | 0.579 | 0.90 | 0.548 | 35 | 8 | 5 |
 
 | Corner | Extra delay (ns) | Loop | n0 | At n0 | n0+1 | n0+2 | n0+3 | n0+4 | n0+5 | n0+6 | n0+7 | n0+8 | n0+9 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | peak | 1 | -4.8/-4.8 | -0.5/-3.4 | 2.2/-1.6 | 3.0/-0.3 | 2.6/0.3 | 1.6/0.4 | 0.5/0.3 | -0.3/0.1 | -0.7/0.0 | -0.7/0.0 |
-| tt | 0 | valley | 3 | -0.7/-0.7 | 10.8/5.7 | 12.6/4.8 | 9.0/2.2 | 3.9/0.4 | 0.1/-0.3 | -1.8/-0.3 | -1.9/-0.2 | -1.2/-0.1 | -0.4/0.0 |
-| ss_cold | 0 | peak | 1 | 0.7/0.7 | 3.6/-0.9 | 4.5/-1.5 | 3.8/-1.3 | 2.3/-0.8 | 0.5/-0.2 | -0.8/0.3 | -1.6/0.4 | -1.6/0.3 | -1.0/0.2 |
-| ss_cold | 0 | valley | 2 | -5.5/-5.5 | 15.0/8.0 | 17.0/6.4 | 8.4/1.9 | -0.4/-0.5 | -4.2/-0.8 | -3.5/-0.4 | -1.1/0.0 | 0.6/0.1 | 1.1/0.1 |
-| ff_hot | 0 | peak | 2 | -15.2/-15.2 | -8.5/-9.4 | -2.9/-5.0 | 0.9/-2.2 | 2.8/-0.7 | 3.2/0.0 | 2.7/0.3 | 1.8/0.3 | 0.8/0.2 | 0.1/0.1 |
-| ff_hot | 0 | valley | 4 | -7.0/-7.0 | 1.8/0.6 | 6.0/2.6 | 6.9/2.2 | 5.9/1.2 | 4.1/0.4 | 2.3/0.0 | 0.8/-0.1 | -0.1/-0.1 | -0.5/-0.1 |
+| tt | 0 | peak | 1 | -1.7/-1.7 | 1.9/-1.3 | 3.3/-0.6 | 2.9/-0.2 | 1.9/0.0 | 0.7/0.0 | -0.3/0.0 | -0.7/0.0 | -0.7/0.0 | -0.5/0.0 |
+| tt | 0 | valley | 3 | -0.8/-0.8 | 11.1/6.0 | 13.0/5.0 | 9.4/2.3 | 4.3/0.5 | 0.3/-0.3 | -1.7/-0.4 | -1.9/-0.2 | -1.3/-0.1 | -0.5/0.0 |
+| ss_cold | 0 | peak | 1 | 2.7/2.7 | 5.1/0.6 | 5.2/-0.8 | 3.8/-1.5 | 1.6/-1.5 | -0.3/-1.1 | -1.6/-0.5 | -2.0/0.0 | -1.7/0.4 | -0.7/0.5 |
+| ss_cold | 0 | valley | 2 | -5.9/-5.9 | 15.5/8.4 | 17.7/6.7 | 9.0/2.0 | -0.1/-0.5 | -4.3/-0.8 | -3.8/-0.4 | -1.3/0.0 | 0.6/0.1 | 1.2/0.1 |
+| ff_hot | 0 | peak | 1 | -15.1/-15.1 | -10.3/-10.8 | -4.8/-6.4 | -0.9/-3.2 | 1.4/-1.3 | 2.4/-0.3 | 2.3/0.1 | 1.8/0.2 | 1.1/0.2 | 0.4/0.1 |
+| ff_hot | 0 | valley | 4 | -7.5/-7.5 | 1.4/0.8 | 5.7/3.0 | 6.8/2.4 | 6.0/1.3 | 4.4/0.4 | 2.7/0.0 | 1.3/-0.1 | 0.4/-0.1 | -0.2/-0.1 |
 
 <!-- END SETTLING -->
 
@@ -147,12 +147,12 @@ Figures from `python3 -m clampedramp.ramp.openings` on the settle runs in `build
 
 | Corner | Extra delay (ns) | S_HS opens after the peak (ns) | RAMP slope there (mV/ns) | Held peak error (mV) | S_LS opens after the valley (ns) | RAMP slope there (mV/ns) | Held valley error (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | +0.04 | -46.8 to -46.3 | -5.4 to -5.0 | -0.09 | -13.3 to -13.1 | -3.2 |
-| tt | 2 | +0.04 to +0.05 | -46.7 to -46.3 | -5.4 to -5.1 | -0.10 to -0.09 | -13.5 to -13.4 | -2.6 |
-| ss_cold | 0 | +0.04 to +0.05 | -36.5 to -35.1 | -7.0 to -6.6 | -0.11 | -5.5 to -5.0 | -1.6 |
-| ss_cold | 2 | +0.05 | -36.4 to -36.3 | -6.9 to -6.8 | -0.11 | -5.6 | -1.8 |
-| ff_hot | 0 | +0.05 | -64.4 to -63.7 | -3.2 to -2.6 | -0.09 to -0.08 | -23.7 to -23.6 | -4.1 to -4.0 |
-| ff_hot | 2 | +0.04 to +0.05 | -64.0 to -63.8 | -3.1 to -2.9 | -0.09 | -24.1 to -23.6 | -4.1 to -3.4 |
+| tt | 0 | +0.04 to +0.05 | -48.8 to -48.5 | -5.0 to -4.8 | -0.09 | -13.8 to -13.4 | -3.0 |
+| tt | 2 | +0.04 to +0.05 | -48.7 to -48.5 | -4.5 | -0.10 to -0.09 | -13.9 to -13.8 | -3.1 to -2.6 |
+| ss_cold | 0 | +0.04 to +0.05 | -38.6 to -38.4 | -6.5 to -6.1 | -0.11 | -5.9 to -5.5 | -2.1 to -2.0 |
+| ss_cold | 2 | +0.05 | -38.4 to -38.3 | -6.6 to -6.3 | -0.11 | -6.0 to -5.9 | -1.7 to -1.5 |
+| ff_hot | 0 | +0.04 to +0.05 | -65.8 to -65.6 | -2.1 to -1.3 | -0.09 to -0.08 | -24.1 to -24.0 | -4.2 to -4.0 |
+| ff_hot | 2 | +0.04 to +0.05 | -65.9 to -65.6 | -2.1 to -1.5 | -0.09 to -0.08 | -24.4 to -23.9 | -4.0 to -3.6 |
 
 <!-- END OPENINGS -->
 
@@ -294,20 +294,8 @@ The generated table below gives the same figures for the rows that the faults re
 
 | Fault | Row | Place | Worst value | Limit | Past the limit | Caught |
 | --- | --- | --- | --- | --- | --- | --- |
-| comparator_tail | supply_current | ff_cold_extra_ns_0 | 54.78 uA | max 45 | +9.78 uA | yes |
-| comparator_tail | supply_current | ff_hot_extra_ns_0 | 59.99 uA | max 45 | +14.99 uA | yes |
-| comparator_tail | supply_current | ss_cold_extra_ns_0 | 38.48 uA | max 45 | -6.522 uA | no |
-| comparator_tail | supply_current | ss_hot_extra_ns_0 | 40.33 uA | max 45 | -4.673 uA | no |
-| comparator_tail | supply_current | tt_cold_extra_ns_0 | 45.31 uA | max 45 | +0.3107 uA | yes |
-| comparator_tail | supply_current | tt_extra_ns_0 | 46.23 uA | max 45 | +1.227 uA | yes |
-| comparator_tail | supply_current | tt_hot_extra_ns_0 | 48 uA | max 45 | +3.002 uA | yes |
-| gm_l_open | valley | ff_cold_extra_ns_0 | 0.8292 V | min 0.89 and max 0.91 | +0.06079 V | yes |
-| gm_l_open | valley | ff_hot_extra_ns_0 | 0.8346 V | min 0.89 and max 0.91 | +0.05545 V | yes |
-| gm_l_open | valley | ss_cold_extra_ns_0 | 0.8319 V | min 0.89 and max 0.91 | +0.05806 V | yes |
-| gm_l_open | valley | ss_hot_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06152 V | yes |
-| gm_l_open | valley | tt_cold_extra_ns_0 | 0.8304 V | min 0.89 and max 0.91 | +0.05963 V | yes |
-| gm_l_open | valley | tt_extra_ns_0 | 0.8285 V | min 0.89 and max 0.91 | +0.06152 V | yes |
-| gm_l_open | valley | tt_hot_extra_ns_0 | 0.829 V | min 0.89 and max 0.91 | +0.06102 V | yes |
+| comparator_tail | supply_ff_hot | ff_hot_extra_ns_0 | 60.09 uA | max 45 | +15.09 uA | yes |
+| gm_l_open | valley_tt | tt_extra_ns_0 | 0.8243 V | min 0.89 and max 0.91 | +0.06573 V | yes |
 
 Written by `python3 -m clampedramp.ramp.margins` from the planted faults' runs of the last `signoff run`. A positive margin is how far the faulted figure lies past the limit at that place, a negative one how far inside.
 
