@@ -207,7 +207,8 @@ doc/ramp_schematic.md.
      - minor
      - The settle bench is to print the largest voltage across each pair of
        terminals of every device in the bootstrap circuits, with a row that
-       holds it to the rating.
+       holds it to the rating. Exceeded in both circuits, most across XM5 at
+       ff_hot, and still open.
      - ``review:N1``
    * - N2
      - The extracted switch_tg_hold has 3.2 fF from IN to OUT while it is off,
@@ -271,9 +272,11 @@ changed, or that it is still open.
      - A guard in the control logic: RAMP above V_H' and below V_L' while
        the latch is charging can only mean that the thresholds have
        crossed, and it closes the preset switch from VL onto V_L' until
-       RAMP is above V_L' again. The first-stage tail of the comparators
-       went from two to three units, and the sink's kick came down (DR9),
-       so the normal distance of V_L' from V_H' grew.
+       RAMP is above V_L' again. The guard cannot fire, because qb is low
+       whenever S and R are both high, so the tail change alone answers this
+       case. The first-stage tail of the comparators went from two to three
+       units, and the sink's kick came down (DR9), so the normal distance of
+       V_L' from V_H' grew.
      - ``ramp:spec:peak_delayed`` and ``ramp:spec:valley_delayed`` at every
        corner. A design run on a copy of the schematic at tt forced 1.5 uA
        into V_L' for 300 ns: V_L' rose to 1.26 V, 40 mV above V_H', the peak

@@ -231,7 +231,9 @@ def control(sizes):
     # THRESHOLD GUARD
     # RAMP above V_H' and below V_L' while charging means that V_L' has
     # crossed V_H'. The reset-dominant latch would then hold the discharge
-    # off, so V_L' is pulled back to VL through its preset switch.
+    # off. These gates are meant to pull V_L' back to VL through its preset
+    # switch, but they never fire: the latch holds qb low whenever S and R
+    # are both high, so crossedb stays high and PREL follows PREVB alone.
     block.inst("ramp_and2", "S", "R", "both", *rails)
     block.inst("ramp_nand2", "both", "qb", "crossedb", *rails)
     block.inst("ramp_nand2", "PREVB", "crossedb", "PREL", *rails)

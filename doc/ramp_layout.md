@@ -119,8 +119,11 @@ The supply current of each comparator is read before it trips.
 Extraction adds 1.0 to 1.3 ns to the falling delay, which is 3.61 ns at
 ss_cold against 2.34 ns on the schematic. The ramp's loops take up a slower
 comparator by moving V_L', by about 30 mV/ns times the extra delay, so the
-valley stays where it is as long as V_L' stays below V_H'. The rising delay is
-negative at ff_hot, because the offset trips CMP_H about 16 mV early there.
+valley stays where it is as long as V_L' stays below V_H'. With 2 ns of extra
+delay at ff_hot and ff_cold it does not stay below: with the comparator, Gm and
+logic cells extracted, V_L' ends above V_H' and the peak is missed. The rising
+delay is negative at ff_hot, because the offset trips CMP_H about 16 mV early
+there.
 
 ## Gm stage
 

@@ -14,7 +14,7 @@ Every transistor carries its drain and source junctions (AD, AS, PD and PS), tak
 | CMP_H, CMP_L | one comparator cell: NMOS pair on a tail of three bias units with a PMOS mirror, a PMOS second stage of two fingers whose pull-up makes the trip edge, on a sink of three fingers, and two inverters, drawn as ramp_comparator (doc/ramp_layout.md) |
 | Latch and phases | reset-dominant NOR latch, five delay taps and the ordered phases, gated by RUN; EN counts only once the bias's start-up node has fallen and PSOURCE is at its level (READY). The gates that time the sink and the samplers, and the latch's reset gate, have 0.15 um channels, every other gate 0.3 um |
 | Power-on | a copy of the PSOURCE diode against two NBIAS fingers in series tells when PSOURCE is at its level; until then a leg of two bias units pulls PSOURCE down and a weak PMOS in each Gm lifts the mirror gates |
-| Threshold guard | RAMP above V_H' and below V_L' while charging closes the preset switch from VL onto V_L' |
+| Threshold guard | gates meant to close the preset switch from VL onto V_L' when RAMP is above V_H' and below V_L' while charging. They never fire, because the latch holds qb low whenever S and R are both high. |
 | Samplers | bootstrapped nfet with half-size dummies, S_HS 1 um wide (switch_nfet_boot) and S_LS 2.52 um (switch_nfet_boot_wide), on C_HS and C_LS (mim_0p3, 0.3 pF); a PMOS of 2.1 x 0.5 um on C_HS returns the channel charge of S_HS |
 | Hold switches | switch_tg_hold onto C_HH and C_LH, which are the Gm input gates alone |
 | Gm_H, Gm_L | folded cascode: pair_nfet_quad_gm (32 um2 per side) on half a bias unit, long PMOS sources (2 x 8 um) and a cascoded NMOS mirror (2 x 4 um), into the V' capacitor (moscap_1p0, 1 pF), drawn as ramp_gm (doc/ramp_layout.md) |
