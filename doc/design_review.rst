@@ -271,12 +271,12 @@ changed, or that it is still open.
      - serious
      - A guard in the control logic: RAMP above V_H' and below V_L' while
        the latch is charging can only mean that the thresholds have
-       crossed, and it closes the preset switch from VL onto V_L' until
-       RAMP is above V_L' again. The guard cannot fire, because qb is low
-       whenever S and R are both high, so the tail change alone answers this
-       case. The first-stage tail of the comparators went from two to three
-       units, and the sink's kick came down (DR9), so the normal distance of
-       V_L' from V_H' grew.
+       crossed, and it is meant to close the preset switch from VL onto
+       V_L' until RAMP is above V_L' again. The guard cannot fire, because
+       qb is low whenever S and R are both high, so the tail change alone
+       answers this case. The first-stage tail of the comparators went from
+       two to three units, and the sink's kick came down (DR9), so the
+       normal distance of V_L' from V_H' grew.
      - ``ramp:spec:peak_delayed`` and ``ramp:spec:valley_delayed`` at every
        corner. A design run on a copy of the schematic at tt forced 1.5 uA
        into V_L' for 300 ns: V_L' rose to 1.26 V, 40 mV above V_H', the peak
